@@ -1,0 +1,37 @@
+Lavix sixteen bursts through power-down with the sequencer
+.include spice/bias_gen.spice
+.include spice/input_mirror.spice
+.include spice/synapse.spice
+.include spice/synapse_array.spice
+.include spice/ota.spice
+.include spice/readout.spice
+.include spice/column.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.inc
+.include tests/cases/burst_stimulus.inc
+
+* sequencer in Icarus, on vddd through the kit buffers
+Vclk clksrc 0 pulse(0 {vddd} 2n 100p 100p 4.9n 10n)
+Xclkbuf clk clksrc vddd 0 sg13g2_buf_1
+Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
+.model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
+.model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+Aseqin [clk rst_n wake] [clk_d rst_n_d wake_d] seq_in
+Aseq [clk_d rst_n_d wake_d] [pd_d ready_d] seq_logic
+Aseqout [pd_d ready_d] [pdin readyr] seq_out
+Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+Creadyr readyr 0 5f
+
+.option method=gear
+.tran 1n {burst_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(readyr) i(Vdd)
+run
+let idd = -i(Vdd)
+wrdata burst.dat v(outp) v(outn) v(readyr) idd
+.endc
+.end

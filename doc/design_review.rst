@@ -1,0 +1,76 @@
+Design review
+=============
+
+The column's plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. No simulation was run in the review. A second reading of the plan added the last two rows. The plan was fixed as the table says, and no limit was eased.
+
+The last column names the bench or run that shows each finding closed. Where its part is not built yet, the finding stands in ``signoff/pending`` under that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 9 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sequencer on the column's supply draws about 3 uA per flip-flop at 100 MHz (about 25 uA in all) while the column is powered down, and a d_cosim model draws nothing, so the power-down bench could not see it.
+     - Fatal
+     - The sequencer and the pd buffer run on their own logic supply vddd. The power-down row is measured on vdd alone and the buffer's current on vddd is printed beside it.
+     - ``powerdown`` (i_pd_ua on vdd, i_pd_buffer_ua on vddd). The flow's power report for the logic is pending with the flow.
+   * - 2
+     - With 1 uA inputs the input diode node has a time constant of 7 to 45 ns, so settling at slow_cold takes 65 to 135 ns and wake-up overruns.
+     - Serious
+     - Inputs are 10 ± 6 uA (smallest 4 uA, translinear x of 0.6 at full scale). The input node is sized for at most 4 ns at 4 uA with its real load.
+     - ``settle`` at every corner, each step ending at 4 uA on some pin.
+   * - 3
+     - Precharging the input pins in power-down holds them against the source's 10 MOhm and costs 7 to 13 uA at fast_hot.
+     - Fatal
+     - The pins are left to the source in power-down and charge from their own current at release, in parallel with the bias start-up.
+     - ``powerdown`` with inputs off; ``wakeup`` and ``burst`` with inputs switched on at release.
+   * - 4
+     - A four-level stack does not fit: at slow_cold the low-side tail falls into triode, and at fast_hot the summing nodes rise above vcm.
+     - Serious
+     - The weight stage is folded: a degenerated PMOS pair injects the weight current into the quad's tail nodes, which NMOS sinks hold near 0.2 V.
+     - ``dot`` prints the output extremes at every corner. The saturation margins and the crossing runs are pending with the corner work.
+   * - 5
+     - Full scale at 1.08 V misses 0.5 V or clips, because the translinear x at full input is below 1 and a 0.6 V full scale drives an output above vdd − 0.2 V.
+     - Serious
+     - The gain equation carries the translinear x. The design full scale is 0.55 V, vcm is vdd/2, and the folded stage lets the summing nodes sit at vcm.
+     - ``dot`` (fullscale_v at 1.08 V at every corner, out_max_v and out_min_v).
+   * - 6
+     - The differential loop has about 45 degrees of phase margin with the planned OTA current, once the feedback network's lag and the output pole are counted.
+     - Serious
+     - Miller compensation with an rppd nulling resistor, the network's lag in the phase budget, and 320 uA for the OTA.
+     - ``stab`` (pm_diff_deg, pm_cm_deg) at every corner.
+   * - 7
+     - A start-up ratio taken against the bias current's own end value passes a start-up that never fires, or one that stays on.
+     - Serious
+     - The reference is an operating point solved with a nodeset at the intended state, and the start-up branch current after start-up is printed as its own figure.
+     - ``startup`` (i_ratio, i_kick_pct) and the planted start-up fault, which must fail startup_ratio.
+   * - 8
+     - An offset sigma of 2% of FS, mostly from the PMOS common-mode sources that follow the bias current, drifts 0.86 to 1.3% of FS at the worst of 30 samples.
+     - Serious
+     - The PMOS sources' share is held at a sigma of 1% of FS by large, degenerated devices.
+     - ``drift`` with 30 mismatch samples.
+   * - 9
+     - The translinear input is exact only in weak inversion. At an inversion coefficient of 0.1 the residual is near 0.5% of FS, more than the plan's 0.3% line.
+     - Serious
+     - The translinear line is 0.5% of FS with the quad at an inversion coefficient of at most 0.1, and the error budget was rebalanced.
+     - ``dot`` at every corner; the model's full record is pending with the model.
+   * - 10
+     - The source resistance takes a current from the inputs that grows faster than x, and the error budget had no line for it.
+     - Minor
+     - With 10 MOhm and 4 uA at least it falls under 0.05% of FS, in a 0.1% line.
+     - ``dot`` with the bench's 10 MOhm and 50 fF sources.
+   * - 11
+     - The bias synapse's 2 uA input charges its node from 0 V only once the bias runs, so x0 is near 1 for about 250 ns and a large trim errs by 3% of FS as ready rises. Benches without mismatch have no trim and cannot see it.
+     - Serious
+     - See the design notes on the bias synapse's input.
+     - ``wakeup`` with the trim at both ends of its range.
+   * - 12
+     - With the outputs left at 0 V in power-down, the summing nodes stay low at release, the OTA's NMOS input pair stays off and the readout can latch with both outputs low.
+     - Serious
+     - See the design notes on the readout's power-down state.
+     - ``wakeup`` with the outputs held at 0 V before one wake-up and at vdd before the other.

@@ -1,0 +1,160 @@
+"""Figures of the whole-column benches
+
+Run by signoff after each run of a deck, from the project's root, as
+`python3 -m lavix.post BENCH`. Reads what the deck wrote in $SIGNOFF_DIR and
+prints figures as `name = number`. Exits non-zero when a figure can't be made.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lavix import measure, stimulus
+from lavix.measure import MeasureError
+
+NS = 1e-9
+AWAKE_MIN_A = 100e-6
+
+
+def load(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return measure.read_wrdata(Path(folder) / f"{name}.dat")
+
+
+def differential(table):
+    return measure.column(table, "v(outp)") - measure.column(table, "v(outn)")
+
+
+def ideal_dots(rows):
+    """Normalised dot product of each vector, from -1 to +1."""
+    inputs = stimulus.INPUTS
+    return np.array([np.dot(row[:inputs], row[inputs:]) / inputs for row in rows])
+
+
+def check_awake(time, supply, start, stop):
+    """The bias has started: the column draws its active current over the window."""
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError("no samples in the supply window")
+    mean = supply[window].mean()
+    if mean < AWAKE_MIN_A:
+        raise MeasureError(f"supply current {mean * 1e6:.1f} uA: the bias has not started")
+    return mean
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def dot():
+    table = load("dot")
+    time = measure.column(table, "time")
+    vout = differential(table)
+    rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
+    _, samples = stimulus.dot_stimulus(rows)
+    check_awake(time, measure.column(table, "idd"), samples[0] * NS - 100 * NS, samples[0] * NS)
+    outputs = measure.sample(time, vout, np.array(samples) * NS)
+    fullscale = outputs[0] - outputs[1]
+    error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+    gain, offset, _ = measure.fit_gain_offset(ideal_dots(rows), outputs)
+    outp = measure.sample(time, measure.column(table, "v(outp)"), np.array(samples) * NS)
+    outn = measure.sample(time, measure.column(table, "v(outn)"), np.array(samples) * NS)
+    summing = [measure.sample(time, measure.column(table, f"v(xcolumn.{node})"), np.array(samples) * NS)
+               for node in ("sump", "sumn")]
+    emit({"fullscale_v": fullscale, "error_pct": error, "gain_v": gain, "offset_mv": offset * 1e3,
+          "out_max_v": max(outp.max(), outn.max()), "out_min_v": min(outp.min(), outn.min()),
+          "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
+
+
+def settle():
+    table = load("settle")
+    time = measure.column(table, "time")
+    vout = differential(table)
+    _, starts = stimulus.settle_stimulus()
+    step = stimulus.SETTLE_STEP
+    end = {name: measure.sample(time, vout, (start + step - 2) * NS)[0] for name, start in starts.items()}
+    check_awake(time, measure.column(table, "idd"), (starts["null"] - 100) * NS, starts["null"] * NS)
+    fullscale = end["all"] - end["null"]
+    band = 0.005 * fullscale
+    times = {}
+    for name in ["one", "all", "swing", "back"]:
+        start = starts[name] * NS
+        keep = time <= (starts[name] + step - 1) * NS
+        times[name] = measure.settle_time(time[keep], vout[keep], start, end[name], band) / NS
+    worst_name, worst_value = measure.worst(times)
+    emit({"fullscale_v": fullscale, **{f"t_{name}_ns": value for name, value in times.items()},
+          "t_settle_ns": worst_value})
+    print(f"slowest step: {worst_name}", flush=True)
+
+
+def release_times(time, pd, edges, level):
+    """The falling crossing of pd after each release edge."""
+    return [measure.first_crossing(time, pd, level, rising=False, after=(edge - 5) * NS) for edge in edges]
+
+
+def wakeup():
+    table = load("wakeup")
+    time = measure.column(table, "time")
+    vout = differential(table)
+    pd = measure.column(table, "v(pd)")
+    ready = measure.column(table, "v(readyr)")
+    _, edges = stimulus.wakeup_stimulus()
+    level = 0.5 * pd.max()
+    hold = stimulus.WAKE_HOLD
+    wake_ns = {}
+    margin_ns = {}
+    for index, (edge, release) in enumerate(zip(edges, release_times(time, pd, edges, level))):
+        final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
+        null = measure.sample(time, vout, (edge + hold + 248) * NS)[0]
+        fullscale = final - null
+        keep = time <= (edge + hold - 1) * NS
+        settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
+        ready_rise = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release)
+        case = "trim_high" if index == 0 else "trim_low"
+        wake_ns[case] = settled / NS
+        margin_ns[case] = (ready_rise - release - settled) / NS
+        print(f"{case}: full scale {fullscale:.4f} V, ready after {(ready_rise - release) / NS:.1f} ns", flush=True)
+    emit({**{f"t_wake_{case}_ns": value for case, value in wake_ns.items()},
+          "t_wake_ns": measure.worst(wake_ns)[1],
+          "ready_margin_ns": measure.worst(margin_ns, largest=False)[1]})
+
+
+def burst():
+    table = load("burst")
+    time = measure.column(table, "time")
+    vout = differential(table)
+    ready = measure.column(table, "v(readyr)")
+    rows = stimulus.read_csv(stimulus.CASES / "burst_vectors.csv")
+    _, edges = stimulus.burst_stimulus(rows)
+    level = 0.5 * ready.max()
+    reads = [measure.first_crossing(time, ready, level, rising=True, after=edge * NS) for edge in edges]
+    if len(reads) != len(rows):
+        raise MeasureError("a burst raised no ready")
+    outputs = measure.sample(time, vout, np.array(reads))
+    fullscale = outputs[0] - outputs[1]
+    error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+    emit({"fullscale_v": fullscale, "error_pct": error})
+
+
+BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m lavix.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

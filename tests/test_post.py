@@ -1,0 +1,189 @@
+"""Tests of the whole-column bench figures on made-up waveforms"""
+
+import numpy as np
+import pytest
+
+from lavix import post, stimulus
+
+NS = 1e-9
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{value:.9g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def held(time, starts_ns, levels, tau_ns=0.0, initial=0.0):
+    """A waveform that moves to levels[i] at starts_ns[i] with a first-order response."""
+    value = np.full_like(time, initial)
+    current = initial
+    for start, level in zip(starts_ns, levels):
+        after = time >= start * NS
+        if tau_ns > 0:
+            value[after] = level + (current - level) * np.exp(-(time[after] - start * NS) / (tau_ns * NS))
+        else:
+            value[after] = level
+        current = level
+    return value
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def dot_files(run_dir, gain=0.5, bump=0.0, swap=False):
+    rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
+    starts = [stimulus.DOT_START + index * stimulus.DOT_STEP for index in range(len(rows))]
+    time = np.arange(0, starts[-1] + stimulus.DOT_STEP, 0.5) * NS
+    levels = gain * post.ideal_dots(rows)
+    levels[5] += bump
+    vout = held(time, starts, levels, tau_ns=5)
+    outp, outn = 0.6 + vout / 2, 0.6 - vout / 2
+    if swap:
+        outp, outn = outn, outp
+    write(run_dir / "dot.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
+                                "v(xcolumn.sump)": np.full_like(time, 0.6),
+                                "v(xcolumn.sumn)": np.full_like(time, 0.6),
+                                "idd": np.full_like(time, 400e-6)})
+
+
+def test_dot_known_gain(run_dir, capsys):
+    dot_files(run_dir)
+    assert post.main(["post", "dot"]) == 0
+    result = figures(capsys)
+    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-4)
+    assert result["error_pct"] < 0.01
+
+
+def test_dot_one_bad_vector(run_dir, capsys):
+    dot_files(run_dir, bump=0.01)
+    assert post.main(["post", "dot"]) == 0
+    result = figures(capsys)
+    assert 1.5 < result["error_pct"] < 2.0
+
+
+def test_dot_swapped_outputs_fail(run_dir):
+    dot_files(run_dir, swap=True)
+    assert post.main(["post", "dot"]) == 1
+
+
+def test_dot_dead_bias_fails(run_dir):
+    dot_files(run_dir)
+    path = run_dir / "dot.dat"
+    path.write_text(path.read_text().replace("0.0004\n", "1e-06\n"))
+    assert post.main(["post", "dot"]) == 1
+
+
+def test_missing_or_unknown(run_dir):
+    assert post.main(["post", "dot"]) == 1
+    assert post.main(["post", "nobench"]) == 2
+
+
+def settle_files(run_dir, tau_one, tau_rest):
+    _, starts = stimulus.settle_stimulus()
+    names = list(starts)
+    stop = starts[names[-1]] + stimulus.SETTLE_STEP
+    time = np.arange(0, stop, 0.05) * NS
+    levels = {"null": 0.0, "one": 0.07, "all": 0.55, "swing": -0.55, "back": 0.55}
+    vout = np.zeros_like(time)
+    current = 0.0
+    for name in names:
+        after = time >= starts[name] * NS
+        tau = tau_one if name == "one" else tau_rest
+        vout[after] = levels[name] + (current - levels[name]) * np.exp(-(time[after] - starts[name] * NS) / (tau * NS))
+        current = levels[name]
+    write(run_dir / "settle.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
+                                   "idd": np.full_like(time, 400e-6)})
+
+
+def test_settle_picks_the_slowest_step(run_dir, capsys):
+    settle_files(run_dir, tau_one=8.0, tau_rest=4.0)
+    assert post.main(["post", "settle"]) == 0
+    result = figures(capsys)
+
+    # the full swing of 2 FS needs ln(2 / 0.005) time constants
+    assert result["t_swing_ns"] == pytest.approx(4.0 * np.log(2 / 0.005), rel=0.01)
+    assert result["t_one_ns"] == pytest.approx(8.0 * np.log(0.07 / (0.005 * 0.55)), rel=0.01)
+    assert result["t_settle_ns"] == pytest.approx(max(result["t_swing_ns"], result["t_one_ns"]))
+
+
+def test_settle_slowest_in_other_order(run_dir, capsys):
+    settle_files(run_dir, tau_one=2.0, tau_rest=6.0)
+    assert post.main(["post", "settle"]) == 0
+    result = figures(capsys)
+    assert result["t_settle_ns"] == pytest.approx(result["t_swing_ns"])
+    assert result["t_swing_ns"] > result["t_one_ns"]
+
+
+def wakeup_files(run_dir, taus, ready_after_ns):
+    _, edges = stimulus.wakeup_stimulus()
+    stop = edges[-1] + stimulus.WAKE_HOLD + 260
+    time = np.arange(0, stop, 0.1) * NS
+    pd = np.full_like(time, 1.2)
+    ready = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for edge, tau in zip(edges, taus):
+        awake = (time >= (edge + 0.2) * NS) & (time < (edge + stimulus.WAKE_HOLD + 250) * NS)
+        pd[awake] = 0.0
+        ready[awake & (time >= (edge + 0.2 + ready_after_ns) * NS)] = 1.2
+        rising = awake & (time < (edge + stimulus.WAKE_HOLD) * NS)
+        vout[rising] = 0.55 * (1 - np.exp(-(time[rising] - (edge + 0.2) * NS) / (tau * NS)))
+    write(run_dir / "wakeup.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
+                                   "v(pd)": pd, "v(readyr)": ready})
+
+
+def test_wakeup_worst_case_and_margin(run_dir, capsys):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0)
+    assert post.main(["post", "wakeup"]) == 0
+    result = figures(capsys)
+    assert result["t_wake_ns"] == pytest.approx(30.0 * np.log(100), rel=0.01)
+    assert result["ready_margin_ns"] == pytest.approx(250.0 - 30.0 * np.log(100), rel=0.01)
+
+
+def test_wakeup_worst_in_other_order(run_dir, capsys):
+    wakeup_files(run_dir, taus=[30.0, 20.0], ready_after_ns=250.0)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["t_wake_ns"] == pytest.approx(30.0 * np.log(100), rel=0.01)
+
+
+def test_wakeup_early_ready_gives_negative_margin(run_dir, capsys):
+    wakeup_files(run_dir, taus=[30.0, 30.0], ready_after_ns=100.0)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["ready_margin_ns"] < 0
+
+
+def burst_files(run_dir, gain=0.5, ready_after_ns=250.0):
+    rows = stimulus.read_csv(stimulus.CASES / "burst_vectors.csv")
+    _, edges = stimulus.burst_stimulus(rows)
+    time = np.arange(0, edges[-1] + 400, 0.2) * NS
+    ready = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for edge, level in zip(edges, gain * post.ideal_dots(rows)):
+        awake = (time >= edge * NS) & (time < (edge + 310) * NS)
+        ready[awake & (time >= (edge + ready_after_ns) * NS)] = 1.2
+        vout[awake] = level * (1 - np.exp(-(time[awake] - edge * NS) / (20 * NS)))
+    write(run_dir / "burst.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
+                                  "v(readyr)": ready})
+
+
+def test_burst_read_at_ready(run_dir, capsys):
+    burst_files(run_dir)
+    assert post.main(["post", "burst"]) == 0
+    result = figures(capsys)
+    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-4)
+    assert result["error_pct"] < 0.01
+
+
+def test_burst_early_ready_reads_unsettled_output(run_dir, capsys):
+    burst_files(run_dir, ready_after_ns=20.0)
+    assert post.main(["post", "burst"]) == 0
+    assert figures(capsys)["fullscale_v"] < 0.4

@@ -1,0 +1,35 @@
+"""The committed vectors and stimuli are what their generator makes"""
+
+import numpy as np
+import pytest
+
+from lavix import stimulus
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.render()))
+def test_committed_file_is_generated(name):
+    committed = (stimulus.CASES / name).read_text()
+    assert committed == stimulus.render()[name], f"run 'make stimulus' and commit {name}"
+
+
+def test_vectors_start_with_full_scale_and_null():
+    rows = stimulus.vectors(1)
+    assert np.all(rows[0] == 1) and np.all(rows[1] == 0)
+    assert rows.shape == (16, 2 * stimulus.INPUTS)
+    assert np.all(np.abs(rows) <= 1)
+
+
+def test_release_edge_follows_wake():
+    edge = stimulus.next_edge(305.0)
+    assert edge == pytest.approx(312.0)
+    assert stimulus.next_edge(312.5) == pytest.approx(322.0)
+
+
+def test_pin_currents_at_full_scale():
+    xs = {k: stimulus.Waves(1.0) for k in range(1, stimulus.INPUTS + 1)}
+    ws = {k: stimulus.Waves(-1.0) for k in range(1, stimulus.INPUTS + 1)}
+    lines = stimulus.pin_sources(xs, ws, stimulus.Waves(0.0))
+    assert lines[0] == "Iinp1 0 inp1 pwl(0n 1.6e-05)"
+    assert lines[1] == "Iinn1 0 inn1 pwl(0n 4e-06)"
+    assert "Vwp1 wp1s 0 pwl(0n 0.2)" in lines
+    assert "Vwn1 wn1s 0 pwl(0n 0.4)" in lines

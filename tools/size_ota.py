@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Readout and OTA sizing"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+# rppd and cap_cmim as the kit's models give them at the typical corner
+RPPD_OHM_PER_SQUARE = 260.0
+CMIM_F_PER_UM2 = 1.5e-15
+
+# loads and targets
+C_LOAD = 0.5e-12
+C_SUM = 0.5e-12
+R_F = 32e3
+C_F = 0.15e-12
+GBW_HZ = 400e6
+I_SUM = 25.2e-6
+
+# currents, from the budget
+I_TAIL = 80e-6
+I_SECOND = 100e-6
+I_CMFB = 40e-6
+I_LOCAL = 10e-6
+I_CM_REFERENCE = 12e-6
+HELPER_SHARE = 1 / 8
+
+# the sinks' drains sit at vcm, well above the diode's, for about 10 % more current
+SINK_DRAIN_GAIN = 1.1
+
+
+def report(name, text):
+    print(f"  {name:<14} {text}")
+
+
+def cmim_side_um(capacitance):
+    return math.sqrt(capacitance / CMIM_F_PER_UM2)
+
+
+def rppd_length_um(resistance, width_um):
+    return resistance / RPPD_OHM_PER_SQUARE * width_um
+
+
+def main():
+    print("sizing the OTA from the tt, 27 C tables")
+
+    # input pair in weak inversion keeps the tail node up at ss, 0 C
+    pair = gmid.at_gm_id("nmos", 0.5, 20)
+    i_pair = I_TAIL / 2 / (1 + HELPER_SHARE)
+    w_pair = i_pair / pair["id_per_um"]
+    gm1 = 20 * i_pair
+    report("input pair", f"L 0.5, gm/ID 20, {i_pair * 1e6:.1f} uA, W {w_pair:.1f} um, Vgs {pair['vgs']:.3f} V")
+    report("helper", f"W {w_pair * HELPER_SHARE:.2f} um, gate on vcm")
+    for corner, temp in (("ss", 0), ("ff", 85)):
+        try:
+            row = gmid.at_gm_id("nmos", 0.5, 20, corner, temp)
+            report("", f"Vgs at {corner} {temp} C: {row['vgs']:.3f} V")
+        except FileNotFoundError:
+            pass
+
+    # Miller capacitor from the gain-bandwidth
+    c_miller = gm1 / (2 * math.pi * GBW_HZ)
+    side = cmim_side_um(c_miller)
+    report("Cc", f"{c_miller * 1e15:.0f} fF, cap_cmim {side:.1f} x {side:.1f} um")
+
+    # second stage; the nulling resistor sits 1.4 times above the pole-zero
+    # cancelling value, so its zero adds phase in the left half-plane
+    second = gmid.at_gm_id("pmos", 0.25, 10)
+    w_second = I_SECOND / second["id_per_um"]
+    gm2 = 10 * I_SECOND
+    c_out = C_LOAD + C_F * C_SUM / (C_F + C_SUM) + 0.08e-12
+    r_cancel = (1 + c_out / c_miller) / gm2
+    r_zero = 1.4 * r_cancel
+    report("second stage", f"PMOS L 0.25, gm/ID 10, {I_SECOND * 1e6:.0f} uA, W {w_second:.1f} um")
+    report("Rz", f"{r_zero / 1e3:.2f} kOhm (cancelling {r_cancel / 1e3:.2f}), "
+           f"rppd W 0.5 um, L {rppd_length_um(r_zero, 0.5):.1f} um")
+    report("p2", f"{gm2 / (2 * math.pi * c_out) / 1e6:.0f} MHz with {c_out * 1e12:.2f} pF")
+
+    # NMOS sources mirror one local diode at L 0.5, in fingers of its width
+    sink = gmid.at_gm_id("nmos", 0.5, 14)
+    finger = I_LOCAL / sink["id_per_um"]
+    for name, current in (("diode", I_LOCAL), ("tail", I_TAIL), ("sink", I_SECOND), ("cmfb tails", I_CMFB)):
+        fingers = round(current / I_LOCAL / (SINK_DRAIN_GAIN if name == "sink" else 1))
+        report(name, f"L 0.5, gm/ID 14, {current * 1e6:.0f} uA, {fingers} fingers of {finger:.2f} um")
+
+    # first-stage loads mirror one CMFB diode twice over, so the CMFB can
+    # turn them fully off; the degenerated pair keeps the loop gain down
+    load = gmid.at_gm_id("pmos", 0.5, 12)
+    cmfb_pair = gmid.at_gm_id("nmos", 0.5, 16)
+    w_diode = I_CMFB / 2 / load["id_per_um"]
+    report("cmfb diode", f"PMOS L 0.5, gm/ID 12, {I_CMFB / 2 * 1e6:.0f} uA, W {w_diode:.1f} um")
+    report("load", f"PMOS L 0.5, twice the diode, W {2 * w_diode:.1f} um")
+    gm_cmfb = 16 * I_CMFB / 2
+    r_cmfb = 25e3
+    report("cmfb pair", f"L 0.5, gm/ID 16, W {I_CMFB / 2 / cmfb_pair['id_per_um']:.1f} um, "
+           f"R {r_cmfb / 1e3:.0f} kOhm between sources, gm R/2 {gm_cmfb * r_cmfb / 2:.1f}")
+
+    print("sizing the readout")
+    beta = C_F / (C_F + C_SUM)
+    report("feedback", f"Rf {R_F / 1e3:.0f} kOhm, L {rppd_length_um(R_F, 1.0):.0f} um at W 1 um; "
+           f"Cf {C_F * 1e15:.0f} fF, side {cmim_side_um(C_F):.1f} um; RfCf {R_F * C_F * 1e9:.1f} ns")
+    report("crossover", f"{beta * GBW_HZ / 1e6:.0f} MHz at beta {beta:.2f}")
+
+    # degenerated PMOS sources, 0.15 V across rppd
+    source = gmid.at_gm_id("pmos", 1.0, 10)
+    w_source = I_SUM / source["id_per_um"]
+    r_degeneration = 0.15 / I_SUM
+    gm_r = 10 * I_SUM * r_degeneration
+    sigma_vt = 4e-3 / math.sqrt(w_source * 1.0)
+    sigma_current = math.hypot(10 * sigma_vt / (1 + gm_r), 0.002 * gm_r / (1 + gm_r))
+    fs_share = sigma_current * I_SUM * R_F / 0.55
+    report("CM source", f"PMOS L 1, gm/ID 10, W {w_source:.1f} um, Rdeg {r_degeneration / 1e3:.2f} kOhm "
+           f"(L {rppd_length_um(r_degeneration, 2.0):.1f} um at W 2 um), gmR {gm_r:.1f}")
+    report("", f"pair sigma {sigma_current * 100:.2f} %, {fs_share * 100:.2f} % of FS")
+    ratio = I_SUM / I_CM_REFERENCE
+    report("CM reference", f"{I_CM_REFERENCE * 1e6:.1f} uA from vbn, ratio {ratio:.1f} "
+           f"(10 and 21 fingers), Rdeg {r_degeneration * ratio / 1e3:.1f} kOhm")
+
+if __name__ == "__main__":
+    main()

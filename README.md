@@ -1,0 +1,48 @@
+# Lavix
+
+Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filter accelerator. It takes eight differential input currents and nine differential weight voltages and gives a differential output voltage proportional to their dot product. The ninth weight trims the column's offset. The accelerator powers the column down between bursts, and the column delivers a settled dot product within 300 ns of power-down release. It runs from 1.08 to 1.32 V at 0 to 85 C on sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
+
+```
+ inp1..8, inn1..8 ──► input_mirror ──xp0..8/xn0..8──┐
+ (currents)            (diode pairs)                ▼
+ wp0..8, wn0..8 ────────────────────────────► synapse_array ──sump/sumn──► readout ──► outp, outn
+ (voltages)                                    9 × synapse                 PMOS CM sources,
+                                                                           rppd Rf, cap_cmim Cf,
+ bias_gen (start-up, pd) ──vbn, vbp, vcm, ix0p/ix0n──► all blocks          two-stage OTA + CMFB
+ rtl/sequencer.sv on vddd: clk, rst_n, wake ──► pd (through sg13g2_buf_1), ready
+```
+
+Each synapse is a Gilbert cell. Its weak-inversion NMOS quad splits its tail currents in the ratio of the two input currents, and a degenerated PMOS pair folds the weight voltage into a tail-current difference set by an rppd resistor. The output is therefore a ratio of two rppd resistors times a ratio of two currents, which holds over process and temperature:
+
+    Vout = (Rf / Rs_eff) · Σk xk · ΔVwk + offset
+
+## Results
+
+RESULTS_TABLE
+
+## Setting up and running
+
+The project needs the machine's ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Python packages are in `requirements.txt`.
+
+Run the main job, sixteen bursts of the whole column through power-down at the typical corner, with:
+
+    make
+
+Run the tests, which are what CI runs, with:
+
+    make test
+
+`make test` builds the sizing tables and the sequencer, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One hand-written subcircuit per block, with the reason for each size beside the device |
+| `rtl/` | The sequencer in SystemVerilog |
+| `benches/` | ngspice testbenches; `benches/blocks/` holds the block benches used while designing |
+| `lavix/` | Bench measurements and the stimulus generator |
+| `tools/` | The gm/ID table generator and the block sizing scripts |
+| `tests/` | Python tests, test vectors made by the project (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
+| `doc/` | Design review, design notes |
