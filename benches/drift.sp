@@ -77,6 +77,7 @@ end
 if trim < -1
   let trim = -1
 end
+set trim_w0 = "$&trim"
 let wp = 0.3 + 0.1 * trim
 let wn = 0.3 - 0.1 * trim
 alter @Vwp0[dc] = $&wp
@@ -131,7 +132,7 @@ end
 let offset = ($off_untrimmed) / fs * 100
 if $started = 1
   echo "fullscale_v = $&fs"
-  echo "trim_w0 = $&trim"
+  echo "trim_w0 = $trim_w0"
   echo "offset_pct = $&offset"
   echo "drift_cold_pct = $&drift_cold"
   echo "drift_hot_pct = $&drift_hot"

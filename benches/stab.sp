@@ -1,4 +1,8 @@
 Readout loop gain by Tian's method
+.include spice/bias_gen.spice
+.include spice/input_mirror.spice
+.include spice/synapse.spice
+.include spice/synapse_array.spice
 .include spice/ota.spice
 .include spice/readout.spice
 .option method=gear reltol=1e-4
@@ -6,25 +10,62 @@ Readout loop gain by Tian's method
 * supplies
 VDD vdd 0 {vdd}
 VPD pd 0 0
-VCM vcm 0 {vdd/2}
 
-* unit bias diodes from 1 uA bench sources
-XDN vbn vbn 0 0 sg13_lv_nmos w=1u l=1u
-IBN vdd vbn 1u
-XDP vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-IBP vbp 0 1u
-
-* Temporary stand-in for the synapse array until it exists: 0.5 pF of
-* cap_cmim and a 25.2 uA bench sink on each summing node.
-XCSP sump 0 cap_cmim w=18.2u l=18.2u
-XCSN sumn 0 cap_cmim w=18.2u l=18.2u
-ISP sump 0 25.2u
-ISN sumn 0 25.2u
+* the column's own blocks, wired as in the column
+Xbias vdd 0 pd vbn vbp vcm ix0p ix0n bias_gen
+Xmirror vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8
++ inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 ix0p ix0n
++ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
++ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
+Xarray vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
++ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
++ wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
++ wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 sump sumn vbn vbp 0 sumr synapse_array
 
 * readout with its output stage drains brought out, and the output load
-XDUT vdd 0 pd sump sumn outp outn drivep driven vbn vbp vcm readout_core
+XDUT vdd 0 pd sump sumn outp outn drivep driven vbn vbp vcm sumr readout_core
 XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
+
+* inputs at x = 0 from the bench's source impedance
+.subckt pin node
+I0 0 node 10u
+R0 node 0 10meg
+C0 node 0 50f
+.ends pin
+XIP1 inp1 pin
+XIN1 inn1 pin
+XIP2 inp2 pin
+XIN2 inn2 pin
+XIP3 inp3 pin
+XIN3 inn3 pin
+XIP4 inp4 pin
+XIN4 inn4 pin
+XIP5 inp5 pin
+XIN5 inn5 pin
+XIP6 inp6 pin
+XIN6 inn6 pin
+XIP7 inp7 pin
+XIN7 inn7 pin
+XIP8 inp8 pin
+XIN8 inn8 pin
+
+* every weight at full scale through 10 kOhm
+.subckt weight wp wn
+VP wps 0 0.4
+RP wps wp 10k
+VN wns 0 0.2
+RN wns wn 10k
+.ends weight
+XW0 wp0 wn0 weight
+XW1 wp1 wn1 weight
+XW2 wp2 wn2 weight
+XW3 wp3 wn3 weight
+XW4 wp4 wn4 weight
+XW5 wp5 wn5 weight
+XW6 wp6 wn6 weight
+XW7 wp7 wn7 weight
+XW8 wp8 wn8 weight
 
 * Probes between the drains and the outputs. Both the differential loop
 * (through Rf) and the CMFB loop (through the sense resistors) pass here,
@@ -39,13 +80,22 @@ IPN 0 driven dc 0 ac 0 180
 IPNC 0 driven dc 0 ac 0
 
 .control
-save v(drivep) v(driven) i(vpp) i(vpn) v(outp) v(outn) v(sump) v(xdut.xa.tail) v(vcm)
+save v(drivep) v(driven) i(vpp) i(vpn) v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vdd) v(vbn) v(vbp) v(xdut.xa.tail)
 
-* check that the bias has started
-let bias_ok = 0
+* check that the bias has started and the readout sits at its operating point
 op
-let bias_ok = (v(xdut.xa.tail) gt 0.05) and (abs(v(outp) - v(vcm)) lt 0.1) and (abs(v(sump) - v(vcm)) lt 0.2)
+let bias_ok = (v(vbn) gt 0.15) and (v(vbp) lt v(vdd) - 0.3) and (v(xdut.xa.tail) gt 0.05)
+let out_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let sum_cm_mv = 1000 * ((v(sump) + v(sumn)) / 2 - v(vcm))
+let out_diff_mv = 1000 * (v(outp) - v(outn))
+echo "out_cm_offset_mv = $&out_cm_mv"
+echo "sum_cm_offset_mv = $&sum_cm_mv"
+echo "out_diff_mv = $&out_diff_mv"
 if bias_ok eq 0
+  echo "stab: the bias has not started"
+  quit 1
+end
+if (abs(out_cm_mv) gt 100) or (abs(sum_cm_mv) gt 200)
   echo "stab: readout not at its operating point"
   quit 1
 end

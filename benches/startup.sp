@@ -3,13 +3,13 @@ Lavix bias generator start-up
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * column load on one bias generator
-* 150 NMOS and 120 PMOS consumer units with their drains at idn and idp, wires,
+* 200 NMOS and 150 PMOS consumer units with their drains at idn and idp, wires,
 * the CMFB gates on vcm and the bias synapse's input diodes. The PMOS units
 * draw from a copy of the supply, so the source on vdd carries the block alone.
 .subckt bias_loads vdd vbn vbp vcm ix0p ix0n idn idp
-XLN idn vbn 0 0 sg13_lv_nmos w=1u l=1u m=150
+XLN idn vbn 0 0 sg13_lv_nmos w=1u l=1u m=200
 Eload vddl 0 vdd 0 1
-XLP idp vbp vddl vddl sg13_lv_pmos w=2u l=1u m=120
+XLP idp vbp vddl vddl sg13_lv_pmos w=2u l=1u m=150
 XWN vbn 0 cparasitic c=200f
 XWP vbp 0 cparasitic c=200f
 XWC vcm 0 cparasitic c=100f
@@ -23,8 +23,8 @@ Xref vddr 0 0 vbnr vbpr vcmr x0pr x0nr bias_gen
 Xlr vddr vbnr vbpr vcmr x0pr x0nr idnr idpr bias_loads
 Enr idnr 0 vddr 0 0.5
 Epr idpr 0 vddr 0 0.5
-.nodeset v(xref.coren)=0.3 v(xref.corep)={vdd-0.45} v(vbnr)=0.3 v(vbpr)={vdd-0.45}
-+ v(xref.kick)=0 v(xref.src)=0.065 v(vcmr)={vdd/2}
+.nodeset v(xref.coren)=0.23 v(xref.corep)={vdd-0.43} v(vbnr)=0.3 v(vbpr)={vdd-0.45}
++ v(xref.kick)=0 v(xref.pk)=0 v(xref.src)=0.06 v(vcmr)={vdd/2} v(xref.casn)=0.6 v(xref.casb)=0.7
 
 * case a: supply ramp of 10 ns from 1 us, pd low
 Vda vdda 0 pwl(0 0 1u 0 1.01u {vdd})
@@ -62,8 +62,8 @@ let n_ref = -i(enr)
 let p_ref = i(epr)
 let kick_ref = v(xref.kick)
 let kick_limit = 0.1 * v(vddr)
-let unit_n = n_ref / 150
-let unit_p = p_ref / 120
+let unit_n = n_ref / 200
+let unit_p = p_ref / 150
 let x0p = @n.xlr.xdp.nsg13_lv_nmos[ids]
 let x0n = @n.xlr.xdn.nsg13_lv_nmos[ids]
 let i_block = -i(vdr)
@@ -80,7 +80,7 @@ if core_ref < 0.03 | unit_n < 0.2u | unit_p < 0.2u
   echo "startup: reference is not at its intended state"
   let ok = 0
 end
-if kick_ref > kick_limit
+if kick_ref > kick_limit | v(xref.pk) > kick_limit
   echo "startup: start-up device still driven in the reference"
   let ok = 0
 end
@@ -91,9 +91,9 @@ set p_ref = $&p_ref
 set ok_ref = $&ok
 
 * run the three cases
-save v(xa.src) i(ena) i(epa) @n.xa.xms.nsg13_lv_nmos[ids] @n.xa.xmkl.nsg13_lv_pmos[ids]
-save v(xb.src) i(enb) i(epb) @n.xb.xms.nsg13_lv_nmos[ids] @n.xb.xmkl.nsg13_lv_pmos[ids]
-save v(xc.src) i(enc) i(epc) @n.xc.xms.nsg13_lv_nmos[ids] @n.xc.xmkl.nsg13_lv_pmos[ids]
+save v(xa.src) i(ena) i(epa) @n.xa.xsk.nsg13_lv_nmos[ids] @n.xa.xskl.nsg13_lv_pmos[ids]
+save v(xb.src) i(enb) i(epb) @n.xb.xsk.nsg13_lv_nmos[ids] @n.xb.xskl.nsg13_lv_pmos[ids]
+save v(xc.src) i(enc) i(epc) @n.xc.xsk.nsg13_lv_nmos[ids] @n.xc.xskl.nsg13_lv_pmos[ids]
 save v(vbnc) v(vbpc) v(vcmc) i(vdc)
 tran 0.1n 102u 0 20n
 let core_ref = $core_ref
@@ -116,8 +116,8 @@ let sa = 1e30
 meas tran ca find v(xa.src) at=$&t_end_a
 meas tran na find i(ena) at=$&t_end_a
 meas tran pa find i(epa) at=$&t_end_a
-meas tran ka find @n.xa.xms.nsg13_lv_nmos[ids] at=$&t_end_a
-meas tran sa find @n.xa.xmkl.nsg13_lv_pmos[ids] at=$&t_end_a
+meas tran ka find @n.xa.xsk.nsg13_lv_nmos[ids] at=$&t_end_a
+meas tran sa find @n.xa.xskl.nsg13_lv_pmos[ids] at=$&t_end_a
 let cb = 1e30
 let nb = 1e30
 let pb = 1e30
@@ -126,8 +126,8 @@ let sb = 1e30
 meas tran cb find v(xb.src) at=$&t_end_b
 meas tran nb find i(enb) at=$&t_end_b
 meas tran pb find i(epb) at=$&t_end_b
-meas tran kb find @n.xb.xms.nsg13_lv_nmos[ids] at=$&t_end_b
-meas tran sb find @n.xb.xmkl.nsg13_lv_pmos[ids] at=$&t_end_b
+meas tran kb find @n.xb.xsk.nsg13_lv_nmos[ids] at=$&t_end_b
+meas tran sb find @n.xb.xskl.nsg13_lv_pmos[ids] at=$&t_end_b
 let cc = 1e30
 let nc = 1e30
 let pc = 1e30
@@ -136,8 +136,8 @@ let sc = 1e30
 meas tran cc find v(xc.src) at=$&t_end_c
 meas tran nc find i(enc) at=$&t_end_c
 meas tran pc find i(epc) at=$&t_end_c
-meas tran kc find @n.xc.xms.nsg13_lv_nmos[ids] at=$&t_end_c
-meas tran sc find @n.xc.xmkl.nsg13_lv_pmos[ids] at=$&t_end_c
+meas tran kc find @n.xc.xsk.nsg13_lv_nmos[ids] at=$&t_end_c
+meas tran sc find @n.xc.xskl.nsg13_lv_pmos[ids] at=$&t_end_c
 
 * check that every case was measured
 if ca > 1e29 | na > 1e29 | pa > 1e29 | ka > 1e29 | sa > 1e29
@@ -170,13 +170,14 @@ let ratio_b = minimum(ratios[3,5])
 let ratio_c = minimum(ratios[6,8])
 echo "startup: least ratio, case a $&ratio_a, case b $&ratio_b, case c $&ratio_c"
 
-* take the largest start-up branch current, as a share of the core current
-* The kick branch is XMS, which feeds the core. The sense branch through
-* XMKL only drives the gate of XMS and is printed beside it.
+* take the largest start-up current, as a share of the core current
+* XSK carries both kick devices, and XSKL feeds the weak pull-up XMKL, whose
+* current leaves through XMKN and through the gate of its long channel. Both
+* count.
 let kicks = vector(3)
-let kicks[0] = 100 * abs(ka) / abs(icore_ref * ca / core_ref)
-let kicks[1] = 100 * abs(kb) / abs(icore_ref * cb / core_ref)
-let kicks[2] = 100 * abs(kc) / abs(icore_ref * cc / core_ref)
+let kicks[0] = 100 * (abs(ka) + abs(sa)) / abs(icore_ref * ca / core_ref)
+let kicks[1] = 100 * (abs(kb) + abs(sb)) / abs(icore_ref * cb / core_ref)
+let kicks[2] = 100 * (abs(kc) + abs(sc)) / abs(icore_ref * cc / core_ref)
 let kick = maximum(kicks)
 let senses = vector(3)
 let senses[0] = 100 * abs(sa) / abs(icore_ref * ca / core_ref)

@@ -57,3 +57,13 @@ Bias spread and common-mode balance over corners
 ------------------------------------------------
 
 In the first whole-column runs the full scale at 1.08 V was 0.440 V at slow_cold and 0.341 V at fast_hot, the dot-product error 2.3% and 2.2%, and at fast_hot the summing nodes sat at 0.72 to 0.80 V against a vcm of 0.54 V (``dot``). The constant-gm core ran in moderate inversion, so its units went as 1/(mu Cox R²), 0.57 to 0.64 of typical at slow_cold and 1.54 to 1.70 at fast_hot, while the weight stage's signal current is set by an rppd resistor alone. At slow_cold the weight tails barely exceeded the signal current and the quad's tails nearly starved. PMOS and NMOS units also tracked differently, so the common-mode sources no longer matched what the synapses took, and the excess lifted the summing nodes through Rf.
+
+Short switch at the source of a weak-inversion mirror
+------------------------------------------------------
+
+A 0.6u/0.13u PMOS switch at the source of the readout's weight-tail copy cut its current by about a quarter (5.3 uA instead of 7.1 uA), because the units run near weak inversion and a few millivolts at the source matter. Power-down switches of unit mirrors now sit at the drain.
+
+Replica drain voltage moved the wrong way over corners
+------------------------------------------------------
+
+A replica of one synapse's draw (a sink copy less a weight-tail copy) set the common-mode sources, but its sink copy's drain sat at 0.195 V at slow_cold, where the synapses' sinks sat at 0.28 V, and at 0.29 V at fast_hot against 0.20 V. The NMOS units change about 1% per 10 mV of drain voltage and the replica multiplies any error by nine, so the summing nodes moved by −236 and +160 mV. Holding the copy's drain at 0.25 V with a cascode left +137 mV at fast_hot, because the synapses' own sink drains follow the input diodes' source node (a fixed 20 uA times an rppd resistor) from 0.20 to 0.28 V over corners, which nothing derived from the bias can copy.

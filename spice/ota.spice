@@ -29,8 +29,8 @@ XMT tail nb st vss sg13_lv_nmos w=19.2u l=0.5u ng=8 $ gm/ID 14, 80 uA
 XST st pdb vss vss sg13_lv_nmos w=2.2u l=0.13u $ switch
 
 * first-stage loads, twice the CMFB diode
-XM3 gp ca vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 $ gm/ID 12, 40 uA
-XM4 gn ca vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 $ gm/ID 12, 40 uA
+XM3 gp ca vdd vdd sg13_lv_pmos w=23.5u l=0.5u ng=8 $ gm/ID 12, 40 uA at 0.16 V more drop than the diode
+XM4 gn ca vdd vdd sg13_lv_pmos w=23.5u l=0.5u ng=8 $ gm/ID 12, 40 uA at 0.16 V more drop than the diode
 
 * hold the second stage off in power-down
 XMUP gp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -59,8 +59,8 @@ XCSN outn cms cap_cmim w=4.5u l=4.5u $ 30 fF
 * CMFB amplifier
 * The pair is degenerated, so it can turn the loads fully off at low
 * outputs without raising the common-mode loop gain.
-XMCA ca cms sa vss sg13_lv_nmos w=7.2u l=0.5u       $ gm/ID 16, 20 uA
-XMCB cb vcm sb vss sg13_lv_nmos w=7.2u l=0.5u       $ gm/ID 16, 20 uA
+XMCA ca cms sa vss sg13_lv_nmos w=15u l=0.5u        $ gm/ID 20, the input pair's density
+XMCB cb vcm sb vss sg13_lv_nmos w=15u l=0.5u        $ gm/ID 20, the input pair's density
 XRCD sa sb vss rppd w=0.5u l=48u b=0                $ 25 kOhm, gm R/2 near 4
 XMPA ca ca vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4   $ gm/ID 12, 20 uA
 XMPB cb cb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4   $ gm/ID 12, 20 uA

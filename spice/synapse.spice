@@ -3,25 +3,36 @@
 .subckt synapse vdd xp xn wp wn sump sumn vbn vbp vss
 
 * input quad, tails ta and tb
-XM1 sump xp ta vss sg13_lv_nmos w=40u l=0.5u ng=4   ; IC 0.05 at 3.7 uA
-XM2 sumn xn ta vss sg13_lv_nmos w=40u l=0.5u ng=4   ; IC 0.05 at 3.7 uA
-XM3 sump xn tb vss sg13_lv_nmos w=40u l=0.5u ng=4   ; IC 0.05 at 3.7 uA
-XM4 sumn xp tb vss sg13_lv_nmos w=40u l=0.5u ng=4   ; IC 0.05 at 3.7 uA
+XM1 sump xp ta vss sg13_lv_nmos w=40u l=0.5u ng=4    ; IC 0.044 at 4 uA
+XM2 sumn xn ta vss sg13_lv_nmos w=40u l=0.5u ng=4    ; IC 0.044 at 4 uA
+XM3 sump xn tb vss sg13_lv_nmos w=40u l=0.5u ng=4    ; IC 0.044 at 4 uA
+XM4 sumn xp tb vss sg13_lv_nmos w=40u l=0.5u ng=4    ; IC 0.044 at 4 uA
 
 * tail sinks
-XM5 ta vbn vss vss sg13_lv_nmos w=5.8u l=1u ng=6    ; unit-width fingers, 5.8 uA
-XM6 tb vbn vss vss sg13_lv_nmos w=5.8u l=1u ng=6    ; unit-width fingers, 5.8 uA
+XM5 ba vbn vss vss sg13_lv_nmos w=9u l=1u ng=9       ; unit-width fingers, 9 uA
+XM6 bb vbn vss vss sg13_lv_nmos w=9u l=1u ng=9       ; unit-width fingers, 9 uA
+
+* sink cascodes
+* Each cascode is split between the two input gates, like a quad pair, so the
+* sink drains follow the tail nodes' common level and not the input ratio.
+* Without them the unit sinks' low output resistance bends the weight transfer.
+XM11 ta xp ba vss sg13_lv_nmos w=16u l=1u ng=4      ; gm/ID 24, 4.5 uA
+XM12 ta xn ba vss sg13_lv_nmos w=16u l=1u ng=4      ; gm/ID 24, 4.5 uA
+XM13 tb xp bb vss sg13_lv_nmos w=16u l=1u ng=4      ; gm/ID 24, 4.5 uA
+XM14 tb xn bb vss sg13_lv_nmos w=16u l=1u ng=4      ; gm/ID 24, 4.5 uA
 
 * weight tails
-XM7 sa vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=3      ; unit-width fingers, 3 uA
-XM8 sb vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=3      ; unit-width fingers, 3 uA
+XM7 sa vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6      ; unit-width fingers, 6 uA
+XM8 sb vbp vdd vdd sg13_lv_pmos w=12u l=1u ng=6      ; unit-width fingers, 6 uA
 
-* weight pair, n-well at the middle of Rs
-XM9 ta wn sa sc sg13_lv_pmos w=16u l=1u ng=2        ; gm/ID 20 at 3 uA
-XM10 tb wp sb sc sg13_lv_pmos w=16u l=1u ng=2       ; gm/ID 20 at 3 uA
+* weight pair
+* The n-well sits on vdd. Its body effect raises the threshold by about 75 mV,
+* which keeps the pair saturated when its drain rises on the starved tail.
+XM9 ta wn sa vdd sg13_lv_pmos w=64u l=1u ng=4        ; gm/ID 24 at 6 uA
+XM10 tb wp sb vdd sg13_lv_pmos w=64u l=1u ng=4       ; gm/ID 24 at 6 uA
 
 * degeneration in two matched halves
-XR1 sa sc vss rppd w=0.5u l=56u b=0                 ; Rs/2 for 2.15 uA out
-XR2 sc sb vss rppd w=0.5u l=56u b=0                 ; Rs/2 for 2.15 uA out
+XR1 sa sc vss rppd w=0.5u l=71u b=0                  ; Rs/2 for 2.45 uA out
+XR2 sc sb vss rppd w=0.5u l=71u b=0                  ; Rs/2 for 2.45 uA out
 
 .ends synapse

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sizing tables for sg13_lv MOS
 
-Writes build/tables/{nmos,pmos}.csv: one row per length and gate bias, with
+Writes build/tables/KIND_CORNER_TEMPC.csv: one row per length and gate bias, with
 current density, gm/ID, intrinsic gain, fT and the capacitances per width that
 the delay estimates need. The tables come from ngspice on the kit's models.
 """

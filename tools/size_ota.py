@@ -18,14 +18,25 @@ C_SUM = 0.5e-12
 R_F = 32e3
 C_F = 0.15e-12
 GBW_HZ = 400e6
-I_SUM = 25.2e-6
+I_SUM = 27e-6
+FS_V = 0.6
+
+# one synapse's draw, in bias units of 1 uA
+SINK_UNITS = 9
+WEIGHT_TAIL_UNITS = 6
+SOURCE_RATIO = 9
+
+# input diodes of the input mirror, copied by the cascode bias
+INPUT_DIODE_DENSITY = 10e-6 / 80
+INPUT_SOURCE_DROP = 0.29
+CASCODE_BIAS = 2e-6
+SINK_CASCODE_DENSITY = 9e-6 / 32
 
 # currents, from the budget
 I_TAIL = 80e-6
 I_SECOND = 100e-6
 I_CMFB = 40e-6
 I_LOCAL = 10e-6
-I_CM_REFERENCE = 12e-6
 HELPER_SHARE = 1 / 8
 
 # the sinks' drains sit at vcm, well above the diode's, for about 10 % more current
@@ -93,10 +104,15 @@ def main():
     w_diode = I_CMFB / 2 / load["id_per_um"]
     report("cmfb diode", f"PMOS L 0.5, gm/ID 12, {I_CMFB / 2 * 1e6:.0f} uA, W {w_diode:.1f} um")
     report("load", f"PMOS L 0.5, twice the diode, W {2 * w_diode:.1f} um")
-    gm_cmfb = 16 * I_CMFB / 2
+    # the CMFB pair runs at the input pair's density, so its tails' drains sit
+    # at the main tail's level and the three tails keep their 1:4 ratio
+    w_cmfb = I_CMFB / 2 / i_pair * w_pair
+    gm_cmfb = 20 * I_CMFB / 2
     r_cmfb = 25e3
-    report("cmfb pair", f"L 0.5, gm/ID 16, W {I_CMFB / 2 / cmfb_pair['id_per_um']:.1f} um, "
+    report("cmfb pair", f"L 0.5, gm/ID 20, W {w_cmfb:.1f} um, "
            f"R {r_cmfb / 1e3:.0f} kOhm between sources, gm R/2 {gm_cmfb * r_cmfb / 2:.1f}")
+    # the loads sit about 0.16 V lower than the diode, for 2 % more current
+    report("", "loads drawn 2 % narrower than twice the diode for the drop across them")
 
     print("sizing the readout")
     beta = C_F / (C_F + C_SUM)
@@ -104,20 +120,38 @@ def main():
            f"Cf {C_F * 1e15:.0f} fF, side {cmim_side_um(C_F):.1f} um; RfCf {R_F * C_F * 1e9:.1f} ns")
     report("crossover", f"{beta * GBW_HZ / 1e6:.0f} MHz at beta {beta:.2f}")
 
-    # degenerated PMOS sources, 0.15 V across rppd
-    source = gmid.at_gm_id("pmos", 1.0, 10)
-    w_source = I_SUM / source["id_per_um"]
+    # degenerated PMOS sources, 0.15 V across rppd, unit fingers of 1 uA
+    source = gmid.at_gm_id("pmos", 1.0, 8.3)
+    finger = 1e-6 / source["id_per_um"]
+    fingers = round(I_SUM / 1e-6)
+    w_source = fingers * finger
     r_degeneration = 0.15 / I_SUM
-    gm_r = 10 * I_SUM * r_degeneration
+    gm_r = 8.3 * I_SUM * r_degeneration
     sigma_vt = 4e-3 / math.sqrt(w_source * 1.0)
-    sigma_current = math.hypot(10 * sigma_vt / (1 + gm_r), 0.002 * gm_r / (1 + gm_r))
-    fs_share = sigma_current * I_SUM * R_F / 0.55
-    report("CM source", f"PMOS L 1, gm/ID 10, W {w_source:.1f} um, Rdeg {r_degeneration / 1e3:.2f} kOhm "
-           f"(L {rppd_length_um(r_degeneration, 2.0):.1f} um at W 2 um), gmR {gm_r:.1f}")
+    sigma_current = math.hypot(8.3 * sigma_vt / (1 + gm_r), 0.002 * gm_r / (1 + gm_r))
+    fs_share = sigma_current * I_SUM * R_F / FS_V
+    report("CM source", f"PMOS L 1, gm/ID 8.3, {fingers} fingers of {finger:.2f} um, "
+           f"Rdeg {r_degeneration / 1e3:.2f} kOhm (L {rppd_length_um(r_degeneration, 1.0):.1f} um at W 1 um), "
+           f"gmR {gm_r:.2f}")
     report("", f"pair sigma {sigma_current * 100:.2f} %, {fs_share * 100:.2f} % of FS")
-    ratio = I_SUM / I_CM_REFERENCE
-    report("CM reference", f"{I_CM_REFERENCE * 1e6:.1f} uA from vbn, ratio {ratio:.1f} "
-           f"(10 and 21 fingers), Rdeg {r_degeneration * ratio / 1e3:.1f} kOhm")
+
+    # replica of one synapse: the diode takes sink less weight tail
+    i_diode = (SINK_UNITS - WEIGHT_TAIL_UNITS) * 1e-6
+    diode_fingers = round(i_diode / 1e-6)
+    c_pcm = (2 * fingers + diode_fingers) * finger * source["cgg_per_um"]
+    gm_diode = 8.3 * i_diode / (1 + gm_r)
+    report("replica", f"{SINK_UNITS} NMOS and {WEIGHT_TAIL_UNITS} PMOS units, diode {i_diode * 1e6:.0f} uA "
+           f"in {diode_fingers} fingers, ratio {SOURCE_RATIO}, Rdeg {r_degeneration * SOURCE_RATIO / 1e3:.1f} kOhm")
+    report("", f"pcm carries {c_pcm * 1e15:.0f} fF, time constant {c_pcm / gm_diode * 1e9:.0f} ns")
+
+    # cascode bias copies the input diodes' gate and source levels
+    w_bias = CASCODE_BIAS / INPUT_DIODE_DENSITY
+    r_bias = INPUT_SOURCE_DROP / CASCODE_BIAS
+    w_cascode = i_diode / SINK_CASCODE_DENSITY
+    report("cascode bias", f"NMOS diode L 0.5, W {w_bias:.0f} um over {r_bias / 1e3:.0f} kOhm "
+           f"(L {rppd_length_um(r_bias, 0.5):.0f} um at W 0.5 um)")
+    report("cascode", f"NMOS L 1, W {w_cascode:.1f} um at the synapse cascodes' density")
+
 
 if __name__ == "__main__":
     main()

@@ -12,14 +12,15 @@ UT = 0.02585
 VDD_MIN = 1.08
 
 # interface currents
-SINK = 5.8e-6
-WEIGHT_TAIL = 3.0e-6
+SINK = 9e-6
+WEIGHT_TAIL = 6e-6
 X_FULL = 0.6
-OUT_FULL = 2.15e-6
+OUT_FULL = 2.45e-6
 DELTA_VW = 0.2
 PIN_MIN, PIN_MID, PIN_MAX = 4e-6, 10e-6, 16e-6
 BENCH_PIN_CAP = 50e-15
-TAIL_NODE = 0.2
+# mirror source level, raised from 0.2 V to make room for the sink cascodes
+SOURCE_NODE = 0.29
 
 QUAD_L = 0.5
 IC_MAX = 0.1
@@ -27,11 +28,14 @@ IC_QUAD = 0.05
 # diode to quad width, from the grid fit of syn_grid (input error 0.08% at 2)
 DIODE_RATIO = 2
 PAIR_L = 1.0
-PAIR_GM_ID = 20.0
+PAIR_GM_ID = 24.0
+CASCODE_L = 1.0
+CASCODE_GM_ID = 24.0
+CASCODE_FINGER = 4.0
 RPPD_SHEET = 260.0
 RPPD_W = 0.5
-# half of Rs as drawn, set in syn_grid for 2.15 uA at x = 0.6 and w = 1
-RS_HALF_L = 56.0
+# half of Rs as drawn, set in syn_grid for 2.45 uA at x = 0.6 and w = 1
+RS_HALF_L = 71.0
 
 
 def gm_id_max(kind, l_um):
@@ -62,9 +66,19 @@ def main():
     print(f"weight pair: modulation {i_r / WEIGHT_TAIL:.2f}, Rs_eff {rs_eff / 1e3:.1f} kohm")
     print(f"  PMOS pair L {PAIR_L} um, gm/ID {PAIR_GM_ID}, W {pair_w:.1f} um, Vsg {pair_row['vgs']:.3f} V")
     print(f"  Rs first cut {rs / 1e3:.1f} kohm, rppd w {RPPD_W} um l {rs / RPPD_SHEET * RPPD_W:.0f} um")
-    # The pair swings 60% of its tail, so its large-signal 2/gm is about twice
-    # the small-signal value and Rs ends lower than the first cut.
+    # Rs as drawn comes from syn_grid, 12% below the first cut, which only
+    # starts that search.
     print(f"  Rs as drawn {2 * RS_HALF_L * RPPD_SHEET / RPPD_W / 1e3:.1f} kohm, two halves of l {RS_HALF_L:.0f} um")
+    # The pair's n-well on vdd lifts its threshold, so its drain stays
+    # saturated when the starved tail node rises.
+    print(f"  quad tails at full weight {(SINK - WEIGHT_TAIL - i_r) * 1e6:.2f} and {(SINK - WEIGHT_TAIL + i_r) * 1e6:.2f} uA")
+
+    # sink cascodes, each split in two halves on xp and xn
+    half = SINK / 2
+    cascode_row = gmid.at_gm_id("nmos", CASCODE_L, CASCODE_GM_ID)
+    cascode_w = math.ceil(half / cascode_row["id_per_um"] / CASCODE_FINGER) * CASCODE_FINGER
+    print(f"sink cascode: two halves of {half * 1e6:.1f} uA, L {CASCODE_L} um, gm/ID {CASCODE_GM_ID}, "
+          f"W {cascode_w:.0f} um in {cascode_w / CASCODE_FINGER:.0f} fingers, Vgs {cascode_row['vgs']:.3f} V")
 
     # quad
     tail_max = SINK - WEIGHT_TAIL + i_r
@@ -80,11 +94,15 @@ def main():
     diode_w = DIODE_RATIO * quad_w
     diode_ic = ic_at_density("nmos", QUAD_L, PIN_MAX / diode_w)
     print(f"mirror diode: L {QUAD_L} um, W {diode_w} um, IC {diode_ic:.3f} at {PIN_MAX * 1e6:.0f} uA")
-    print(f"  source resistor {TAIL_NODE / (2 * PIN_MID) / 1e3:.1f} kohm, bias pair {TAIL_NODE / 10e-6 / 1e3:.1f} kohm")
+    source_r = SOURCE_NODE / (2 * PIN_MID)
+    bias_r = SOURCE_NODE / 10e-6
+    print(f"  source resistor {source_r / 1e3:.1f} kohm (rppd w 1 um l {source_r / RPPD_SHEET:.0f} um), "
+          f"bias pair {bias_r / 1e3:.1f} kohm less its switch")
 
     # input node time constant at the smallest pin current
     weak_row = gmid.at_gm_id("nmos", QUAD_L, quad_gm_id)
-    cap = (2 * quad_w + diode_w) * weak_row["cgg_per_um"] + BENCH_PIN_CAP
+    cascode_gates = 2 * cascode_w * cascode_row["cgg_per_um"]
+    cap = (2 * quad_w + diode_w) * weak_row["cgg_per_um"] + cascode_gates + BENCH_PIN_CAP
     tau = cap / (PIN_MIN * gm_id_max("nmos", QUAD_L))
     print(f"input node: {cap * 1e15:.0f} fF, tau {tau * 1e9:.2f} ns at {PIN_MIN * 1e6:.0f} uA (limit 4 ns)")
 

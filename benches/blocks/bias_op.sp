@@ -7,14 +7,20 @@ Xdut vdd 0 pd vbn vbp vcm ix0p ix0n bias_gen
 Vx0p ix0p 0 0.7
 Vx0n ix0n 0 0.7
 
-* one consumer unit of each kind, drains at vdd/2
+* consumer units, drains at the diode voltages
 XUN dn vbn 0 0 sg13_lv_nmos w=1u l=1u
 XUP dp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-Vdn dn 0 {vdd/2}
-Vdp dp 0 {vdd/2}
+Edn dn 0 vbn 0 1
+Edp dp 0 vbp 0 1
 
-.nodeset v(xdut.coren)=0.3 v(xdut.corep)={vdd-0.45} v(vbn)=0.3 v(vbp)={vdd-0.45}
-+ v(xdut.kick)=0 v(xdut.src)=0.065
+* consumer units, drains where the synapse sinks and the readout sources sit
+XTN tn vbn 0 0 sg13_lv_nmos w=1u l=1u
+XTP tp vbp vdd vdd sg13_lv_pmos w=2u l=1u
+Vtn tn 0 0.2
+Vtp tp 0 {vdd/2}
+
+.nodeset v(xdut.coren)=0.3 v(xdut.corep)={vdd-0.45} v(vbn)=0.33 v(vbp)={vdd-0.5}
++ v(xdut.kick)=0 v(xdut.pk)=0 v(xdut.src)=0.055 v(xdut.casn)=0.65 v(xdut.casb)=0.72
 
 .control
 * solve at the started state, pins at the top of their range
@@ -24,12 +30,20 @@ if src < 0.03
   echo "bias_op: the core did not start"
   quit
 end
-let unit_n_ua = -i(vdn) * 1e6
-let unit_p_ua = i(vdp) * 1e6
+let core_ua = @n.xdut.xm2.nsg13_lv_nmos[ids] * 1e6
+let unit_n_ua = -i(edn) * 1e6
+let unit_p_ua = i(edp) * 1e6
+let pn_ratio = unit_p_ua / unit_n_ua
+let sink_ua = -i(vtn) * 1e6
+let source_ua = i(vtp) * 1e6
 let vcm_error_mv = (v(vcm) - v(vdd) / 2) * 1e3
-let block_ua = -i(vdd) * 1e6 - unit_p_ua
+let block_ua = -i(vdd) * 1e6 - unit_p_ua - source_ua - (i(vx0p) + i(vx0n)) * 1e6
+echo "core_ua = $&core_ua"
 echo "unit_n_ua = $&unit_n_ua"
 echo "unit_p_ua = $&unit_p_ua"
+echo "pn_ratio = $&pn_ratio"
+echo "sink_ua = $&sink_ua"
+echo "source_ua = $&source_ua"
 echo "vcm_error_mv = $&vcm_error_mv"
 echo "block_ua = $&block_ua"
 set x0p_high = $&i(vx0p)

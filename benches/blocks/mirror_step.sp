@@ -1,5 +1,6 @@
 Input node step at the smallest current
 
+.include spice/bias_gen.spice
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
@@ -7,13 +8,9 @@ Input node step at the smallest current
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 
-* bias from unit diodes
-Ibn vdd vbn 1u
-XMbn vbn vbn 0 0 sg13_lv_nmos w=1u l=1u
-Ibp vbp 0 1u
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=2u l=1u
-Ix0p vdd ix0p 8u
-Ix0n vdd ix0n 2u
+* bias generator, awake
+Xbias vdd 0 pd vbn vbp vcm ix0p ix0n bias_gen
+.nodeset v(vbn)=0.3 v(vbp)={vdd-0.45} v(xbias.kick)=0
 
 * Step input 1 from x = +1 to -1 with a 1 ns edge, so xp1 ends at 4 uA.
 Iinp1 0 inp1 pwl(0 16u 200n 16u 201n 4u)
@@ -69,11 +66,12 @@ Cinn8 inn8 0 50f
 Vwc wc 0 0.3
 Vsump sump 0 {vdd/2}
 Vsumn sumn 0 {vdd/2}
+Vsumr sumr 0 {vdd/2}
 
 XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
 + ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 synapse_array
++ wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
 
 .option method=gear reltol=1e-4
 .tran 0.05n 300n

@@ -1,24 +1,17 @@
 Bias pair wake-up after power-down
 
+.include spice/bias_gen.spice
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 
-.param trel=20n tbias=120n tramp=20n
+.param trel=20n
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
 
-* Start the bias currents 100 ns after release, the budget's worst case for
-* the bias generator, as a 20 ns ramp ending at tbias.
-* The bias lines come from ten unit diodes at ten times the unit current, so
-* they settle within the 20 ns that the bias generator gives its consumers.
-Ibn vdd vbn pwl(0 0 {tbias-tramp} 0 {tbias} 10u)
-XMbn vbn vbn 0 0 sg13_lv_nmos w=10u l=1u ng=10
-Ibp vbp 0 pwl(0 0 {tbias-tramp} 0 {tbias} 10u)
-XMbp vbp vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=10
-Ix0p vdd ix0p pwl(0 0 {tbias-tramp} 0 {tbias} 8u)
-Ix0n vdd ix0n pwl(0 0 {tbias-tramp} 0 {tbias} 2u)
+* bias generator released with the column
+Xbias vdd 0 pd vbn vbp vcm ix0p ix0n bias_gen
 
 * input pins switch on at release, 10 uA each
 Iinp1 0 inp1 pwl(0 0 {trel} 0 {trel+1n} 10u)
@@ -78,11 +71,12 @@ Vwn0 wn0 0 0.2
 * summing nodes held at vdd/2
 Vsump sump 0 {vdd/2}
 Vsumn sumn 0 {vdd/2}
+Vsumr sumr 0 {vdd/2}
 
 XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
 + ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wp0 wc wc wc wc wc wc wc wc wn0 wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 synapse_array
++ wp0 wc wc wc wc wc wc wc wc wn0 wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
 
 .option method=gear reltol=1e-4
 .tran 0.2n 700n
@@ -93,10 +87,9 @@ run
 let diff = v(xp0) - v(xn0)
 meas tran diff_final avg diff from=600n to=700n
 meas tran xn0_release find v(xn0) at=20n
-meas tran xn0_bias find v(xn0) at=120n
 let err = abs(diff - diff_final) / abs(diff_final)
 let late = (err gt 0.01) * time
-let settle = 1e9 * (vecmax(late) - 120e-9)
+let settle = 1e9 * (vecmax(late) - 20e-9)
 let dmv = 1e3 * diff_final
 echo "x0_diff_mv = $&dmv"
 echo "x0_settle_ns = $&settle"

@@ -16,11 +16,13 @@ VBP vbp vdd 0
 * stand-in for the synapse array, its sinks off with vbn
 XCSP sump 0 cap_cmim w=18.2u l=18.2u
 XCSN sumn 0 cap_cmim w=18.2u l=18.2u
-XKP sump vbn 0 0 sg13_lv_nmos w=25u l=1u ng=25
-XKN sumn vbn 0 0 sg13_lv_nmos w=25u l=1u ng=25
+XKP sump vbn 0 0 sg13_lv_nmos w=27u l=1u ng=27
+XKN sumn vbn 0 0 sg13_lv_nmos w=27u l=1u ng=27
 
 * device under test and its load
-XDUT vddr 0 pd sump sumn outp outn vbn vbp vcm readout
+* stand-in for the array's replica synapse
+XKR sumr vbn 0 0 sg13_lv_nmos w=6u l=1u ng=6
+XDUT vddr 0 pd sump sumn outp outn vbn vbp vcm sumr readout
 XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
 

@@ -22,18 +22,20 @@ IBP vbp 0 PWL(0 0 {trelease} 0 {trelease+1n} 10u)
 SBN vbn 0 hold 0 clamp
 SBP vbp vdd hold 0 clamp
 
-* Stand-in for the synapse array: 0.5 pF and NMOS sinks of 25 uA from vbn,
+* Stand-in for the synapse array: 0.5 pF and NMOS sinks of 27 uA from vbn,
 * which collapse at low drain voltage as the synapses do, and a steady
-* differential current of 8.6 uA (half of full scale) after release.
+* differential current of 9.8 uA (half of full scale) after release.
 XCSP sump 0 cap_cmim w=18.2u l=18.2u
 XCSN sumn 0 cap_cmim w=18.2u l=18.2u
-XKP sump vbn 0 0 sg13_lv_nmos w=25u l=1u ng=25
-XKN sumn vbn 0 0 sg13_lv_nmos w=25u l=1u ng=25
-IDP 0 sump PWL(0 0 {trelease} 0 {trelease+1n} 4.3u)
-IDN sumn 0 PWL(0 0 {trelease} 0 {trelease+1n} 4.3u)
+XKP sump vbn 0 0 sg13_lv_nmos w=27u l=1u ng=27
+XKN sumn vbn 0 0 sg13_lv_nmos w=27u l=1u ng=27
+IDP 0 sump PWL(0 0 {trelease} 0 {trelease+1n} 4.9u)
+IDN sumn 0 PWL(0 0 {trelease} 0 {trelease+1n} 4.9u)
 
 * device under test and its load, outputs held at vinit in power-down
-XDUT vdd 0 pd sump sumn outp outn vbn vbp vcm readout
+* stand-in for the array's replica synapse
+XKR sumr vbn 0 0 sg13_lv_nmos w=6u l=1u ng=6
+XDUT vdd 0 pd sump sumn outp outn vbn vbp vcm sumr readout
 XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
 VINIT init 0 {vinit*vdd}

@@ -1,17 +1,18 @@
 Synapse array and input mirror leakage in power-down
 
+.include spice/bias_gen.spice
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 
-* separate supplies for the two blocks
+* separate supplies for the two blocks and the bias generator
 Vdda vdda 0 {vdd}
 Vddm vddm 0 {vdd}
+Vddb vddb 0 {vdd}
 Vpd pd 0 {vdd}
 
-* bias lines at their power-down rails
-Vbn vbn 0 0
-Vbp vbp 0 {vdd}
+* bias generator in power-down, on its own supply
+Xbias vddb 0 pd vbn vbp vcm ix0p ix0n bias_gen
 
 * input pins off, bench source impedance only
 Rinp1 inp1 0 10meg
@@ -54,11 +55,12 @@ Vwn wn 0 0.2
 * summing nodes left floating
 Rsump sump 0 1g
 Rsumn sumn 0 1g
+Rsumr sumr 0 1g
 
 XIM vddm 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
 + ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
 XSA vdda xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wp wp wp wp wp wp wp wp wp wn wn wn wn wn wn wn wn wn sump sumn vbn vbp 0 synapse_array
++ wp wp wp wp wp wp wp wp wp wn wn wn wn wn wn wn wn wn sump sumn vbn vbp 0 sumr synapse_array
 
 .option method=gear reltol=1e-4
 .tran 10n 2u
