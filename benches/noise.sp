@@ -10,7 +10,7 @@ Lavix output noise from .noise
 .include benches/fixture.inc
 
 * inputs at x = 0, weights at full scale; the control section moves them
-Iinp1 0 inp1 dc 10u
+Iinp1 0 inp1 dc 10u ac 1
 Iinn1 0 inn1 dc 10u
 Iinp2 0 inp2 dc 10u
 Iinn2 0 inn2 dc 10u
@@ -75,7 +75,7 @@ end
 
 * output noise at full scale, integrated to 10 GHz
 noise v(outp,outn) Iinp1 dec 20 1k 10g
-setplot noise2
+* the integrated noise is the current plot now
 let fs = ($full) - ($null)
 let rms = onoise_total
 let pct = rms / fs * 100

@@ -21,12 +21,12 @@ At slow_cold the start-up device stayed on for 38 ns, because its weak pull-up h
 Zero-current state not stable in simulation
 -------------------------------------------
 
-At leakage currents the core's loop gain is near 4, and the switches inject charge at pd release, so the core starts without its start-up device at typical and fast_hot. The start-up fault therefore shows only where the core is slowest (slow_cold), where it takes 268 ns to start alone. The startup bench reads the pd-release case 150 ns after release, half the wake-up limit. The design was not changed to make the fault show.
+At leakage currents the first core's loop gain was near 4, and the switches inject charge at pd release, so the core started without its start-up device at typical and fast_hot. The startup bench reads the pd-release case 150 ns after release, half the wake-up limit.
 
 Weight stage compression
 ------------------------
 
-With 3 uA weight tails the weight pair swung 60% of its tail current at full weight, which left a residual of about 1.4% of a synapse's full scale after a gain and offset fit (``syn_grid`` at typical), against a 0.4% share. The weight tails and sinks were raised (see the bias spread note below).
+With 3 uA weight tails the weight pair swung 60% of its tail current at full weight, which left a residual of about 1.4% of a synapse's full scale after a gain and offset fit (``syn_grid`` at typical), against a 0.4% share. The tails went to 6 uA and the sinks to 9 uA. That alone left 0.55 to 0.62%, because a 1u/1u sink has an Early voltage of only 1.4 to 2 V and the two tail nodes differ by 50 to 70 mV at full weight. Each sink now has a cascode split in two halves whose gates sit on xp and xn, so the sink drains follow the quad's tail level with no extra bias line, and the residual is 0.12 to 0.35% over the three corners (``syn_grid``).
 
 Translinear error with matched inversion levels
 -----------------------------------------------
@@ -67,3 +67,40 @@ Replica drain voltage moved the wrong way over corners
 ------------------------------------------------------
 
 A replica of one synapse's draw (a sink copy less a weight-tail copy) set the common-mode sources, but its sink copy's drain sat at 0.195 V at slow_cold, where the synapses' sinks sat at 0.28 V, and at 0.29 V at fast_hot against 0.20 V. The NMOS units change about 1% per 10 mV of drain voltage and the replica multiplies any error by nine, so the summing nodes moved by −236 and +160 mV. Holding the copy's drain at 0.25 V with a cascode left +137 mV at fast_hot, because the synapses' own sink drains follow the input diodes' source node (a fixed 20 uA times an rppd resistor) from 0.20 to 0.28 V over corners, which nothing derived from the bias can copy.
+
+The bias core is now a beta multiplier deep in weak inversion, whose current goes as n UT ln K / R. Its units span 0.74 (slow_cold) to 1.38 (fast_hot) of typical (``bias_op``), and the vbp diode is fed from NMOS units under a cascode, so PMOS and NMOS units agree within 1.1% at every corner run. The remaining spread past UT/R comes from the core drifting out of weak inversion at ff and 85 C and from the feed mirrors' unequal drain voltages.
+
+Replica synapse for the common-mode sources
+-------------------------------------------
+
+A sink copy less a weight-tail copy could not follow the synapses, whose sink drains move with the input diodes' source node (see above). The array now holds a tenth synapse, a copy of synapse 1 with both quad outputs on a wire of its own (``sumr``). A PMOS diode in the readout carries what it draws, and the two common-mode sources, each 4.5 times the diode, supply what nine synapses take from one summing wire. This adds the port ``sumr`` at the end of the synapse array's and the readout's port lists, a change to the plan's ports. With it the summing nodes sit within 30 mV of vcm at all three corners (``dot`` at 1.08 V and at the corner's supply).
+
+Weight pair out of saturation
+-----------------------------
+
+Raising the tail nodes for the sink cascodes cut the weight pair's margin to 0.05 V at ff, 85 C, 1.08 V. The pair's n-well moved from the middle of Rs to vdd, which raises its threshold by about 75 mV and restores 0.11 to 0.18 V of margin. The layout must follow.
+
+Sink cascodes short of margin
+-----------------------------
+
+The sink needs about 0.13 V and its cascode about 0.12 V, while the quad on the starved side must stay about 0.15 V below vcm, which is 0.54 V at 1.08 V. With a tail swing of 50 to 75 mV the cascodes run 46 to 52 mV short of the 50 mV saturation margin at every corner (``syn_op``), so they sit at the edge of saturation. The linearity figures include this. At slow_cold the starved quad tail carries 0.20 uA at full weight against a 0.5 uA target, because the sinks give about 8.5 units at their low drain voltage and the weight current grows against a unit that follows UT.
+
+Start-up kick too long and too strong
+-------------------------------------
+
+The first weak-inversion core's pull-up put about 0.3 pF on the kick node, which was preset to vdd in power-down, so the core ran 2.3 times high, vbn overshot to 0.44 V and the bias took 112 ns to settle. The start-up is now split into a small node preset in power-down and a kick node held low in power-down, whose pull-up a short switch cuts. The kick also moved above the core's cascodes, where it had stalled the core at a third of its current for 20 ns at slow_cold.
+
+Boost comparators disturbed the core
+------------------------------------
+
+The drains of the output boost comparators swung by 1 V, and their channel charge in triode moved into the core's gates and held the core 10% high for 30 to 50 ns. A PMOS cascode now shields the comparator on the core side, and the vbp boost stops at 0.75 of the final current.
+
+Start-up current under-counted
+------------------------------
+
+The pull-up's gate tunnelling, about a fifth of its current, and the kick devices' leakage were first missed, and the true start-up branch current was 1.32% of the reference at fast_hot against 1%. The startup bench now measures the current through the start-up circuit's switches, the kick devices are 0.15u/0.2u, and the pull-up's gate is on vcm. The figure is 0.72% at fast_hot (``startup``).
+
+Planted start-up fault no longer caught
+---------------------------------------
+
+With the new core, switch charge injection at pd release starts the core within about 50 ns even with no kick, so a start-up device whose gate sits on a dead node at pd release is not caught. The planted fault is now a slip on the supply-ramp start-up device, whose gate goes to the pd-release preset node, and it fails startup_ratio at slow_cold. The design was not changed to catch it.

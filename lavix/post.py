@@ -115,7 +115,7 @@ def wakeup():
         keep = time <= (edge + hold - 1) * NS
         settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
         ready_rise = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release)
-        case = "trim_high" if index == 0 else "trim_low"
+        case = "trim_high_out_low" if index == 0 else "trim_low_out_high"
         wake_ns[case] = settled / NS
         margin_ns[case] = (ready_rise - release - settled) / NS
         print(f"{case}: full scale {fullscale:.4f} V, ready after {(ready_rise - release) / NS:.1f} ns", flush=True)

@@ -6,8 +6,8 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
  inp1..8, inn1..8 ──► input_mirror ──xp0..8/xn0..8──┐
  (currents)            (diode pairs)                ▼
  wp0..8, wn0..8 ────────────────────────────► synapse_array ──sump/sumn──► readout ──► outp, outn
- (voltages)                                    9 × synapse                 PMOS CM sources,
-                                                                           rppd Rf, cap_cmim Cf,
+ (voltages)                                    9 × synapse    ──sumr─────► PMOS CM sources,
+                                               + replica                   rppd Rf, cap_cmim Cf,
  bias_gen (start-up, pd) ──vbn, vbp, vcm, ix0p/ix0n──► all blocks          two-stage OTA + CMFB
  rtl/sequencer.sv on vddd: clk, rst_n, wake ──► pd (through sg13g2_buf_1), ready
 ```
