@@ -24,13 +24,6 @@ FS_V = 0.6
 # one synapse's draw, in bias units of 1 uA
 SINK_UNITS = 9
 WEIGHT_TAIL_UNITS = 6
-SOURCE_RATIO = 9
-
-# input diodes of the input mirror, copied by the cascode bias
-INPUT_DIODE_DENSITY = 10e-6 / 80
-INPUT_SOURCE_DROP = 0.29
-CASCODE_BIAS = 2e-6
-SINK_CASCODE_DENSITY = 9e-6 / 32
 
 # currents, from the budget
 I_TAIL = 80e-6
@@ -135,23 +128,15 @@ def main():
            f"gmR {gm_r:.2f}")
     report("", f"pair sigma {sigma_current * 100:.2f} %, {fs_share * 100:.2f} % of FS")
 
-    # replica of one synapse: the diode takes sink less weight tail
-    i_diode = (SINK_UNITS - WEIGHT_TAIL_UNITS) * 1e-6
+    # diode on the replica synapse's draw, both quad halves of one synapse
+    i_diode = 2 * (SINK_UNITS - WEIGHT_TAIL_UNITS) * 1e-6
     diode_fingers = round(i_diode / 1e-6)
-    c_pcm = (2 * fingers + diode_fingers) * finger * source["cgg_per_um"]
+    ratio = I_SUM / i_diode
+    c_sumr = (2 * fingers + diode_fingers) * finger * source["cgg_per_um"]
     gm_diode = 8.3 * i_diode / (1 + gm_r)
-    report("replica", f"{SINK_UNITS} NMOS and {WEIGHT_TAIL_UNITS} PMOS units, diode {i_diode * 1e6:.0f} uA "
-           f"in {diode_fingers} fingers, ratio {SOURCE_RATIO}, Rdeg {r_degeneration * SOURCE_RATIO / 1e3:.1f} kOhm")
-    report("", f"pcm carries {c_pcm * 1e15:.0f} fF, time constant {c_pcm / gm_diode * 1e9:.0f} ns")
-
-    # cascode bias copies the input diodes' gate and source levels
-    w_bias = CASCODE_BIAS / INPUT_DIODE_DENSITY
-    r_bias = INPUT_SOURCE_DROP / CASCODE_BIAS
-    w_cascode = i_diode / SINK_CASCODE_DENSITY
-    report("cascode bias", f"NMOS diode L 0.5, W {w_bias:.0f} um over {r_bias / 1e3:.0f} kOhm "
-           f"(L {rppd_length_um(r_bias, 0.5):.0f} um at W 0.5 um)")
-    report("cascode", f"NMOS L 1, W {w_cascode:.1f} um at the synapse cascodes' density")
-
+    report("replica", f"one synapse draws {i_diode * 1e6:.0f} uA: diode in {diode_fingers} fingers, "
+           f"sources {ratio:.1f} times, Rdeg {r_degeneration * ratio / 1e3:.1f} kOhm")
+    report("", f"sumr carries {c_sumr * 1e15:.0f} fF, time constant {c_sumr / gm_diode * 1e9:.1f} ns")
 
 if __name__ == "__main__":
     main()
