@@ -12,10 +12,18 @@ all: build
 
 build: tables rtl
 
-tables: build/tables/nmos_tt_27C.csv
+TABLES := build/tables/nmos_tt_27C.csv build/tables/nmos_ss_0C.csv build/tables/nmos_ff_85C.csv
+
+tables: $(TABLES)
 
 build/tables/nmos_tt_27C.csv: tools/gmid_tables.py
-	$(PYTHON) tools/gmid_tables.py
+	$(PYTHON) tools/gmid_tables.py --corner tt --temp 27
+
+build/tables/nmos_ss_0C.csv: tools/gmid_tables.py
+	$(PYTHON) tools/gmid_tables.py --corner ss --temp 0
+
+build/tables/nmos_ff_85C.csv: tools/gmid_tables.py
+	$(PYTHON) tools/gmid_tables.py --corner ff --temp 85
 
 rtl: build/rtl/sequencer.vvp
 
