@@ -30,8 +30,15 @@ DIODE_RATIO = 2
 PAIR_L = 1.0
 PAIR_GM_ID = 24.0
 CASCODE_L = 1.0
-CASCODE_GM_ID = 24.0
+# The cascode gates hang on the input pins and are strongly inverted while the
+# pins charge after a power-down, so the cascodes are kept small.
+CASCODE_GM_ID = 21.0
 CASCODE_FINGER = 4.0
+# wake-up bypass of the cascodes
+BYPASS_PULLUP = 1e-6
+SHORT_L = 0.13
+TRIP_W = 1.0
+PIN_LOW_LEVEL = 0.45
 RPPD_SHEET = 260.0
 RPPD_W = 0.5
 # half of Rs as drawn, set in syn_grid for 2.45 uA at x = 0.6 and w = 1
@@ -79,6 +86,15 @@ def main():
     cascode_w = math.ceil(half / cascode_row["id_per_um"] / CASCODE_FINGER) * CASCODE_FINGER
     print(f"sink cascode: two halves of {half * 1e6:.1f} uA, L {CASCODE_L} um, gm/ID {CASCODE_GM_ID}, "
           f"W {cascode_w:.0f} um in {cascode_w / CASCODE_FINGER:.0f} fingers, Vgs {cascode_row['vgs']:.3f} V")
+
+    # cascode bypass: byp falls once either pin drives its short NMOS past the pull-up
+    short_rows = [row for row in gmid.load("nmos") if abs(row["l_um"] - SHORT_L) < 1e-9]
+    trip = min(short_rows, key=lambda row: abs(row["id_per_um"] * TRIP_W - BYPASS_PULLUP))
+    low = min(short_rows, key=lambda row: abs(row["vgs"] - PIN_LOW_LEVEL))
+    print(f"cascode bypass: pull-up {BYPASS_PULLUP * 1e6:.0f} uA (one PMOS unit), trip NMOS W {TRIP_W} um "
+          f"L {SHORT_L} um trips at {trip['vgs']:.2f} V")
+    print(f"  at a pin of {PIN_LOW_LEVEL} V one trip NMOS carries {low['id_per_um'] * TRIP_W * 1e6:.1f} uA, "
+          f"{low['id_per_um'] * TRIP_W / BYPASS_PULLUP:.0f} times the pull-up")
 
     # quad
     tail_max = SINK - WEIGHT_TAIL + i_r

@@ -69,6 +69,14 @@ let sa = v(xsyn.sa)
 let sb = v(xsyn.sb)
 echo "nodes: ta $&ta tb $&tb ba $&ba bb $&bb sa $&sa sb $&sb"
 
+* cascode bypass and tail clamps, which must be off when awake
+let bypass_gate_v = v(xsyn.byp)
+let bypass_na = 1e9 * max(abs(@n.xsyn.xm18.nsg13_lv_nmos[ids]), abs(@n.xsyn.xm19.nsg13_lv_nmos[ids]))
+let clamp_na = 1e9 * max(abs(@n.xsyn.xm20.nsg13_lv_pmos[ids]), abs(@n.xsyn.xm21.nsg13_lv_pmos[ids]))
+echo "bypass_gate_v = $&bypass_gate_v"
+echo "bypass_na = $&bypass_na"
+echo "clamp_na = $&clamp_na"
+
 * output and quad tail currents
 let iout_full_ua = 1e6 * (i(vsump) - i(vsumn))
 let tail_a = 1e6 * (@n.xsyn.xm1.nsg13_lv_nmos[ids] + @n.xsyn.xm2.nsg13_lv_nmos[ids])

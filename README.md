@@ -16,6 +16,20 @@ Each synapse is a Gilbert cell. Its weak-inversion NMOS quad splits its tail cur
 
     Vout = (Rf / Rs_eff) · Σk xk · ΔVwk + offset
 
+The sinks and weight tails of every synapse come from one bias generator, so the common-mode current that the synapses take from the summing wires is known. A tenth copy of a synapse draws it on a wire of its own (sumr), and the readout's PMOS common-mode sources mirror that draw at 4.5 times, so only the differential current reaches the feedback resistors at every corner. The readout is a fully differential two-stage Miller OTA with rppd nulling resistors and a continuous-time common-mode feedback.
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| pd | input | 1 powers the column down; driven by the sequencer through sg13g2_buf_1 on vddd |
+| inp1..inp8, inn1..inn8 | input | 10 ± 6·xK uA sourced into the column, off in power-down |
+| wp0..wp8, wn0..wn8 | input | 0.3 ± 0.1·wK V; wp0, wn0 trim the offset |
+| outp, outn | output | differential, common mode vdd/2; full scale at least 0.5 V at 1.08 V |
+
+The sequencer (rtl/sequencer.sv, ports clk, rst_n, wake, pd, ready) runs on its own supply vddd from the 100 MHz bench clock. It releases pd on the clock edge that samples wake high and raises ready WAKE_CYCLES = 25 cycles (250 ns) later.
+
 ## Results
 
 RESULTS_TABLE
