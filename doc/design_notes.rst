@@ -104,3 +104,17 @@ Planted start-up fault no longer caught
 ---------------------------------------
 
 With the new core, switch charge injection at pd release starts the core within about 50 ns even with no kick, so a start-up device whose gate sits on a dead node at pd release is not caught. The planted fault is now a slip on the supply-ramp start-up device, whose gate goes to the pd-release preset node, and it fails startup_ratio at slow_cold. The design was not changed to catch it.
+
+Wake-up held back by the weight tails
+-------------------------------------
+
+The first wake-up after a long power-down, with the pins starting at 0 V, took 359 to 406 ns against the 300 ns limit (``wakeup`` at the three corners). Two faults added up. In power-down the sinks and their cascodes are off, so the weight tails' leakage lifted the tail nodes to vdd, and the weight pair, whose gates sit at 0.2 to 0.4 V, then held about 1 pF of channel charge on each tail node that only the net 3 uA could drain. After release the sink cascodes, whose gates sit on the pins, stayed off until the pins came up, so the weight current lifted the tail nodes and flowed backwards through the quads into the summing wires and into sumr, which sat at 1.25 V and held the common-mode sources off. Short PMOS clamps gated by vbn now hold the tail nodes low in power-down and turn off once vbn is up. Two short NMOS switches across the sink cascodes carry the sinks' current while both pins are below about 0.37 V. The cascodes were halved to 8u/1u, because with the bypass on they load each pin with their whole gate area. The first wake-up now takes 174 ns at typical, 177 ns at slow_cold and 194 ns at fast_hot.
+
+The clamps sit on the path from vdd through the weight tails to vss and are on in power-down, so that path's only off devices are the long-channel weight tails. Their leakage is measured (0.059 uA for the array at fast_hot, ``syn_pd``), but the path lacks the short-channel switch that the plan asks for, because the synapse has no pd port.
+
+The smaller cascodes lower the sink drains by about 25 mV, and at slow_cold the starved quad tail falls to 5 nA at full weight. The dot-product error at slow_cold rose from 0.15 to 0.44% of FS.
+
+Bias synapse inputs overshoot after release
+-------------------------------------------
+
+After release xp0 and xn0 rise from their 0.71 V precharge to about 0.9 V and then fall at about 4.5 mV/ns, a rate set by the bias pair's 26 kOhm source resistor and about 1 pF of gate charge per node. The rise comes from vbp undershooting its final value by about 50 mV for about 50 ns after release, when every PMOS unit carries up to three times its current. The trim term is within 1% about 160 to 170 ns after release, which now sets the end of the first wake-up.

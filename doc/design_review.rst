@@ -67,10 +67,10 @@ The last column names the bench or run that shows each finding closed. Where its
    * - 11
      - The bias synapse's 2 uA input charges its node from 0 V only once the bias runs, so x0 is near 1 for about 250 ns and a large trim errs by 3% of FS as ready rises. Benches without mismatch have no trim and cannot see it.
      - Serious
-     - See the design notes on the bias synapse's input.
-     - ``wakeup`` with the trim at both ends of its range.
+     - In power-down the bias synapse's diodes have their source path cut, and NMOS followers gated by pd precharge xp0 and xn0 a threshold below vdd, so the inputs discharge towards their level at release instead of charging from 0 V.
+     - ``wakeup`` with the trim at +1 and at −1 (rows wakeup_trim_high_out_low_ns and wakeup_trim_low_out_high_ns).
    * - 12
      - With the outputs left at 0 V in power-down, the summing nodes stay low at release, the OTA's NMOS input pair stays off and the readout can latch with both outputs low.
      - Serious
-     - See the design notes on the readout's power-down state.
-     - ``wakeup`` with the outputs held at 0 V before one wake-up and at vdd before the other.
+     - A helper pair with its gates on vcm shares the OTA's input tail and takes its current when both inputs fall well below vcm, and the first-stage loads come wholly from one CMFB diode, so low outputs turn them off and the first stage pulls its outputs down.
+     - ``wakeup`` with the outputs held at 0 V before one wake-up and at vdd before the other (rows wakeup_trim_high_out_low_ns and wakeup_trim_low_out_high_ns).

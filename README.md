@@ -32,7 +32,29 @@ The sequencer (rtl/sequencer.sv, ports clk, rst_n, wake, pd, ready) runs on its 
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet), from `signoff run signoff/lavix.toml`, whole, on commit f0d1a12 (the run that CI repeats). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). Every percentage is of the full scale measured in the same run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Wake-up to 1% of the final output | at most 300 ns | 194 ns | fast_hot | met |
+| Wake-up, stretch | at most 150 ns | 194 ns | fast_hot | missed (stretch) |
+| Ready after the output settles | at least 0 ns | 56 ns | fast_hot | met |
+| Power-down current on vdd, inputs off | at most 1 uA | 0.24 uA | fast_hot | met |
+| Active current on vdd | at most 600 uA | 574 uA | typical | met |
+| Dot-product error, 16 vectors | at most 1.5% | 0.44% | slow_cold | met |
+| Full scale at 1.08 V | at least 0.5 V | 0.586 V | fast_hot | met |
+| Settling to 0.5% after an input step | at most 50 ns | 36 ns | slow_cold | met on the schematic; the drawn array is not built |
+| Offset drift, 0 to 85 C after trim at 27 C, 30 samples | at most 1% | 0.53% | typical | met |
+| Offset before trim, sigma of 30 samples | reported | 1.38% | typical | measured |
+| Sixteen bursts through power-down | at most 1.5% | 0.15% | typical | met |
+| Phase margin, differential loop | at least 60 deg | 74.9 deg | fast_hot | met |
+| Phase margin, common-mode loop | at least 60 deg | 63.0 deg | fast_hot | met |
+| Bias start-up ratio | at least 0.95 | 0.999 | slow_cold | met |
+| Output noise from .noise, estimate | at most 0.1% | 0.48% | slow_cold | missed (stretch) |
+| Model agreement and full record | at most 0.3% and 1.5% | | | not built |
+| Sequencer bench and flow | 0 failures, slack at least 0 | | | not built |
+
+The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Setting up and running
 
