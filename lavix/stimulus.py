@@ -77,8 +77,14 @@ class Waves:
         self.points.append((time_ns, last_value))
         self.points.append((time_ns + edge_ns, value))
 
-    def pwl(self, scale=1.0, unit=""):
-        body = " ".join(f"{time:.6g}n {value * scale:.6g}{unit}" for time, value in self.points)
+    def pwl(self):
+        body = " ".join(f"{time:.6g}n {value:.6g}" for time, value in self.points)
+        return f"pwl({body})"
+
+    def logic_pwl(self, inverted=False):
+        """Levels of 0 and 1 as fractions of the logic supply vddd."""
+        body = " ".join(f"{time:.6g}n {{{(1 - value if inverted else value):g}*vddd}}"
+                        for time, value in self.points)
         return f"pwl({body})"
 
 
@@ -197,16 +203,11 @@ def burst_stimulus(rows):
     bursts = [(row[:INPUTS], row[INPUTS:], 0.0, awake, []) for row in rows]
     wake, xs, ws, trims, releases, stop = sequenced(bursts)
     lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down"])
-    lines.append(f"Vwake wake 0 {wake_pwl(wake)}")
+    lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
     lines.append(f".param burst_stop = {stop + 20:g}n")
     lines.append("* pd release edges, ns: " + " ".join(f"{edge:g}" for edge in releases))
     return lines, releases
-
-
-def wake_pwl(wake):
-    body = " ".join(f"{time:.6g}n {{{value:g}*vddd}}" for time, value in wake.points)
-    return f"pwl({body})"
 
 
 def wakeup_stimulus():
@@ -221,7 +222,7 @@ def wakeup_stimulus():
     wake, xs, ws, trims, releases, stop = sequenced(bursts)
     lines = header("wakeup", ["two wake-ups at full scale, trim +1 then -1, null input "
                               + f"{WAKE_HOLD:g} ns after each release"])
-    lines.append(f"Vwake wake 0 {wake_pwl(wake)}")
+    lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
 
     # next-stage reset: outputs low before the first burst, high before the second
@@ -231,16 +232,12 @@ def wakeup_stimulus():
     hold_high = Waves(0.0)
     hold_high.step(releases[0] + awake + 20.0, 1.0, 0.1)
     hold_high.step(releases[1] - 1.0, 0.0, 0.1)
-    lines.append(f"Vholdlow holdlow 0 {wake_pwl(hold_low)}")
-    lines.append(f"Vholdhigh holdhighb 0 {invert_pwl(hold_high)}")
+    lines.append(f"Vholdlow holdlow 0 {hold_low.logic_pwl()}")
+    lines.append(f"Vholdhigh holdhighb 0 {hold_high.logic_pwl(inverted=True)}")
     lines.append(f".param wakeup_stop = {stop + 20:g}n")
     lines.append("* pd release edges, ns: " + " ".join(f"{edge:g}" for edge in releases))
     return lines, releases
 
-
-def invert_pwl(wave):
-    body = " ".join(f"{time:.6g}n {{{1 - value:g}*vddd}}" for time, value in wave.points)
-    return f"pwl({body})"
 
 
 def render():
