@@ -104,4 +104,13 @@ XRV1 vcmt vcm vss rppd w=0.5u l=16u b=9 $ 86 kOhm, 7 uA
 XRV2 vcm vcmb vss rppd w=0.5u l=16u b=9 $ 86 kOhm, 7 uA
 XSV2 vcmb pdb vss vss sg13_lv_nmos w=1u l=0.13u $ switch, matches XSV1
 
+* wire loads
+XCWN vbn vss cparasitic c=30f
+XCWP vbp vss cparasitic c=30f
+XCWV vcm vss cparasitic c=20f
+XCWXP ix0p vss cparasitic c=15f
+XCWXN ix0n vss cparasitic c=15f
+XCWCN coren vss cparasitic c=5f
+XCWCP corep vss cparasitic c=5f
+
 .ends bias_gen

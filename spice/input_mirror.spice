@@ -80,4 +80,22 @@ XR8 s8 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
 XJ8P inp8 xp8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ8N inn8 xn8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
+* wire loads, pin to diode
+XCWP1 inp1 vss cparasitic c=15f
+XCWN1 inn1 vss cparasitic c=15f
+XCWP2 inp2 vss cparasitic c=15f
+XCWN2 inn2 vss cparasitic c=15f
+XCWP3 inp3 vss cparasitic c=15f
+XCWN3 inn3 vss cparasitic c=15f
+XCWP4 inp4 vss cparasitic c=15f
+XCWN4 inn4 vss cparasitic c=15f
+XCWP5 inp5 vss cparasitic c=15f
+XCWN5 inn5 vss cparasitic c=15f
+XCWP6 inp6 vss cparasitic c=15f
+XCWN6 inn6 vss cparasitic c=15f
+XCWP7 inp7 vss cparasitic c=15f
+XCWN7 inn7 vss cparasitic c=15f
+XCWP8 inp8 vss cparasitic c=15f
+XCWN8 inn8 vss cparasitic c=15f
+
 .ends input_mirror
