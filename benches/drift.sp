@@ -67,6 +67,9 @@ alter @Vwn0[dc] = 0.25
 op
 let tmp = v(outp) - v(outn)
 set off_half = "$&tmp"
+if v(xcolumn.vbn) < 0.1
+  set started = 0
+end
 
 * trim to null, limited to the trim's range
 let slope = (($off_half) - ($off_untrimmed)) / 0.5
@@ -99,6 +102,9 @@ end
 op
 let tmp = v(outp) - v(outn)
 set full = "$&tmp"
+if v(xcolumn.vbn) < 0.1
+  set started = 0
+end
 foreach k 1 2 3 4 5 6 7 8
   alter @Iinp$k[dc] = 10e-6
   alter @Iinn$k[dc] = 10e-6

@@ -62,6 +62,9 @@ end
 op
 let tmp = v(outp) - v(outn)
 set null = "$&tmp"
+if v(xcolumn.vbn) < 0.1
+  set started = 0
+end
 foreach k 1 2 3 4 5 6 7 8
   alter @Iinp$k[dc] = 16e-6
   alter @Iinn$k[dc] = 4e-6
