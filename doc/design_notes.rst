@@ -108,7 +108,7 @@ With the new core, switch charge injection at pd release starts the core within 
 Wake-up held back by the weight tails
 -------------------------------------
 
-The first wake-up after a long power-down, with the pins starting at 0 V, took 359 to 406 ns against the 300 ns limit (``wakeup`` at the three corners). Two faults added up. In power-down the sinks and their cascodes are off, so the weight tails' leakage lifted the tail nodes to vdd, and the weight pair, whose gates sit at 0.2 to 0.4 V, then held about 1 pF of channel charge on each tail node that only the net 3 uA could drain. After release the sink cascodes, whose gates sit on the pins, stayed off until the pins came up, so the weight current lifted the tail nodes and flowed backwards through the quads into the summing wires and into sumr, which sat at 1.25 V and held the common-mode sources off. Short PMOS clamps gated by vbn now hold the tail nodes low in power-down and turn off once vbn is up. Two short NMOS switches across the sink cascodes carry the sinks' current while both pins are below about 0.37 V. The cascodes were halved to 8u/1u, because with the bypass on they load each pin with their whole gate area. The first wake-up now takes 174 ns at typical, 177 ns at slow_cold and 194 ns at fast_hot.
+The first wake-up after a long power-down, with the pins starting at 0 V, took 359 to 406 ns against the 300 ns limit (``wakeup`` at the three corners). Two faults added up. In power-down the sinks and their cascodes are off, so the weight tails' leakage lifted the tail nodes to vdd, and the weight pair, whose gates sit at 0.2 to 0.4 V, then held about 1 pF of channel charge on each tail node that only the net 3 uA could drain. After release the sink cascodes, whose gates sit on the pins, stayed off until the pins came up, so the weight current lifted the tail nodes and flowed backwards through the quads into the summing wires and into sumr, which sat at 1.25 V and held the common-mode sources off. Short PMOS clamps gated by vbn now hold the tail nodes low in power-down and turn off once vbn is up. Two short NMOS switches across the sink cascodes carry the sinks' current while both pins are below about 0.37 V. The cascodes were halved to 8u/1u, because with the bypass on they load each pin with their whole gate area. The first wake-up then took 174 ns at typical, 177 ns at slow_cold and 194 ns at fast_hot, and 197 ns at fast_hot once the bias generator and input mirror got their wire loads.
 
 The clamps sit on the path from vdd through the weight tails to vss and are on in power-down, so that path's only off devices are the long-channel weight tails. Their leakage is measured (0.059 uA for the array at fast_hot, ``syn_pd``), but the path lacks the short-channel switch that the plan asks for, because the synapse has no pd port.
 

@@ -32,13 +32,13 @@ The sequencer (rtl/sequencer.sv, ports clk, rst_n, wake, pd, ready) runs on its 
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), from `signoff run signoff/lavix.toml`, whole, on commit f0d1a12 (the run that CI repeats). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). Every percentage is of the full scale measured in the same run.
+All figures come from the schematic (no block is drawn yet), from `signoff run signoff/lavix.toml`, whole, on commit a6ca12a (the run that CI repeats). Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). Every percentage is of the full scale measured in the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Wake-up to 1% of the final output | at most 300 ns | 194 ns | fast_hot | met |
-| Wake-up, stretch | at most 150 ns | 194 ns | fast_hot | missed (stretch) |
-| Ready after the output settles | at least 0 ns | 56 ns | fast_hot | met |
+| Wake-up to 1% of the final output | at most 300 ns | 197 ns | fast_hot | met |
+| Wake-up, stretch | at most 150 ns | 197 ns | fast_hot | missed (stretch) |
+| Ready after the output settles | at least 0 ns | 53 ns | fast_hot | met |
 | Power-down current on vdd, inputs off | at most 1 uA | 0.24 uA | fast_hot | met |
 | Active current on vdd | at most 600 uA | 574 uA | typical | met |
 | Dot-product error, 16 vectors | at most 1.5% | 0.44% | slow_cold | met |
@@ -48,9 +48,9 @@ All figures come from the schematic (no block is drawn yet), from `signoff run s
 | Offset before trim, sigma of 30 samples | reported | 1.38% | typical | measured |
 | Sixteen bursts through power-down | at most 1.5% | 0.15% | typical | met |
 | Phase margin, differential loop | at least 60 deg | 74.9 deg | fast_hot | met |
-| Phase margin, common-mode loop | at least 60 deg | 63.0 deg | fast_hot | met |
+| Phase margin, common-mode loop | at least 60 deg | 63.1 deg | fast_hot | met |
 | Bias start-up ratio | at least 0.95 | 0.999 | slow_cold | met |
-| Output noise from .noise, estimate | at most 0.1% | 0.48% | slow_cold | missed (stretch) |
+| Output noise from .noise, estimate | at most 0.1% | 0.47% | slow_cold | missed (stretch) |
 | Model agreement and full record | at most 0.3% and 1.5% | | | not built |
 | Sequencer bench and flow | 0 failures, slack at least 0 | | | not built |
 
@@ -68,7 +68,7 @@ Run the tests, which are what CI runs, with:
 
     make test
 
-`make test` builds the sizing tables and the sequencer, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`.
+`make test` builds the sizing tables and the sequencer, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. It takes about 19 minutes on 8 cores. The longest bench is the sixteen bursts, about 11 minutes, because the 100 MHz clock's 100 ps edges set the time step.
 
 ## Layout of the repository
 
