@@ -71,6 +71,20 @@ def dot():
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
 
 
+def dotdc():
+    table = load("dotdc")
+    vbn = measure.column(table, "vbn")
+    if vbn.min() < 0.1:
+        raise MeasureError(f"vbn {vbn.min():.3f} V in an operating point: the bias has not started")
+    rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
+    index = measure.column(table, "vector")
+    if not np.array_equal(index, np.arange(len(rows))):
+        raise MeasureError(f"operating points {index.tolist()} do not match the {len(rows)} vectors")
+    outputs = measure.column(table, "vout")
+    fullscale = outputs[0] - outputs[1]
+    emit({"fullscale_v": fullscale, "error_pct": measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)})
+
+
 def settle():
     table = load("settle")
     time = measure.column(table, "time")
@@ -141,7 +155,52 @@ def burst():
     emit({"fullscale_v": fullscale, "error_pct": error})
 
 
-BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst}
+def synapse_offsets(table):
+    """Gain, weight offset and input offset of each synapse from its 3 x 3 grid of x and w.
+
+    Each synapse is read as g (x + dx)(w + dw) + c. The offsets are in units of
+    a full input and a full weight.
+    """
+    synapses = measure.column(table, "synapse")
+    x = measure.column(table, "x")
+    w = measure.column(table, "w")
+    vout = measure.column(table, "vout")
+    results = {}
+    for k in np.unique(synapses).astype(int):
+        def at(xk, wk):
+            hits = np.nonzero((synapses == k) & (x == xk) & (w == wk))[0]
+            if hits.size != 1:
+                raise MeasureError(f"synapse {k}: {hits.size} points at x = {xk}, w = {wk}")
+            return vout[hits[0]]
+        gain = (at(1, 1) - at(1, -1) - at(-1, 1) + at(-1, -1)) / 4
+        if not abs(gain) > 0:
+            raise MeasureError(f"synapse {k} has no gain")
+        results[k] = {"gain_v": gain,
+                      "weight_offset": (at(1, 0) - at(-1, 0)) / (2 * gain),
+                      "input_offset": (at(0, 1) - at(0, -1)) / (2 * gain)}
+    if not results:
+        raise MeasureError("no synapse points")
+    return results
+
+
+def offsets():
+    table = load("offsets")
+    vbn = measure.column(table, "vbn")
+    if vbn.min() < 0.1:
+        raise MeasureError(f"vbn {vbn.min():.3f} V in an operating point: the bias has not started")
+    results = synapse_offsets(table)
+    figures = {}
+    for k, result in results.items():
+        figures[f"weight_offset_{k}_pct"] = 100 * result["weight_offset"]
+        figures[f"input_offset_{k}_pct"] = 100 * result["input_offset"]
+    for kind in ("weight_offset", "input_offset"):
+        values = np.array([result[kind] for result in results.values()])
+        figures[f"{kind}_rms_pct"] = 100 * np.sqrt(np.mean(values ** 2))
+        figures[f"{kind}_max_pct"] = 100 * np.max(np.abs(values))
+    emit(figures)
+
+
+BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst, "offsets": offsets, "dotdc": dotdc}
 
 
 def main(argv):
