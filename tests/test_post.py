@@ -187,3 +187,80 @@ def test_burst_early_ready_reads_unsettled_output(run_dir, capsys):
     burst_files(run_dir, ready_after_ns=20.0)
     assert post.main(["post", "burst"]) == 0
     assert figures(capsys)["fullscale_v"] < 0.4
+
+
+def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None):
+    rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
+    outputs = gain * post.ideal_dots(rows)
+    outputs[6] += bump
+    count = len(rows) if count is None else count
+    lines = ["vector vout vbn"] + [f"{index} {outputs[index]:.9g} {vbn}" for index in range(count)]
+    (run_dir / "dotdc.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_dotdc_known_gain(run_dir, capsys):
+    dotdc_file(run_dir)
+    assert post.main(["post", "dotdc"]) == 0
+    result = figures(capsys)
+    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["error_pct"] < 1e-6
+
+
+def test_dotdc_one_bad_vector(run_dir, capsys):
+    dotdc_file(run_dir, bump=0.01)
+    assert post.main(["post", "dotdc"]) == 0
+    assert 1.5 < figures(capsys)["error_pct"] < 2.0
+
+
+def test_dotdc_negative_gain_fails(run_dir):
+    dotdc_file(run_dir, gain=-0.5)
+    assert post.main(["post", "dotdc"]) == 1
+
+
+def test_dotdc_dead_bias_or_missing_vector_fails(run_dir):
+    dotdc_file(run_dir, vbn=0.01)
+    assert post.main(["post", "dotdc"]) == 1
+    dotdc_file(run_dir, count=15)
+    assert post.main(["post", "dotdc"]) == 1
+
+
+def offsets_file(run_dir, gains, weight_offsets, input_offsets, vbn=0.3):
+    lines = ["synapse x w vout vbn"]
+    for k, (gain, dw, dx) in enumerate(zip(gains, weight_offsets, input_offsets), start=1):
+        for x in (-1, 0, 1):
+            for w in (-1, 0, 1):
+                vout = gain * (x + dx) * (w + dw) + 0.003
+                lines.append(f"{k} {x} {w} {vout:.9g} {vbn}")
+    (run_dir / "offsets.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_offsets_known_answer(run_dir, capsys):
+    offsets_file(run_dir, gains=[0.07, 0.08], weight_offsets=[0.02, -0.01], input_offsets=[-0.03, 0.005])
+    assert post.main(["post", "offsets"]) == 0
+    result = figures(capsys)
+    assert result["weight_offset_1_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert result["weight_offset_2_pct"] == pytest.approx(-1.0, rel=1e-6)
+    assert result["input_offset_1_pct"] == pytest.approx(-3.0, rel=1e-6)
+    assert result["input_offset_2_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert result["weight_offset_rms_pct"] == pytest.approx(np.sqrt((4 + 1) / 2), rel=1e-6)
+    assert result["input_offset_max_pct"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_offsets_largest_in_either_order(run_dir, capsys):
+    offsets_file(run_dir, gains=[0.07, 0.07], weight_offsets=[-0.01, 0.04], input_offsets=[0.0, 0.0])
+    assert post.main(["post", "offsets"]) == 0
+    assert figures(capsys)["weight_offset_max_pct"] == pytest.approx(4.0, rel=1e-6)
+    offsets_file(run_dir, gains=[0.07, 0.07], weight_offsets=[0.04, -0.01], input_offsets=[0.0, 0.0])
+    assert post.main(["post", "offsets"]) == 0
+    assert figures(capsys)["weight_offset_max_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_offsets_missing_point_or_dead_bias_fails(run_dir):
+    offsets_file(run_dir, gains=[0.07], weight_offsets=[0.0], input_offsets=[0.0])
+    path = run_dir / "offsets.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    assert post.main(["post", "offsets"]) == 1
+    offsets_file(run_dir, gains=[0.07], weight_offsets=[0.0], input_offsets=[0.0], vbn=0.02)
+    assert post.main(["post", "offsets"]) == 1
+    path.write_text("synapse x w vout vbn\n1 1 1 0.3 nonsense\n1 0 0 0.1 0.3\n")
+    assert post.main(["post", "offsets"]) == 1

@@ -33,3 +33,23 @@ def test_pin_currents_at_full_scale():
     assert lines[1] == "Iinn1 0 inn1 pwl(0n 4e-06)"
     assert "Vwp1 wp1s 0 pwl(0n 0.2)" in lines
     assert "Vwn1 wn1s 0 pwl(0n 0.4)" in lines
+
+
+def test_spanning_vectors_reach_both_full_scales():
+    rows = stimulus.spanning_vectors(1)
+    assert rows.shape == (16, 2 * stimulus.INPUTS)
+    assert np.all(rows[0] == 1) and np.all(rows[1] == 0)
+    dots = np.array([np.dot(row[:stimulus.INPUTS], row[stimulus.INPUTS:]) for row in rows]) / stimulus.INPUTS
+    assert dots.max() == pytest.approx(1.0) and dots.min() == pytest.approx(-1.0)
+    assert np.sum(np.abs(dots) < 1e-12) >= 4
+    assert np.all(np.abs(rows) <= 1)
+
+
+def test_control_vectors_hold_every_entry():
+    rows = np.array([[0.5] * 8 + [0.0] * 8, [-1.0] * 8 + [0.25] * 8])
+    lines = stimulus.control_vectors(rows)
+    assert lines[2] == ".control" and lines[-1] == ".endc"
+    assert "let x1 = vector(2)" in lines
+    assert "let x1[1] = -1" in lines
+    assert "let w8[0] = 0" in lines
+    assert "let w8[1] = 0.25" in lines

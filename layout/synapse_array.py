@@ -1,0 +1,683 @@
+# Lavix synapse array layout
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# device table, as in the synapse schematic
+# MOS: kind, W (um), L (um), fingers, drain, gate, source
+# rppd: kind, w (um), l (um), segments in series, first end, -, second end
+DEVICES = {
+    "XM1": ("nmos", 40, 0.5, 4, "sump", "xp", "ta"),
+    "XM2": ("nmos", 40, 0.5, 4, "sumn", "xn", "ta"),
+    "XM3": ("nmos", 40, 0.5, 4, "sump", "xn", "tb"),
+    "XM4": ("nmos", 40, 0.5, 4, "sumn", "xp", "tb"),
+    "XM5": ("nmos", 9, 1, 9, "ba", "vbn", "vss"),
+    "XM6": ("nmos", 9, 1, 9, "bb", "vbn", "vss"),
+    "XM11": ("nmos", 8, 1, 2, "ta", "xp", "ba"),
+    "XM12": ("nmos", 8, 1, 2, "ta", "xn", "ba"),
+    "XM13": ("nmos", 8, 1, 2, "tb", "xp", "bb"),
+    "XM14": ("nmos", 8, 1, 2, "tb", "xn", "bb"),
+    "XM15": ("pmos", 2, 1, 1, "byp", "vbp", "vdd"),
+    "XM16": ("nmos", 1, 0.13, 1, "byp", "xp", "vss"),
+    "XM17": ("nmos", 1, 0.13, 1, "byp", "xn", "vss"),
+    "XM18": ("nmos", 0.5, 0.13, 1, "ta", "byp", "ba"),
+    "XM19": ("nmos", 0.5, 0.13, 1, "tb", "byp", "bb"),
+    "XM20": ("pmos", 0.3, 0.13, 1, "vss", "vbn", "ta"),
+    "XM21": ("pmos", 0.3, 0.13, 1, "vss", "vbn", "tb"),
+    "XM7": ("pmos", 12, 1, 6, "sa", "vbp", "vdd"),
+    "XM8": ("pmos", 12, 1, 6, "sb", "vbp", "vdd"),
+    "XM9": ("pmos", 64, 1, 4, "ta", "wn", "sa"),
+    "XM10": ("pmos", 64, 1, 4, "tb", "wp", "sb"),
+    "XR1": ("rppd", 0.5, 71, 4, "sa", None, "sc"),
+    "XR2": ("rppd", 0.5, 71, 4, "sc", None, "sb"),
+}
+
+# rows of one synapse, bottom to top
+# A device's fingers (segments) are split evenly over its places; "~X" is a
+# dummy finger like X, tied to the rail, and "|" starts a new well group.
+# XM5 and XM6 have nine fingers each, so their checkerboard over the two sink
+# rows is centred exactly along the rows and to a ninth of a row pitch across.
+SYNAPSE_ROWS = [
+    ("quad", ["~XM1", "XM1", "XM2", "XM3", "XM4", "XM4", "XM3", "XM2", "XM1", "~XM1"]),
+    ("cascode", ["~XM11", "XM18", "XM11", "XM12", "XM14", "XM13", "XM19", "~XM11"]),
+    ("sink_a", ["~XM5", "XM16"] + ["XM5", "XM6"] * 4 + ["XM5", "XM17", "~XM5"]),
+    ("sink_b", ["~XM5", "~XM5"] + ["XM6", "XM5"] * 4 + ["XM6", "~XM5", "~XM5"]),
+    ("weight", ["~XM9", "XM9", "XM10", "XM10", "XM9", "|",
+                "~XR1", "XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1", "~XR1", "|",
+                "XM9", "XM10", "XM10", "XM9", "~XM9"]),
+    ("tail", ["~XM7", "XM15", "XM20", "XM7", "XM8", "XM8", "XM7", "XM21", "~XM7"]),
+]
+
+# dummy column at each end of the array
+END_ROWS = [
+    ("quad", ["~XM1", "~XM1"]),
+    ("cascode", ["~XM11", "~XM11"]),
+    ("sink_a", ["~XM5", "~XM5", "~XM5"]),
+    ("sink_b", ["~XM5", "~XM5", "~XM5"]),
+    ("weight", ["~XM9", "~XM9"]),
+    ("tail", ["~XM7", "~XM7"]),
+]
+
+# synapses from left to right, with the index of their input pins
+# The replica sits beside synapse 1, whose inputs it shares, and puts both
+# quad outputs on sumr.
+SYNAPSES = [("XS0", 0), ("XS1", 1), ("XSR", 1)] + [(f"XS{k}", k) for k in range(2, 9)]
+
+# fixed track order where coupling matters, nearest the devices first
+# The summing wires sit on lines of their own, each with a vss line on one
+# side and an empty line on the other, so both see the same load.
+TRACK_ORDER = {("quad", "below"): ["ta", "tb", None, "sump", "vss", "sumn"]}
+
+# vertical wires (Metal3) of each synapse, left to right, mirrored about the middle
+COLUMNS = ["xp", "sump", "ta", "ba", "sa", "wn", "byp", "vbn", "vbp", "wp", "sb", "bb", "tb", "sumn", "xn"]
+PORT_EDGE = {"xp": "bottom", "xn": "bottom", "wp": "top", "wn": "top"}
+
+# layers (GDS layer, datatype)
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "salblock": (28, 0), "extblock": (111, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+}
+PIN = {"metal3": (30, 2), "metal4": (50, 2)}
+TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
+
+# rules and pitches (um)
+GRID = 0.005
+UNIT_GAP = 0.4          # between the actives of neighbouring units
+GROUP_GAP = 2.6         # PMOS active to resistor body across a well edge
+TRACK_W = 0.28          # Metal2 tracks
+TRACK_PITCH = 0.8
+TRACK_CLEAR = 1.0       # device edge to the nearest track
+TRACK_SPACE = 0.5       # between two tracks' ends on one line
+COLUMN_W = 0.3          # Metal3 columns
+COLUMN_PITCH = 1.0
+RING_W = 0.4            # tap rings
+RING_INSET = 0.3        # cell edge or well edge to a ring
+RING_CLEAR = 0.6        # ring to the rows inside
+WELL_GAP = 1.2          # NMOS ring to the n-well
+ROW_GAP = 0.5
+RAIL_X = {"vss": 1.0, "vdd": 1.7}   # from each cell edge
+BUS_W = {"sump": 0.6, "sumn": 0.6, "sumr": 0.6, "vbn": 0.6, "vbp": 0.6, "vss": 1.5, "vdd": 1.5}
+VIA = 0.19
+PAD_M1 = (0.21, 0.29)   # Metal1 around a Via1, the long side along the wire
+PAD_M2 = 0.4            # Metal2 pad of a via stack, at least the minimum area
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+OUTPUT = ROOT / "build" / "gds" / "synapse_array.gds"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=datatype))
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y):
+    x, y = snap(x), snap(y)
+    square(cell, "via1", x, y, VIA)
+    box(cell, "metal1", x - PAD_M1[0] / 2, y - PAD_M1[1] / 2, x + PAD_M1[0] / 2, y + PAD_M1[1] / 2)
+
+
+def via2(cell, x, y):
+    square(cell, "via2", x, y, VIA)
+
+
+def via3(cell, x, y):
+    square(cell, "via3", x, y, VIA)
+
+
+def label(cell, metal, text, x0, y0, x1, y1):
+    number, datatype = PIN[metal]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+    number, datatype = TEXT[metal]
+    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number, texttype=datatype))
+
+
+def fmt(value):
+    return f"{value:g}".replace(".", "p")
+
+
+# units: one PCell instance each
+
+def unit_split():
+    """Fingers (or segments) of each device per place in the synapse rows."""
+    places = {}
+    for _, tokens in SYNAPSE_ROWS:
+        for token in tokens:
+            if token in DEVICES:
+                places[token] = places.get(token, 0) + 1
+    split = {}
+    for name, (kind, width, length, count, *_) in DEVICES.items():
+        if name not in places:
+            sys.exit(f"synapse_array: {name} has no place in SYNAPSE_ROWS")
+        if count % places[name]:
+            sys.exit(f"synapse_array: {name} has {count} fingers over {places[name]} places")
+        split[name] = count // places[name]
+    return split
+
+
+def variant_of(token, split):
+    """PCell variant name and parameters of one place."""
+    dummy = token.startswith("~")
+    name = token.lstrip("~")
+    kind, width, length, count = DEVICES[name][:4]
+    if kind == "rppd":
+        segment = length / count
+        return f"rppd_w{fmt(width)}_l{fmt(segment)}", ("rppd", {"w": f"{width:g}u", "l": f"{segment:g}u", "b": "0"})
+    finger = width / count
+    fingers = 1 if dummy else split[name]
+    params = {"w": f"{finger * fingers:g}u", "l": f"{length:g}u", "ng": str(fingers)}
+    return f"{kind}_w{fmt(finger)}_l{fmt(length)}_n{fingers}", (kind, params)
+
+
+def make_pcells(variants):
+    BUILD.mkdir(parents=True, exist_ok=True)
+    spec_path = BUILD / "pcells.json"
+    gds_path = BUILD / "pcells.gds"
+    spec_path.write_text(json.dumps(variants, indent=1, sort_keys=True))
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    env = dict(os.environ)
+    env.setdefault("KLAYOUT_PATH", os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
+    print(f"synapse_array: drawing {len(variants)} PCell variants with {python}")
+    subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(spec_path), str(gds_path)],
+                   check=True, env=env)
+    return {cell.name: cell for cell in gdstk.read_gds(str(gds_path)).cells}
+
+
+def shapes(cell, layer):
+    number, datatype = LAYERS[layer]
+    found = set()
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.add((snap(x0), snap(y0), snap(x1), snap(y1)))
+    return sorted(found)
+
+
+def geometry(cell, kind):
+    """Where a variant's terminals are, relative to its origin."""
+    if kind == "rppd":
+        pads = shapes(cell, "metal1")
+        if len(pads) != 2:
+            sys.exit(f"synapse_array: {cell.name} has {len(pads)} Metal1 pads, not 2")
+        bottom, top = sorted(pads, key=lambda pad: pad[1])
+        body = shapes(cell, "gatpoly")
+        x0 = min(s[0] for s in body)
+        x1 = max(s[2] for s in body)
+        return {"width": x1 - x0, "x0": x0, "bottom": bottom, "top": top,
+                "height": top[1] - 0.13, "top_extent": top[3], "body_top": top[1] - 0.13}
+    active = max(shapes(cell, "activ"), key=lambda s: (s[2] - s[0]) * (s[3] - s[1]))
+    stripes = [s for s in shapes(cell, "metal1") if s[3] - s[1] > 0.25 or s[1] <= active[1]]
+    stripes = sorted({((s[0] + s[2]) / 2) for s in stripes})
+    gates = sorted({(s[0], s[2]) for s in shapes(cell, "gatpoly") if s[1] < active[1] and s[3] > active[3]})
+    height = active[3] - active[1]
+    return {"width": active[2] - active[0], "x0": active[0], "y0": active[1], "height": height,
+            "stripes": stripes, "gates": gates, "top_extent": height + 0.48}
+
+
+class Unit:
+    def __init__(self, token, split, cells):
+        self.token = token
+        self.dummy = token.startswith("~")
+        self.device = token.lstrip("~")
+        self.kind = DEVICES[self.device][0]
+        self.variant, _ = variant_of(token, split)
+        self.cell = cells[self.variant]
+        self.geo = geometry(self.cell, self.kind)
+        self.width = self.geo["width"]
+        self.x = 0.0
+        self.pins = []      # (x, side, net), x relative to the unit
+
+
+def rail_of(kind):
+    return "vdd" if kind == "pmos" else "vss"
+
+
+def assign_pins(units, devices):
+    """Nets of every stripe, gate and resistor end in one row."""
+    segment_index = {}
+    for unit in units:
+        kind, _, _, count, first, gate, second = devices[unit.device]
+        geo = unit.geo
+        if kind == "rppd":
+            if unit.dummy:
+                bottom = top = "vss"
+            else:
+                k = segment_index.get(unit.device, 0)
+                segment_index[unit.device] = k + 1
+                nodes = [first] + [f"{unit.device}_{i}" for i in range(1, count)] + [second]
+                low, high = nodes[k], nodes[k + 1]
+                bottom, top = (low, high) if k % 2 == 0 else (high, low)
+            centre = (geo["bottom"][0] + geo["bottom"][2]) / 2 - geo["x0"]
+            unit.pins = [(centre, "below", bottom), (centre, "above", top)]
+            continue
+        drain, source = (rail_of(kind), rail_of(kind)) if unit.dummy else (first, second)
+        gate_net = rail_of(kind) if unit.dummy else gate
+        unit.pins = [(x - geo["x0"], "below", source if i % 2 == 0 else drain)
+                     for i, x in enumerate(geo["stripes"])]
+        left, right = geo["gates"][0][0], geo["gates"][-1][1]
+        unit.pins.append(((left + right) / 2 - geo["x0"], "above", gate_net))
+
+
+def place_row(tokens, split, cells, cell_width, devices=DEVICES):
+    """Units of one row, centred in the cell, and their well groups."""
+    units, groups, current = [], [], []
+    x = 0.0
+    previous = None
+    for token in tokens:
+        if token == "|":
+            groups.append(current)
+            current = []
+            previous = "|"
+            continue
+        unit = Unit(token, split, cells)
+        if previous == "|":
+            x += GROUP_GAP
+        elif previous is not None:
+            x += UNIT_GAP
+        unit.x = x
+        x += unit.width
+        units.append(unit)
+        current.append(unit)
+        previous = unit
+    groups.append(current)
+    offset = snap((cell_width - x) / 2)
+    for unit in units:
+        unit.x = snap(unit.x + offset)
+    assign_pins(units, devices)
+    return units, groups, x
+
+
+# tracks: Metal2 lines along a row
+
+def pack_tracks(intervals, order=()):
+    """Nets on as few lines as fit, first line nearest the devices."""
+    lines = [[] if net is None else [(net, intervals[net])] for net in order]
+    spacers = [i for i, net in enumerate(order) if net is None]
+    for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
+        if net in order:
+            continue
+        for line in (line for i, line in enumerate(lines) if i not in spacers):
+            if all(x0 > end + TRACK_SPACE or x1 < start - TRACK_SPACE for _, (start, end) in line):
+                line.append((net, (x0, x1)))
+                break
+        else:
+            lines.append([(net, (x0, x1))])
+    return lines
+
+
+def row_intervals(units, side, columns):
+    spans = {}
+    for unit in units:
+        for x, pin_side, net in unit.pins:
+            if pin_side != side:
+                continue
+            position = unit.x + x
+            low, high = spans.get(net, (position, position))
+            spans[net] = (min(low, position), max(high, position))
+    for net, (low, high) in list(spans.items()):
+        for x in columns.get(net, []):
+            low, high = min(low, x), max(high, x)
+        spans[net] = (low - 0.3, high + 0.3)
+    return spans
+
+
+def stack_rows(rows, columns):
+    """Heights of the synapse rows, tracks included; the end cells reuse them."""
+    plan = {"rows": {}}
+    y = RING_INSET + RING_W + RING_CLEAR
+    for name, (units, _, _) in rows.items():
+        if name == "weight":
+            plan["nmos"] = (RING_INSET, y - ROW_GAP + RING_CLEAR + RING_W)
+            well_bottom = plan["nmos"][1] + WELL_GAP
+            y = well_bottom + RING_INSET + RING_W + RING_CLEAR
+        if name == "tail":
+            leg_top = y - ROW_GAP + RING_CLEAR + RING_W
+            plan["legs"] = (plan["legs"][0], leg_top)
+            y = leg_top + 2 * RING_INSET + RING_W + RING_CLEAR
+        start = y
+        below = pack_tracks(row_intervals(units, "below", columns), TRACK_ORDER.get((name, "below"), ()))
+        above = pack_tracks(row_intervals(units, "above", columns), TRACK_ORDER.get((name, "above"), ()))
+        tracks = {"below": {}, "above": {}}
+        for i, line in enumerate(below):
+            for net, span in line:
+                tracks["below"][net] = (y + TRACK_W / 2 + (len(below) - 1 - i) * TRACK_PITCH, span)
+        y0 = y + TRACK_W / 2 + (len(below) - 1) * TRACK_PITCH + TRACK_CLEAR
+        top = y0 + max(unit.geo["top_extent"] for unit in units)
+        for i, line in enumerate(above):
+            for net, span in line:
+                tracks["above"][net] = (top + 0.5 + i * TRACK_PITCH, span)
+        end = top + 0.5 + (len(above) - 1) * TRACK_PITCH + TRACK_W / 2
+        plan["rows"][name] = {"y0": snap(y0), "tracks": tracks, "span": (start, end)}
+        if name == "weight":
+            plan["legs"] = (start - RING_CLEAR - RING_W, None)
+        y = end + ROW_GAP
+    plan["tail"] = (plan["legs"][1] + 2 * RING_INSET, y - ROW_GAP + RING_CLEAR + RING_W)
+    plan["height"] = snap(plan["tail"][1] + 2 * RING_INSET)
+
+    # buses over the rows they feed
+    quad = plan["rows"]["quad"]["y0"]
+    finger = rows["quad"][0][1].geo["height"]
+    plan["bus"] = {
+        "sump": quad + finger * 0.15, "sumr": quad + finger * 0.5, "sumn": quad + finger * 0.85,
+        "vss": plan["rows"]["cascode"]["y0"] + rows["cascode"][0][2].geo["height"] / 2,
+        "vbn": plan["rows"]["sink_a"]["y0"] + 0.5,
+        "vdd": plan["rows"]["weight"]["y0"] + rows["weight"][0][1].geo["height"] / 2,
+        "vbp": plan["rows"]["tail"]["y0"] + 1.0,
+    }
+    plan["bus"] = {net: snap(y) for net, y in plan["bus"].items()}
+    return plan
+
+
+# drawing
+
+def draw_unit(cell, unit, y0, tracks):
+    geo = unit.geo
+    x = unit.x
+    if unit.kind == "rppd":
+        cell.add(gdstk.Reference(unit.cell, (snap(x - geo["x0"]), y0)))
+        for px, side, net in unit.pins:
+            track_y = tracks[side][net][0]
+            pad = geo["bottom"] if side == "below" else geo["top"]
+            cx = x + px
+            edge = y0 + (pad[1] if side == "below" else pad[3])
+            box(cell, "metal1", cx - PAD_M1[0] / 2, edge, cx + PAD_M1[0] / 2,
+                track_y + (-1 if side == "below" else 1) * PAD_M1[1] / 2)
+            via1(cell, cx, track_y)
+        return
+
+    cell.add(gdstk.Reference(unit.cell, (snap(x - geo["x0"]), snap(y0 - geo["y0"]))))
+    height = geo["height"]
+
+    # source and drain stripes down to their tracks
+    for px, side, net in unit.pins[:-1]:
+        cx = x + px
+        track_y = tracks["below"][net][0]
+        box(cell, "metal1", cx - 0.08, track_y, cx + 0.08, y0)
+        via1(cell, cx, track_y)
+
+    # gate strap above the active, up to the gate track
+    left = x + geo["gates"][0][0] - geo["x0"]
+    right = x + geo["gates"][-1][1] - geo["x0"]
+    if right - left < 0.3:
+        middle = (left + right) / 2
+        left, right = middle - 0.15, middle + 0.15
+    box(cell, "gatpoly", left, y0 + height + 0.10, right, y0 + height + 0.48)
+    box(cell, "metal1", left, y0 + height + 0.20, right, y0 + height + 0.46)
+    for g0, g1 in geo["gates"]:
+        centre = x + (g0 + g1) / 2 - geo["x0"]
+        square(cell, "cont", centre, y0 + height + 0.33, 0.16)
+    px, _, net = unit.pins[-1]
+    track_y = tracks["above"][net][0]
+    box(cell, "metal1", x + px - PAD_M1[0] / 2, y0 + height + 0.20, x + px + PAD_M1[0] / 2, track_y)
+    via1(cell, x + px, track_y)
+
+
+def draw_ring(cell, x0, y0, x1, y1, net, columns):
+    """Tap ring whose outer edge is the box; ptap on vss, ntap on vdd."""
+    strips = [(x0, y0, x1, y0 + RING_W), (x0, y1 - RING_W, x1, y1),
+              (x0, y0 + RING_W, x0 + RING_W, y1 - RING_W), (x1 - RING_W, y0 + RING_W, x1, y1 - RING_W)]
+    for i, (a, b, c, d) in enumerate(strips):
+        box(cell, "activ", a, b, c, d)
+        if net == "vss":
+            box(cell, "psd", a - 0.03, b - 0.03, c + 0.03, d + 0.03)
+        horizontal = i < 2
+        inner = 0.02
+        if horizontal:
+            box(cell, "metal1", a + inner, b + inner, c - inner, d - inner)
+        else:
+            box(cell, "metal1", a + inner, b - RING_W + inner, c - inner, d + RING_W - inner)
+        length = (c - a) if horizontal else (d - b)
+        margin = 0.12 if horizontal else 0.2
+        count = int((length - 2 * margin - 0.16) // 0.36) + 1
+        start = (length - (count - 1) * 0.36) / 2
+        for k in range(count):
+            along = start + k * 0.36
+            if horizontal:
+                square(cell, "cont", a + along, (b + d) / 2, 0.16)
+            else:
+                square(cell, "cont", (a + c) / 2, b + along, 0.16)
+        if horizontal:
+            for x in columns.get(net, []):
+                if a + 0.3 < x < c - 0.3:
+                    y = (b + d) / 2
+                    via1(cell, x, y)
+                    square(cell, "metal2", x, y, PAD_M2)
+                    via2(cell, x, y)
+
+
+def column_positions(cell_width, nets):
+    centre = cell_width / 2
+    positions = {net: [snap(centre + (i - (len(COLUMNS) - 1) / 2) * COLUMN_PITCH)]
+                 for i, net in enumerate(COLUMNS) if net in nets}
+    for rail, inset in RAIL_X.items():
+        positions[rail] = [snap(inset), snap(cell_width - inset)]
+    return positions
+
+
+def build_cell(name, row_specs, split, cells, cell_width, plan=None, ports=True, devices=DEVICES):
+    """One synapse, or an end column, with its rows, rings, wells and columns."""
+    rows = {}
+    for row_name, tokens in row_specs:
+        rows[row_name] = place_row(tokens, split, cells, cell_width, devices)
+
+    # nets that leave their row, or the cell
+    seen = {}
+    for row_name, (units, _, _) in rows.items():
+        for unit in units:
+            for _, side, net in unit.pins:
+                seen.setdefault(net, set()).add((row_name, side))
+    nets = {net for net, places in seen.items() if len(places) > 1 or net in COLUMNS}
+    lost = nets - set(COLUMNS) - set(RAIL_X)
+    if lost:
+        sys.exit(f"synapse_array: {name} has no column for {sorted(lost)}")
+    columns = column_positions(cell_width, nets)
+
+    if plan is None:
+        plan = stack_rows(rows, columns)
+    else:
+        for row_name, (units, _, _) in rows.items():
+            for side in ("below", "above"):
+                for net in {pin[2] for unit in units for pin in unit.pins if pin[1] == side}:
+                    if net not in plan["rows"][row_name]["tracks"][side]:
+                        sys.exit(f"synapse_array: {name} needs a {net} track {side} row {row_name}")
+
+    cell = gdstk.Cell(name)
+    column_span = {}
+
+    def reach(net, y):
+        low, high = column_span.get(net, (y, y))
+        column_span[net] = (min(low, y), max(high, y))
+
+    # devices and their tracks
+    for row_name, (units, groups, _) in rows.items():
+        row = plan["rows"][row_name]
+        y0 = row["y0"]
+        for unit in units:
+            draw_unit(cell, unit, y0, row["tracks"])
+        for side in ("below", "above"):
+            used = {pin[2] for unit in units for pin in unit.pins if pin[1] == side}
+            for net in used:
+                track_y, _ = row["tracks"][side][net]
+                xs = [unit.x + pin[0] for unit in units for pin in unit.pins if pin[1] == side and pin[2] == net]
+                xs += columns.get(net, []) if net in nets else []
+                low, high = min(xs) - 0.3, max(xs) + 0.3
+                if high - low < 0.6:
+                    low, high = (low + high) / 2 - 0.3, (low + high) / 2 + 0.3
+                box(cell, "metal2", low, track_y - TRACK_W / 2, high, track_y + TRACK_W / 2)
+                if net in nets:
+                    for x in columns[net]:
+                        via2(cell, x, track_y)
+                    reach(net, track_y)
+
+        # implants and blocks of resistor groups, well of PMOS groups
+        for group in groups:
+            if not group:
+                continue
+            kind = group[0].kind
+            x0 = group[0].x
+            x1 = group[-1].x + group[-1].width
+            if kind == "rppd":
+                top = y0 + max(unit.geo["body_top"] for unit in group)
+                box(cell, "psd", x0 - 0.18, y0 - 0.61, x1 + 0.18, top + 0.61)
+                box(cell, "extblock", x0 - 0.2, y0 - 0.61, x1 + 0.2, top + 0.61)
+                box(cell, "salblock", x0 - 0.2, y0, x1 + 0.2, top)
+            elif kind == "pmos":
+                height = max(unit.geo["height"] for unit in group)
+                box(cell, "psd", x0 - 0.18, y0 - 0.3, x1 + 0.18, y0 + height + 0.3)
+
+    # NMOS ring, PMOS rings and the n-well
+    nmos_low, nmos_high = plan["nmos"]
+    draw_ring(cell, RING_INSET, nmos_low, cell_width - RING_INSET, nmos_high, "vss", columns)
+    reach("vss", nmos_low + RING_W / 2)
+    reach("vss", nmos_high - RING_W / 2)
+
+    leg_low, leg_high = plan["legs"]
+    tail_low, tail_high = plan["tail"]
+    wells = []
+    for group in rows["weight"][1]:
+        if not group or group[0].kind != "pmos":
+            continue
+        x0 = group[0].x - RING_CLEAR - RING_W
+        x1 = group[-1].x + group[-1].width + RING_CLEAR + RING_W
+        if x0 < 2 * RING_INSET + RING_W:
+            x0 = RING_INSET
+        if x1 > cell_width - 2 * RING_INSET - RING_W:
+            x1 = cell_width - RING_INSET
+        draw_ring(cell, x0, leg_low, x1, leg_high, "vdd", columns)
+        wells.append((x0 - RING_INSET, leg_low - RING_INSET, x1 + RING_INSET, tail_low - RING_INSET))
+    draw_ring(cell, RING_INSET, tail_low, cell_width - RING_INSET, tail_high, "vdd", columns)
+    wells.append((0, tail_low - RING_INSET, cell_width, tail_high + RING_INSET))
+    for left, bottom, right, top in wells:
+        box(cell, "nwell", max(left, 0), bottom, min(right, cell_width), top)
+    for low, high in (plan["legs"], plan["tail"]):
+        reach("vdd", low + RING_W / 2)
+        reach("vdd", high - RING_W / 2)
+
+    # columns, from the lowest to the highest track, bus or edge
+    if ports:
+        for net in nets:
+            if net in plan["bus"]:
+                reach(net, plan["bus"][net])
+            if net in ("sump", "sumn"):
+                for bus in ("sump", "sumn", "sumr"):
+                    reach(net, plan["bus"][bus])
+            if PORT_EDGE.get(net) == "bottom":
+                reach(net, 0.0)
+            if PORT_EDGE.get(net) == "top":
+                reach(net, plan["height"])
+    for rail in ("vss", "vdd"):
+        reach(rail, plan["bus"][rail])
+    for net, (low, high) in column_span.items():
+        low = low if low <= 0.0 else low - 0.25
+        high = high if high >= plan["height"] else high + 0.25
+        for x in columns[net]:
+            box(cell, "metal3", x - COLUMN_W / 2, low, x + COLUMN_W / 2, high)
+
+    return cell, plan, columns, rows
+
+
+def main():
+    split = unit_split()
+    tokens = {token for _, row in SYNAPSE_ROWS + END_ROWS for token in row if token != "|"}
+    variants = dict(variant_of(token, split) for token in tokens)
+    cells = make_pcells(variants)
+
+    # size the cells to their widest row
+    margin = RING_INSET + RING_W + RING_CLEAR
+    widths = {}
+    for name, row_specs in (("synapse", SYNAPSE_ROWS), ("end", END_ROWS)):
+        widest = max(place_row(row, split, cells, 0.0)[2] for _, row in row_specs)
+        widths[name] = snap(widest + 2 * margin + 0.05)
+    synapse_width, end_width = widths["synapse"], widths["end"]
+
+    print("synapse_array: drawing the synapse cell")
+    synapse, plan, columns, _ = build_cell("synapse", SYNAPSE_ROWS, split, cells, synapse_width)
+    print("synapse_array: drawing the end columns")
+    end, _, end_columns, _ = build_cell("synapse_end", END_ROWS, split, cells, end_width, plan=plan, ports=False)
+
+    top = gdstk.Cell("synapse_array")
+    height = plan["height"]
+
+    # place the end columns and the synapses
+    top.add(gdstk.Reference(end, (0, 0)))
+    origins = []
+    x = end_width
+    for instance, _ in SYNAPSES:
+        top.add(gdstk.Reference(synapse, (snap(x), 0)))
+        origins.append(snap(x))
+        x += synapse_width
+    top.add(gdstk.Reference(end, (snap(x), 0)))
+    total = snap(x + end_width)
+
+    # buses along the array, with a via to each synapse's column
+    for net, y in plan["bus"].items():
+        half = BUS_W[net] / 2
+        box(top, "metal4", 0, y - half, total, y + half)
+        label(top, "metal4", net, 0.2, y - half, 1.2, y + half)
+    for (instance, _), origin in zip(SYNAPSES, origins):
+        taps = {"sump": "sump", "sumn": "sumn", "vbn": "vbn", "vbp": "vbp", "vss": "vss", "vdd": "vdd"}
+        if instance == "XSR":
+            taps.update(sump="sumr", sumn="sumr")
+        for net, bus in taps.items():
+            for cx in columns[net]:
+                via3(top, origin + cx, plan["bus"][bus])
+    for origin in (0.0, total - end_width):
+        for rail in ("vss", "vdd"):
+            for cx in end_columns[rail]:
+                via3(top, origin + cx, plan["bus"][rail])
+
+    # input pins at the edges
+    for (instance, k), origin in zip(SYNAPSES, origins):
+        if instance == "XSR":
+            continue
+        for net in ("xp", "xn"):
+            cx = origin + columns[net][0]
+            label(top, "metal3", f"{net}{k}", cx - COLUMN_W / 2, 0.0, cx + COLUMN_W / 2, 0.6)
+        for net in ("wp", "wn"):
+            cx = origin + columns[net][0]
+            label(top, "metal3", f"{net}{k}", cx - COLUMN_W / 2, height - 0.6, cx + COLUMN_W / 2, height)
+
+    # tie the replica's inputs to synapse 1's below and above the array
+    first = origins[[name for name, _ in SYNAPSES].index("XS1")]
+    replica = origins[[name for name, _ in SYNAPSES].index("XSR")]
+    for i, net in enumerate(("xp", "xn", "wp", "wn")):
+        level = i % 2 + 1
+        y = -level * 0.8 if net.startswith("x") else height + level * 0.8
+        for origin in (first, replica):
+            cx = origin + columns[net][0]
+            box(top, "metal3", cx - COLUMN_W / 2, min(y - 0.25, 0.0 if y < 0 else height),
+                cx + COLUMN_W / 2, max(y + 0.25, 0.0 if y < 0 else height))
+            via3(top, cx, y)
+        low = first + columns[net][0] - 0.25
+        high = replica + columns[net][0] + 0.25
+        box(top, "metal4", low, y - 0.2, high, y + 0.2)
+
+    # write the array and its cells
+    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUTPUT))
+    print(f"synapse_array: synapse {synapse_width:.2f} x {height:.2f} um, "
+          f"array {total:.2f} x {height:.2f} um")
+    print(f"synapse_array: wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
