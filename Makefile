@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 	signoff sim signoff/lavix.toml burst --corner typical
 
-build: tables rtl
+build: tables rtl gds
 
 TABLES := build/tables/nmos_tt_27C.csv build/tables/nmos_ss_0C.csv build/tables/nmos_ff_85C.csv
 
@@ -31,6 +31,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# synapse array layout and its picture
+.PHONY: gds layout-png
+gds: build/gds/synapse_array.gds
+
+build/gds/synapse_array.gds: layout/synapse_array.py layout/pcells.py
+	$(PYTHON) layout/synapse_array.py
+
+layout-png: build/gds/synapse_array.gds
+	klayout -zz -rd gds=build/gds/synapse_array.gds -rd png=doc/synapse_array.png -r layout/png.py
+
 # regenerate the committed vectors and stimuli
 stimulus:
 	$(PYTHON) -m lavix.stimulus
@@ -49,6 +59,23 @@ signoff: build
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# each bench once at the crossings of the specification's ranges, outside make test
+CROSSINGS := crossings/lavix_crossings.toml
+CROSSINGS_BENCHES := wakeup powerdown dot settle startup stab syn_op syn_grid mirror_step readout_wake bias_op
+CROSSINGS_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_low_wcs,ff_hot_high_wcs
+
+.PHONY: crossings
+crossings: rtl
+	@mkdir -p build
+	@{ signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 --out build/crossings; \
+	  echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.printout
+	@status=$$(cat build/crossings.status); rm -f build/crossings.status; \
+	mv build/crossings.printout build/crossings/printout.log || exit 1; \
+	if [ "$$status" -gt 1 ]; then echo "crossings: signoff sim stopped with status $$status"; exit 1; fi
+	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS) --run build/crossings \
+	  --printout build/crossings/printout.log --figures crossings/figures.txt \
+	  --benches "$(CROSSINGS_BENCHES)" --corners $(CROSSINGS_CORNERS) --doc doc/crossings.rst
 
 clean:
 	rm -rf build
