@@ -42,11 +42,14 @@ XCK kick pd vss vss sg13_lv_nmos w=0.3u l=0.13u $ clamp
 
 * vbn output diode
 * The diode is stacked under a second one, whose voltage biases the cascode
-* of the vbp feed.
+* of the vbp feed. An NMOS unit on vbn is a 1u/1u finger over 65 kOhm of
+* rppd, as in the synapse sinks, so every copy has its share of the
+* degeneration.
 XM6 casb corep vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 $ 10 x 0.8 uA
 XMNT casb casb tn vss sg13_lv_nmos w=8u l=0.5u ng=8 $ 1 uA a finger
 XS3 tn pdb vbn vss sg13_lv_nmos w=2u l=0.13u $ switch
-XMN vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=8 $ consumer unit, 1u/1u fingers
+XMN vbn vbn rn vss sg13_lv_nmos w=8u l=1u ng=8 $ consumer unit, 1u/1u fingers
+XRN rn vss vss rppd w=1u l=31.3u b=0 $ 8.1 kOhm, a unit's 65 kOhm over 8
 
 * vbp output diode
 * XM5 copies the vbn diode unit for unit, and XMCP holds its drain at vbn, so
@@ -54,7 +57,8 @@ XMN vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=8 $ consumer unit, 1u/1u fingers
 XMP vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ consumer unit, 2u/1u fingers
 XMCP vbp casb tp vss sg13_lv_nmos w=16u l=0.5u ng=16 $ same density as XMNT
 XS4 tp pdb fp vss sg13_lv_nmos w=4u l=0.13u $ switch, same drop as XS3
-XM5 fp vbn vss vss sg13_lv_nmos w=16u l=1u ng=16 $ 16 consumer units
+XM5 fp vbn r5 vss sg13_lv_nmos w=16u l=1u ng=16 $ 16 consumer units
+XR5 r5 vss vss rppd w=2u l=31.4u b=0 $ 4.06 kOhm
 
 * vbn slew boost
 * nb is high while vbn is more than about 15 mV below its final value, and
@@ -65,7 +69,8 @@ XM5 fp vbn vss vss sg13_lv_nmos w=16u l=1u ng=16 $ 16 consumer units
 XSNB nbt pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ switch
 XMNS nbs corep nbt vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 1.6 uA reference
 XMNC nb vbn nbs vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ cascode
-XMNR nb vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 $ two consumer units
+XMNR nb vbn rnr vss sg13_lv_nmos w=2u l=1u ng=2 $ two consumer units
+XRNR rnr vss vss rppd w=0.5u l=62.5u b=0 $ 32.5 kOhm
 XCNB nb pd vss vss sg13_lv_nmos w=0.3u l=0.13u $ clamp
 XSNF nbd pd vdd vdd sg13_lv_pmos w=1u l=0.13u $ switch
 XMNB nbd nb vbn vss sg13_lv_nmos w=0.3u l=1u $ follower, off when nb is low
@@ -78,7 +83,8 @@ XMNB nbd nb vbn vss sg13_lv_nmos w=0.3u l=1u $ follower, off when nb is low
 * PMOS units. It hangs on vbn rather than on the core, because the swing of
 * pb would kick the core.
 XSPB pbt pdb vss vss sg13_lv_nmos w=0.5u l=0.13u $ switch
-XMPS pbs vbn pbt vss sg13_lv_nmos w=3u l=1u ng=3 $ three consumer units
+XMPS pbs vbn rps vss sg13_lv_nmos w=3u l=1u ng=3 $ three consumer units
+XRPS rps pbt vss rppd w=0.5u l=41.7u b=0 $ 21.7 kOhm
 XMPC pb casb pbs vss sg13_lv_nmos w=3u l=0.5u ng=3 $ same density as XMNT
 XMPR pb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 $ four consumer units
 XCPB pb pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ clamp
@@ -93,9 +99,12 @@ XC4 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u $ clamp, holds the consumers off
 XC5 vcm pd vss vss sg13_lv_nmos w=0.3u l=0.13u $ clamp
 
 * bias synapse currents
-XMX0P x0pd vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ 8 consumer units, 8 uA
-XSX0P ix0p pd x0pd vdd sg13_lv_pmos w=2u l=0.13u $ switch, 10 mV at 8 uA
-XMX0N x0nd vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 2 consumer units, 2 uA
+* They are copied from the core rather than from vbp, because vbp dips below
+* its final value for tens of nanoseconds after release and the extra
+* current would lift the bias synapse's inputs far above their level.
+XMX0P x0pd corep vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 $ 12 core fingers, 9.6 uA
+XSX0P ix0p pd x0pd vdd sg13_lv_pmos w=2u l=0.13u $ switch, 12 mV at 9.6 uA
+XMX0N x0nd corep vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 $ 3 core fingers, 2.4 uA
 XSX0N ix0n pd x0nd vdd sg13_lv_pmos w=1u l=0.13u $ switch
 
 * common-mode reference

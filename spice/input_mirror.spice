@@ -9,11 +9,11 @@
 XMI1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u           ; logic
 XMI2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u           ; logic
 
-* bias pair, 8 and 2 uA
+* bias pair, 9.6 and 2.4 uA
 XD0P ix0p ix0p s0 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
 XD0N ix0n ix0n s0 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XMS0 s0 pdb r0 vss sg13_lv_nmos w=0.5u l=0.2u             ; 30 mV drop at 10 uA
-XR0 r0 vss vss rppd w=1u l=100u b=0                       ; 0.26 V at 10 uA
+XMS0 s0 pdb r0 vss sg13_lv_nmos w=0.6u l=0.2u             ; 30 mV drop at 12 uA
+XR0 r0 vss vss rppd w=1u l=70.6u b=0                      ; 0.22 V at 12 uA
 XJ0P ix0p xp0 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ0N ix0n xn0 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
@@ -25,58 +25,58 @@ XMP0P vdd pd ix0p vss sg13_lv_nmos w=0.5u l=0.13u         ; precharge
 XMP0N vdd pd ix0n vss sg13_lv_nmos w=0.5u l=0.13u         ; precharge
 
 * input pair 1
-XD1P inp1 inp1 s1 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD1N inn1 inn1 s1 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR1 s1 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD1P inp1 inp1 s1 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD1N inn1 inn1 s1 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR1 s1 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ1P inp1 xp1 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ1N inn1 xn1 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 2
-XD2P inp2 inp2 s2 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD2N inn2 inn2 s2 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR2 s2 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD2P inp2 inp2 s2 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD2N inn2 inn2 s2 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR2 s2 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ2P inp2 xp2 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ2N inn2 xn2 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 3
-XD3P inp3 inp3 s3 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD3N inn3 inn3 s3 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR3 s3 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD3P inp3 inp3 s3 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD3N inn3 inn3 s3 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR3 s3 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ3P inp3 xp3 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ3N inn3 xn3 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 4
-XD4P inp4 inp4 s4 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD4N inn4 inn4 s4 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR4 s4 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD4P inp4 inp4 s4 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD4N inn4 inn4 s4 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR4 s4 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ4P inp4 xp4 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ4N inn4 xn4 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 5
-XD5P inp5 inp5 s5 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD5N inn5 inn5 s5 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR5 s5 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD5P inp5 inp5 s5 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD5N inn5 inn5 s5 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR5 s5 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ5P inp5 xp5 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ5N inn5 xn5 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 6
-XD6P inp6 inp6 s6 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD6N inn6 inn6 s6 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR6 s6 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD6P inp6 inp6 s6 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD6N inn6 inn6 s6 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR6 s6 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ6P inp6 xp6 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ6N inn6 xn6 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 7
-XD7P inp7 inp7 s7 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD7N inn7 inn7 s7 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR7 s7 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD7P inp7 inp7 s7 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD7N inn7 inn7 s7 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR7 s7 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ7P inp7 xp7 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ7N inn7 xn7 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 
 * input pair 8
-XD8P inp8 inp8 s8 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XD8N inn8 inn8 s8 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
-XR8 s8 vss vss rppd w=1u l=56u b=0                        ; 0.29 V at 20 uA
+XD8P inp8 inp8 s8 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD8N inn8 inn8 s8 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XR8 s8 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ8P inp8 xp8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XJ8N inn8 xn8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 

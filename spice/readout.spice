@@ -29,6 +29,15 @@ XSN sn pd vdd vdd sg13_lv_pmos w=2.7u l=0.13u       $ switch
 XRN sn rn vss rppd w=1u l=20.3u b=0                 $ 5.56 kOhm
 XPN sumn sumr rn vdd sg13_lv_pmos w=13.5u l=1u ng=27 $ gm/ID 8.3, 27 uA
 
+* summing node catch
+* At release the sinks come up before the weight tails and the common-mode
+* sources, and pull both summing wires towards vss. These followers hold
+* them near vcm less a threshold, where the OTA can still act. They are off
+* at vcm, and their leakage is common to both wires.
+XSK sk pd vdd vdd sg13_lv_pmos w=2u l=0.13u         $ switch
+XKP sk vcm sump vss sg13_lv_nmos w=10u l=1u ng=2    $ 20 uA at 0.3 V below vcm
+XKN sk vcm sumn vss sg13_lv_nmos w=10u l=1u ng=2    $ matches XKP
+
 * wire loads
 XCWP sump vss cparasitic c=10f
 XCWN sumn vss cparasitic c=10f

@@ -63,18 +63,14 @@ echo "pin_max_v = $&pin_max_v"
 echo "pin_min_v = $&pin_min_v"
 let ta = v(xsyn.ta)
 let tb = v(xsyn.tb)
-let ba = v(xsyn.ba)
-let bb = v(xsyn.bb)
+let ba = v(xsyn.ra)
+let bb = v(xsyn.rb)
 let sa = v(xsyn.sa)
 let sb = v(xsyn.sb)
 echo "nodes: ta $&ta tb $&tb ba $&ba bb $&bb sa $&sa sb $&sb"
 
-* cascode bypass and tail clamps, which must be off when awake
-let bypass_gate_v = v(xsyn.byp)
-let bypass_na = 1e9 * max(abs(@n.xsyn.xm18.nsg13_lv_nmos[ids]), abs(@n.xsyn.xm19.nsg13_lv_nmos[ids]))
+* tail clamps, which must be off when awake
 let clamp_na = 1e9 * max(abs(@n.xsyn.xm20.nsg13_lv_pmos[ids]), abs(@n.xsyn.xm21.nsg13_lv_pmos[ids]))
-echo "bypass_gate_v = $&bypass_gate_v"
-echo "bypass_na = $&bypass_na"
 echo "clamp_na = $&clamp_na"
 
 * output and quad tail currents
@@ -102,7 +98,7 @@ echo "sink_units = $&sink_units"
 echo "weight_tail_units = $&weight_tail_units"
 
 * saturation margins, vds - vdsat
-let margin = vector(14)
+let margin = vector(10)
 let margin[0] = @n.xsyn.xm1.nsg13_lv_nmos[vds] - @n.xsyn.xm1.nsg13_lv_nmos[vdss]
 let margin[1] = @n.xsyn.xm2.nsg13_lv_nmos[vds] - @n.xsyn.xm2.nsg13_lv_nmos[vdss]
 let margin[2] = @n.xsyn.xm3.nsg13_lv_nmos[vds] - @n.xsyn.xm3.nsg13_lv_nmos[vdss]
@@ -113,19 +109,13 @@ let margin[6] = @n.xsyn.xm7.nsg13_lv_pmos[vds] - @n.xsyn.xm7.nsg13_lv_pmos[vdss]
 let margin[7] = @n.xsyn.xm8.nsg13_lv_pmos[vds] - @n.xsyn.xm8.nsg13_lv_pmos[vdss]
 let margin[8] = @n.xsyn.xm9.nsg13_lv_pmos[vds] - @n.xsyn.xm9.nsg13_lv_pmos[vdss]
 let margin[9] = @n.xsyn.xm10.nsg13_lv_pmos[vds] - @n.xsyn.xm10.nsg13_lv_pmos[vdss]
-let margin[10] = @n.xsyn.xm11.nsg13_lv_nmos[vds] - @n.xsyn.xm11.nsg13_lv_nmos[vdss]
-let margin[11] = @n.xsyn.xm12.nsg13_lv_nmos[vds] - @n.xsyn.xm12.nsg13_lv_nmos[vdss]
-let margin[12] = @n.xsyn.xm13.nsg13_lv_nmos[vds] - @n.xsyn.xm13.nsg13_lv_nmos[vdss]
-let margin[13] = @n.xsyn.xm14.nsg13_lv_nmos[vds] - @n.xsyn.xm14.nsg13_lv_nmos[vdss]
 let quad_margin_v = vecmin(margin[0,3])
 let sink_margin_v = vecmin(margin[4,5])
 let tail_margin_v = vecmin(margin[6,7])
 let pair_margin_v = vecmin(margin[8,9])
-let cascode_margin_v = vecmin(margin[10,13])
 let sat_margin_min_v = vecmin(margin)
 echo "quad_margin_v = $&quad_margin_v"
 echo "sink_margin_v = $&sink_margin_v"
-echo "cascode_margin_v = $&cascode_margin_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "pair_margin_v = $&pair_margin_v"
 echo "sat_margin_min_v = $&sat_margin_min_v"
