@@ -12,11 +12,11 @@ Lavix sixteen bursts through power-down with the sequencer
 .include tests/cases/burst_stimulus.inc
 
 * sequencer in Icarus, on vddd through the kit buffers
-Vclk clksrc 0 pulse(0 {vddd} 2n 100p 100p 4.9n 10n)
+Vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 Xclkbuf clk clksrc vddd 0 sg13g2_buf_1
-Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vddd})
-.model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-.model seq_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 Aseqin [clk rst_n wake] [clk_d rst_n_d wake_d] seq_in
 Aseq [clk_d rst_n_d wake_d] [pd_d ready_d] seq_logic

@@ -1,7 +1,10 @@
 * Lavix bench fixture: supplies, source impedances, weight sources' resistance and output loads
 
 Vdd vdd 0 {vdd}
-Vddd vddd 0 {vddd}
+
+* The logic supply is its own source, so its current stays apart, but its
+* level follows vdd, so a supply sweep of a row moves both.
+Vddd vddd 0 {vdd}
 
 * column
 Xcolumn vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8

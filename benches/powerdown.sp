@@ -31,7 +31,7 @@ Vwp8 wp8s 0 0.4
 Vwn8 wn8s 0 0.2
 
 * powered down through the kit buffer
-Vpdin pdin 0 {vddd}
+Vpdin pdin 0 {vdd}
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4

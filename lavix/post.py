@@ -71,8 +71,8 @@ def dot():
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
 
 
-def dotdc():
-    table = load("dotdc")
+def dotdc(name="dotdc"):
+    table = load(name)
     vbn = measure.column(table, "vbn")
     if vbn.min() < 0.1:
         raise MeasureError(f"vbn {vbn.min():.3f} V in an operating point: the bias has not started")
@@ -200,7 +200,8 @@ def offsets():
     emit(figures)
 
 
-BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst, "offsets": offsets, "dotdc": dotdc}
+BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst, "offsets": offsets, "dotdc": dotdc,
+           "dotcal": lambda: dotdc("dotcal")}
 
 
 def main(argv):

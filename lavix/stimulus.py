@@ -104,8 +104,8 @@ class Waves:
         return f"pwl({body})"
 
     def logic_pwl(self, inverted=False):
-        """Levels of 0 and 1 as fractions of the logic supply vddd."""
-        body = " ".join(f"{time:.6g}n {{{(1 - value if inverted else value):g}*vddd}}"
+        """Levels of 0 and 1 as fractions of the logic supply, which equals vdd."""
+        body = " ".join(f"{time:.6g}n {{{(1 - value if inverted else value):g}*vdd}}"
                         for time, value in self.points)
         return f"pwl({body})"
 

@@ -12,10 +12,11 @@ import gmid  # noqa: E402
 
 # interface
 UNIT_N = (1.0, 1.0, 1e-6)      # W um, L um, current of a consumer NMOS unit
+UNIT_N_DROP = 0.065            # V across the degeneration of an NMOS unit
 UNIT_P = (2.0, 1.0, 1e-6)      # the same for a PMOS unit
 NMOS_UNITS = 200
 PMOS_UNITS = 150
-IX0P, IX0N = 8e-6, 2e-6
+IX0_FINGERS = (12, 3)          # core mirror fingers for the bias synapse's two inputs
 VDD = 1.2
 BUDGET = 30e-6
 UT = 0.02585
@@ -111,6 +112,12 @@ def main():
     feed = round(VBN_UNITS * UNIT_N[2] / finger)
     print(f"core mirror: 2 x {MIRROR_FINGER}u/0.5u, {finger * 1e6:.2f} uA a finger, Vsg {mirror['vgs']:.3f} V")
     print(f"vbn: diode {VBN_UNITS} units, feed {feed} PMOS fingers of the core mirror")
+    unit_r = UNIT_N_DROP / UNIT_N[2]
+    for name, units in (("vbn diode", VBN_UNITS), ("vbp feed", VBP_UNITS), ("vbn boost sense", BOOST_N[0]),
+                        ("vbp boost reference", BOOST_P[1])):
+        print(f"  {name}: {units} units over {unit_r / units / 1e3:.2f} kOhm")
+    print(f"bias synapse: {IX0_FINGERS[0]} and {IX0_FINGERS[1]} core mirror fingers, "
+          f"{IX0_FINGERS[0] * finger * 1e6:.1f} and {IX0_FINGERS[1] * finger * 1e6:.1f} uA")
 
     # stacked diode and the vbp cascode at one density
     stack = row_at_density("nmos", 0.5, STACK_DENSITY)
@@ -121,9 +128,11 @@ def main():
     # small-signal settling of the outputs with the column load
     c_vbn = (NMOS_UNITS + VBN_UNITS + VBP_UNITS + 5) * unit_n["cgg_per_um"] * UNIT_N[0] + WIRE
     c_vbp = (PMOS_UNITS + VBP_UNITS + 10 + BOOST_P[0]) * unit_p["cgg_per_um"] * UNIT_P[0] + WIRE
-    tau_n = c_vbn / (unit_n["gm_id"] * VBN_UNITS * UNIT_N[2])
+    # degeneration lowers the diode's transconductance by 1 + gm R
+    gm_r = unit_n["gm_id"] * UNIT_N_DROP
+    tau_n = c_vbn * (1 + gm_r) / (unit_n["gm_id"] * VBN_UNITS * UNIT_N[2])
     tau_p = c_vbp / (unit_p["gm_id"] * VBP_UNITS * UNIT_P[2])
-    print(f"vbn: load {c_vbn * 1e12:.2f} pF, tau {tau_n * 1e9:.1f} ns")
+    print(f"vbn: load {c_vbn * 1e12:.2f} pF, gm R {gm_r:.2f}, tau {tau_n * 1e9:.1f} ns")
     print(f"vbp: load {c_vbp * 1e12:.2f} pF, tau {tau_p * 1e9:.1f} ns")
 
     # boost thresholds below the final unit current
