@@ -112,9 +112,49 @@ The first wake-up after a long power-down, with the pins starting at 0 V, took 3
 
 The clamps sit on the path from vdd through the weight tails to vss and are on in power-down, so that path's only off devices are the long-channel weight tails. Their leakage is measured (0.059 uA for the array at fast_hot, ``syn_pd``), but the path lacks the short-channel switch that the plan asks for, because the synapse has no pd port.
 
-The smaller cascodes lower the sink drains by about 25 mV, and at slow_cold the starved quad tail falls to 5 nA at full weight. The dot-product error at slow_cold rose from 0.15 to 0.44% of FS.
+The smaller cascodes lower the sink drains by about 25 mV, and at slow_cold the starved quad tail falls to 5 nA at full weight. The dot-product error at slow_cold rose from 0.15 to 0.44% of FS. The sink cascodes and their bypass were later removed (see the note on synapse offsets).
 
 Bias synapse inputs overshoot after release
 -------------------------------------------
 
 After release xp0 and xn0 rise from their 0.71 V precharge to about 0.9 V and then fall at about 4.5 mV/ns, a rate set by the bias pair's 26 kOhm source resistor and about 1 pF of gate charge per node. The rise comes from vbp undershooting its final value by about 50 mV for about 50 ns after release, when every PMOS unit carries up to three times its current. The trim term is within 1% about 160 to 170 ns after release, which now sets the end of the first wake-up.
+
+Synapse offsets under mismatch
+------------------------------
+
+With the kit's mismatch the dot-product error after the gain and offset fit was 1.7 to 11% of FS over 8 fixed-seed samples at each corner (``dotdc``), against 1.5%. Each synapse has a weight offset, the difference of its two sinks less the difference of its two weight tails, which multiplies its input, and an input offset, from its quad and its input diodes, which multiplies its weight. No gain and offset fit removes either. The ``offsets`` bench measures both for every synapse: at the first column they were 4.7 to 11.1% of a full weight and 2.2 to 3.9% of a full input (root mean square over the eight synapses of a sample, typical). The sinks set most of the weight offset, because each 9 uA sink of nine 1u/1u fingers matches to about 2.3% while the weight signal is only about 4 uA peak to peak.
+
+Three attempts were made, each measured with the ``offsets`` and ``dotdc`` benches at the three corners.
+
+1. Sinks of ten 3u/2u fingers over a 8 kOhm rppd degeneration, and weight tails of six 4u/2u fingers. The weight offset fell to 0.8 to 2.0%, but the sink gates put about 5 pF on vbn and the tails about 6 pF on vbp, and the degenerated vbn diode settles with a time constant near 80 ns. The first wake-up at slow_cold took 243 ns, and the summing wires were pulled to 0.05 V for 60 ns (see the next note). With the tails back at six 2u/1u fingers the weight offset was 2.0% and the dot-product error 1.0 to 4.9%.
+2. The quad and input diodes at three times their width. The input offset fell from 3.5 to 2.2%, but the summing wires and the input nodes carried three times the capacitance, settling took 67 ns and the first wake-up 377 ns. At twice the area, by a length of 1 um instead of 0.5 um, the input offset is 2.3% and settling 39 ns.
+3. The sink fingers against the wake-up: 3u/2u fingers gave 2.0%, 2u/2u fingers 2.1% with a 233 ns wake-up at slow_cold, and 1u/1u fingers over 6.5 kOhm gave 3.6% with the wake-up at 154 to 203 ns over the corners and crossings. The last was kept.
+
+The column now has a weight offset of 3.6% and an input offset of 2.3% (mean of 8 samples at typical), and the dot-product error with mismatch is 1.5 to 6.1% of FS over the three corners (``dotdc``), so the row stays open with that figure. The remaining route is a buffer on each bias line, so that larger sinks and tails no longer slow the wake-up, and a larger input stage behind a buffer; both were left out because each adds an amplifier to the wake-up path. The user's calibration in the README takes each synapse's two offsets off its codes and leaves 0.5 to 0.9% of FS at typical (``dotcal``).
+
+The input offset of a translinear pair is largest at zero input and falls to about 0.64 of that at full input, so a code correction measured at zero input over-corrects at full input. The calibration measures it at 0.7 of full input, where one correction is right on average over the range. Measured at zero input it left up to 1.4% of FS.
+
+Summing wires pulled to vss at release
+--------------------------------------
+
+At release the sinks come up with vbn, before the weight tails (on vbp, which follows vbn) and before the common-mode sources, whose replica must first draw its own current. For 20 to 60 ns the sinks take their whole current through the quads, and the summing wires fall to 0.05 to 0.15 V (``wakeup`` with the bias and summing nodes saved, slow_cold). There the OTA's NMOS pair is off, and the wires recover only through Rf with a time constant of 50 to 100 ns, because the quads are then in triode and the wires carry the tail nodes' capacitance. Two NMOS followers with their gates on vcm now source current into sump and sumn while they are more than a threshold below vcm. Without them the first wake-up took 232 ns at slow_cold and 278 ns with ff transistors and wcs passives at 1.08 V and 85 C; with them, 200 and 203 ns. Their leakage at vcm is common to both wires.
+
+Degenerated units slow the vbn line
+-----------------------------------
+
+The sink degeneration is repeated in every NMOS unit on vbn, so the vbn diode's transconductance falls by 1 + gm R, about 2.2, and the line settles with a time constant near 18 ns instead of 8 ns. The slew boost still stops at 0.8 of the final unit current, so the last 20% now takes longer, and the start-up bench's bias is within 1% 104 to 118 ns after release against 48 ns before (``startup``). The wake-up row is met with the margins given in the README.
+
+Bias synapse inputs lifted by the vbp dip
+-----------------------------------------
+
+With ff transistors at 1.08 V and 85 C the trim term settled last, 254 ns after release. vbp dips about 20 mV below its final value while the vbn boost overshoots, the bias synapse's 8 and 2 uA units then carry up to 1.8 times their current, and the bias pair's inputs rise from their 0.68 V precharge to 0.84 V before they discharge. The two currents are now 9.6 and 2.4 uA copied from the bias core's PMOS mirror, which settles in about 15 ns without overshoot, and the case takes 203 ns.
+
+Starved quad tail with fast passives
+------------------------------------
+
+With ss transistors and bcs rppd and cap_cmim at 1.08 V and 0 C (a crossing), the sinks carried 7.2 uA against 5.3 uA of weight tail, the starved quad tail fell to 0.13 nA, the weight pair left saturation and the dot-product error was 8.4% of FS, with a 317 ns wake-up (``make crossings`` on the first column). The sinks are now 10 units against 6, and with the degeneration their current no longer falls with their drain voltage, so the starved tail carries at least 0.99 uA at every corner and crossing (``syn_op``).
+
+Input pins above 0.6 V
+----------------------
+
+With the sink cascodes gone, the input diodes' source node went back down from 0.29 to 0.27 V, and the pins now sit between 0.34 and 0.59 V at the corners and crossings (``syn_op``). The sinks keep 26 mV of saturation margin at fast_hot, where their degeneration drops the most, against the plan's 50 mV.
