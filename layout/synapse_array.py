@@ -11,22 +11,17 @@ import gdstk
 # device table, as in the synapse schematic
 # MOS: kind, W (um), L (um), fingers, drain, gate, source
 # rppd: kind, w (um), l (um), segments in series, first end, -, second end
+# A chain runs from its first end at the left, so XR4 is listed from its vss
+# end, which makes the degeneration row a mirror image of itself.
 DEVICES = {
-    "XM1": ("nmos", 40, 0.5, 4, "sump", "xp", "ta"),
-    "XM2": ("nmos", 40, 0.5, 4, "sumn", "xn", "ta"),
-    "XM3": ("nmos", 40, 0.5, 4, "sump", "xn", "tb"),
-    "XM4": ("nmos", 40, 0.5, 4, "sumn", "xp", "tb"),
-    "XM5": ("nmos", 9, 1, 9, "ba", "vbn", "vss"),
-    "XM6": ("nmos", 9, 1, 9, "bb", "vbn", "vss"),
-    "XM11": ("nmos", 8, 1, 2, "ta", "xp", "ba"),
-    "XM12": ("nmos", 8, 1, 2, "ta", "xn", "ba"),
-    "XM13": ("nmos", 8, 1, 2, "tb", "xp", "bb"),
-    "XM14": ("nmos", 8, 1, 2, "tb", "xn", "bb"),
-    "XM15": ("pmos", 2, 1, 1, "byp", "vbp", "vdd"),
-    "XM16": ("nmos", 1, 0.13, 1, "byp", "xp", "vss"),
-    "XM17": ("nmos", 1, 0.13, 1, "byp", "xn", "vss"),
-    "XM18": ("nmos", 0.5, 0.13, 1, "ta", "byp", "ba"),
-    "XM19": ("nmos", 0.5, 0.13, 1, "tb", "byp", "bb"),
+    "XM1": ("nmos", 40, 1, 4, "sump", "xp", "ta"),
+    "XM2": ("nmos", 40, 1, 4, "sumn", "xn", "ta"),
+    "XM3": ("nmos", 40, 1, 4, "sump", "xn", "tb"),
+    "XM4": ("nmos", 40, 1, 4, "sumn", "xp", "tb"),
+    "XM5": ("nmos", 10, 1, 10, "ta", "vbn", "ra"),
+    "XM6": ("nmos", 10, 1, 10, "tb", "vbn", "rb"),
+    "XR3": ("rppd", 2, 50.2, 4, "ra", None, "vss"),
+    "XR4": ("rppd", 2, 50.2, 4, "vss", None, "rb"),
     "XM20": ("pmos", 0.3, 0.13, 1, "vss", "vbn", "ta"),
     "XM21": ("pmos", 0.3, 0.13, 1, "vss", "vbn", "tb"),
     "XM7": ("pmos", 12, 1, 6, "sa", "vbp", "vdd"),
@@ -40,25 +35,25 @@ DEVICES = {
 # rows of one synapse, bottom to top
 # A device's fingers (segments) are split evenly over its places; "~X" is a
 # dummy finger like X, tied to the rail, and "|" starts a new well group.
-# XM5 and XM6 have nine fingers each, so their checkerboard over the two sink
-# rows is centred exactly along the rows and to a ninth of a row pitch across.
+# The sinks sit just under the weight row, which keeps the vbn column up to
+# the tail clamps short, and their degeneration resistors sit under them.
 SYNAPSE_ROWS = [
     ("quad", ["~XM1", "XM1", "XM2", "XM3", "XM4", "XM4", "XM3", "XM2", "XM1", "~XM1"]),
-    ("cascode", ["~XM11", "XM18", "XM11", "XM12", "XM14", "XM13", "XM19", "~XM11"]),
-    ("sink_a", ["~XM5", "XM16"] + ["XM5", "XM6"] * 4 + ["XM5", "XM17", "~XM5"]),
-    ("sink_b", ["~XM5", "~XM5"] + ["XM6", "XM5"] * 4 + ["XM6", "~XM5", "~XM5"]),
+    ("degeneration", ["~XR3", "XR3", "XR4", "XR4", "XR3", "XR4", "XR3", "XR3", "XR4", "~XR3"]),
+    ("sink_a", ["~XM5"] + ["XM5", "XM6"] * 5 + ["~XM5"]),
+    ("sink_b", ["~XM5"] + ["XM6", "XM5"] * 5 + ["~XM5"]),
     ("weight", ["~XM9", "XM9", "XM10", "XM10", "XM9", "|",
                 "~XR1", "XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1", "~XR1", "|",
                 "XM9", "XM10", "XM10", "XM9", "~XM9"]),
-    ("tail", ["~XM7", "XM15", "XM20", "XM7", "XM8", "XM8", "XM7", "XM21", "~XM7"]),
+    ("tail", ["~XM7", "XM20", "XM7", "XM8", "XM8", "XM7", "XM21", "~XM7"]),
 ]
 
 # dummy column at each end of the array
 END_ROWS = [
     ("quad", ["~XM1", "~XM1"]),
-    ("cascode", ["~XM11", "~XM11"]),
-    ("sink_a", ["~XM5", "~XM5", "~XM5"]),
-    ("sink_b", ["~XM5", "~XM5", "~XM5"]),
+    ("degeneration", ["~XR3", "~XR3"]),
+    ("sink_a", ["~XM5", "~XM5"]),
+    ("sink_b", ["~XM5", "~XM5"]),
     ("weight", ["~XM9", "~XM9"]),
     ("tail", ["~XM7", "~XM7"]),
 ]
@@ -70,11 +65,20 @@ SYNAPSES = [("XS0", 0), ("XS1", 1), ("XSR", 1)] + [(f"XS{k}", k) for k in range(
 
 # fixed track order where coupling matters, nearest the devices first
 # The summing wires sit on lines of their own, each with a vss line on one
-# side and an empty line on the other, so both see the same load.
-TRACK_ORDER = {("quad", "below"): ["ta", "tb", None, "sump", "vss", "sumn"]}
+# side and an empty line on the other, so both see the same load. The tail
+# nodes ta and tb get matching neighbours in every row they run along, and a
+# vss line keeps each sink row's wires off the vbn line of the row below.
+TRACK_ORDER = {
+    ("quad", "below"): ["ta", "tb", None, "sump", "vss", "sumn"],
+    ("degeneration", "below"): ["vss", ("ra", "rb")],
+    ("sink_a", "below"): ["ra", "ta", "tb", "rb", "vss"],
+    ("sink_b", "below"): ["ra", "ta", "tb", "rb", "vss"],
+    ("weight", "below"): ["vss", "vdd", "sa", "ta", "tb", "sb"],
+    ("tail", "below"): ["vdd", "sa", ("ta", "tb"), "sb", "vss"],
+}
 
 # vertical wires (Metal3) of each synapse, left to right, mirrored about the middle
-COLUMNS = ["xp", "sump", "ta", "ba", "sa", "wn", "byp", "vbn", "vbp", "wp", "sb", "bb", "tb", "sumn", "xn"]
+COLUMNS = ["xp", "sump", "ta", "ra", "sa", "wn", "vbn", "vbp", "wp", "sb", "rb", "tb", "sumn", "xn"]
 PORT_EDGE = {"xp": "bottom", "xn": "bottom", "wp": "top", "wn": "top"}
 
 # layers (GDS layer, datatype)
@@ -89,11 +93,11 @@ TEXT = {"metal3": (30, 25), "metal4": (50, 25)}
 
 # rules and pitches (um)
 GRID = 0.005
-UNIT_GAP = 0.4          # between the actives of neighbouring units
-GROUP_GAP = 2.6         # PMOS active to resistor body across a well edge
+UNIT_GAP = 0.3          # between the actives of neighbouring units
+GROUP_GAP = 1.8         # PMOS active to resistor body across a well edge
 TRACK_W = 0.28          # Metal2 tracks
 TRACK_PITCH = 0.8
-TRACK_CLEAR = 1.0       # device edge to the nearest track
+TRACK_CLEAR = 0.5       # device edge to the nearest track
 TRACK_SPACE = 0.5       # between two tracks' ends on one line
 COLUMN_W = 0.3          # Metal3 columns
 COLUMN_PITCH = 1.0
@@ -306,15 +310,29 @@ def place_row(tokens, split, cells, cell_width, devices=DEVICES):
 
 # tracks: Metal2 lines along a row
 
+def apart(line, x0, x1):
+    return all(x0 > end + TRACK_SPACE or x1 < start - TRACK_SPACE for _, (start, end) in line)
+
+
 def pack_tracks(intervals, order=()):
     """Nets on as few lines as fit, first line nearest the devices."""
-    lines = [[] if net is None else [(net, intervals[net])] for net in order]
-    spacers = [i for i, net in enumerate(order) if net is None]
+    lines, spacers, fixed = [], [], set()
+    for entry in order:
+        if entry is None:
+            spacers.append(len(lines))
+        line = []
+        for net in (entry,) if isinstance(entry, str) else entry or ():
+            fixed.add(net)
+            x0, x1 = intervals[net]
+            if not apart(line, x0, x1):
+                sys.exit(f"synapse_array: {net} overlaps its neighbour on a shared track")
+            line.append((net, (x0, x1)))
+        lines.append(line)
     for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
-        if net in order:
+        if net in fixed:
             continue
         for line in (line for i, line in enumerate(lines) if i not in spacers):
-            if all(x0 > end + TRACK_SPACE or x1 < start - TRACK_SPACE for _, (start, end) in line):
+            if apart(line, x0, x1):
                 line.append((net, (x0, x1)))
                 break
         else:
@@ -376,7 +394,7 @@ def stack_rows(rows, columns):
     finger = rows["quad"][0][1].geo["height"]
     plan["bus"] = {
         "sump": quad + finger * 0.15, "sumr": quad + finger * 0.5, "sumn": quad + finger * 0.85,
-        "vss": plan["rows"]["cascode"]["y0"] + rows["cascode"][0][2].geo["height"] / 2,
+        "vss": plan["rows"]["degeneration"]["y0"] + rows["degeneration"][0][1].geo["height"] / 2,
         "vbn": plan["rows"]["sink_a"]["y0"] + 0.5,
         "vdd": plan["rows"]["weight"]["y0"] + rows["weight"][0][1].geo["height"] / 2,
         "vbp": plan["rows"]["tail"]["y0"] + 1.0,

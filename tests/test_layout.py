@@ -23,11 +23,11 @@ def test_split_follows_the_table(layout):
     assert split["XM7"] == 3
     assert split["XM9"] == 1
     assert split["XR1"] == 1
-    assert split["XM15"] == 1
+    assert split["XR3"] == 1
 
 
 def test_split_refuses_uneven_fingers(layout, monkeypatch):
-    devices = dict(layout.DEVICES, XM1=("nmos", 30, 0.5, 3, "sump", "xp", "ta"))
+    devices = dict(layout.DEVICES, XM1=("nmos", 30, 1, 3, "sump", "xp", "ta"))
     monkeypatch.setattr(layout, "DEVICES", devices)
     with pytest.raises(SystemExit):
         layout.unit_split()
@@ -44,12 +44,16 @@ def test_variant_sizes(layout):
     split = layout.unit_split()
     name, (pcell, params) = layout.variant_of("XM1", split)
     assert pcell == "nmos"
-    assert params == {"w": "20u", "l": "0.5u", "ng": "2"}
+    assert params == {"w": "20u", "l": "1u", "ng": "2"}
     name, (pcell, params) = layout.variant_of("~XM1", split)
-    assert params == {"w": "10u", "l": "0.5u", "ng": "1"}
+    assert params == {"w": "10u", "l": "1u", "ng": "1"}
+    name, (pcell, params) = layout.variant_of("XM6", split)
+    assert params == {"w": "1u", "l": "1u", "ng": "1"}
     name, (pcell, params) = layout.variant_of("XR2", split)
     assert pcell == "rppd"
     assert params["l"] == "17.75u"
+    name, (pcell, params) = layout.variant_of("~XR3", split)
+    assert params == {"w": "2u", "l": "12.55u", "b": "0"}
 
 
 def test_tracks_share_a_line_only_when_apart(layout):
@@ -91,3 +95,86 @@ def test_chain_of_resistor_segments(layout):
     assert ends[1] == ("sc", "XR2_1")
     assert ends[6] == ("sb", "XR2_3")
     assert split["XR1"] == 1
+
+
+def test_sink_resistor_chains_end_on_their_nodes(layout):
+    class Fake:
+        def __init__(self, token):
+            self.token = token
+            self.dummy = token.startswith("~")
+            self.device = token.lstrip("~")
+            self.kind = layout.DEVICES[self.device][0]
+            self.geo = {"bottom": (0.02, -0.43, 1.98, -0.13), "top": (0.02, 12.68, 1.98, 12.98), "x0": 0.0}
+
+    tokens = dict(layout.SYNAPSE_ROWS)["degeneration"]
+    units = [Fake(token) for token in tokens]
+    layout.assign_pins(units, layout.DEVICES)
+    ends = {}
+    for unit in units:
+        for _, side, net in unit.pins:
+            ends.setdefault(net, []).append((unit.device, side))
+    assert ends["ra"] == [("XR3", "below")]
+    assert ends["rb"] == [("XR4", "below")]
+    assert ("XR3", "below") in ends["vss"] and ("XR4", "below") in ends["vss"]
+    assert "rb" not in {net for unit in units if unit.device == "XR3" for _, _, net in unit.pins}
+
+    # the row is its own mirror image, with XR3 and XR4 exchanged
+    last = len(units) - 1
+    place = {net: i for i, unit in enumerate(units) for _, _, net in unit.pins if net in ("ra", "rb")}
+    assert place["ra"] + place["rb"] == last
+    for i, unit in enumerate(units):
+        other = units[last - i]
+        assert unit.dummy == other.dummy
+        if not unit.dummy:
+            assert {unit.device, other.device} == {"XR3", "XR4"}
+    vss_ends = sorted(i for i, unit in enumerate(units) if not unit.dummy
+                      for _, _, net in unit.pins if net == "vss")
+    assert vss_ends[0] + vss_ends[1] == last
+
+
+def centroids(rows, names):
+    """Mean place of each device's fingers, along and across its rows."""
+    totals = {name: [0.0, 0.0, 0] for name in names}
+    for level, tokens in enumerate(rows):
+        places = [token for token in tokens if token != "|"]
+        middle = (len(places) - 1) / 2
+        for index, token in enumerate(places):
+            if token in totals:
+                totals[token][0] += index - middle
+                totals[token][1] += level
+                totals[token][2] += 1
+    return {name: (along / count, across / count) for name, (along, across, count) in totals.items()}
+
+
+@pytest.mark.parametrize("row_names, names", [
+    (["quad"], ["XM1", "XM2", "XM3", "XM4"]),
+    (["degeneration"], ["XR3", "XR4"]),
+    (["sink_a", "sink_b"], ["XM5", "XM6"]),
+    (["weight"], ["XM9", "XM10"]),
+    (["weight"], ["XR1", "XR2"]),
+    (["tail"], ["XM7", "XM8"]),
+])
+def test_matched_devices_share_a_centroid(layout, row_names, names):
+    rows = dict(layout.SYNAPSE_ROWS)
+    found = centroids([rows[name] for name in row_names], names)
+    print(f"centroids in {row_names}: {found}")
+    first = found[names[0]]
+    for name in names[1:]:
+        assert found[name] == pytest.approx(first, abs=1e-9)
+
+
+def test_centroid_helper_sees_an_offset():
+    found = centroids([["A", "B", "A", "B"]], ["A", "B"])
+    assert found["A"][0] == pytest.approx(-0.5)
+    assert found["B"][0] == pytest.approx(0.5)
+    found = centroids([["A", "B"], ["A", "B"]], ["A", "B"])
+    assert found["A"] != found["B"]
+
+
+def test_fixed_tracks_share_a_line_only_when_apart(layout):
+    spans = {"sa": (0.0, 9.0), "ta": (0.0, 3.0), "tb": (6.0, 9.0), "x": (4.0, 5.0)}
+    lines = layout.pack_tracks(spans, ["sa", ("ta", "tb")])
+    assert [sorted(net for net, _ in line) for line in lines] == [["sa"], ["ta", "tb", "x"]]
+    spans["tb"] = (2.0, 9.0)
+    with pytest.raises(SystemExit):
+        layout.pack_tracks(spans, ["sa", ("ta", "tb")])
