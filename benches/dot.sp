@@ -3,7 +3,6 @@ Lavix dot-product error over 16 vectors
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 .include spice/ota.spice
 .include spice/readout.spice
 .include spice/column.spice

@@ -3,7 +3,6 @@ Lavix offset before trim and its drift after a trim at 27 C
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 .include spice/ota.spice
 .include spice/readout.spice
 .include spice/column.spice

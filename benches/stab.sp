@@ -3,7 +3,6 @@ Readout loop gain by Tian's method
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 .include spice/ota.spice
 .include spice/readout.spice
 .option method=gear reltol=1e-4
@@ -22,11 +21,6 @@ Xarray vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
 + xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
 + wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 sump sumn vbn vbp 0 sumr synapse_array
-Xwires 0 sump sumn sumr vbn vbp
-+ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
-+ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
-+ wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 array_wires
 
 * readout with its output stage drains brought out, and the output load
 XDUT vdd 0 pd sump sumn outp outn drivep driven vbn vbp vcm sumr readout_core

@@ -3,7 +3,6 @@ Lavix wake-up from power-down with the sequencer
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 .include spice/ota.spice
 .include spice/readout.spice
 .include spice/column.spice

@@ -20,11 +20,6 @@ Xarray vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
 + xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
 + wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 sump sumn vbn vbp vss sumr synapse_array
-Xwires vss sump sumn sumr vbn vbp
-+ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
-+ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
-+ wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 array_wires
 
 * transimpedance readout
 Xreadout vdd vss pd sump sumn outp outn vbn vbp vcm sumr readout

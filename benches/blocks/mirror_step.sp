@@ -4,7 +4,6 @@ Input node step at the smallest current
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -73,11 +72,6 @@ XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 in
 + ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
-Xwires 0 sump sumn sumr vbn vbp
-+ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
-+ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wc wc wc wc wc wc wc wc wc
-+ wc wc wc wc wc wc wc wc wc array_wires
 
 .option method=gear reltol=1e-4
 .tran 0.05n 300n

@@ -4,7 +4,6 @@ Bias pair wake-up after power-down
 .include spice/input_mirror.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
-.include spice/array_wires.spice
 
 .param trel=20n
 
@@ -78,11 +77,6 @@ XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 in
 + ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wp0 wc wc wc wc wc wc wc wc wn0 wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
-Xwires 0 sump sumn sumr vbn vbp
-+ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
-+ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
-+ wp0 wc wc wc wc wc wc wc wc
-+ wn0 wc wc wc wc wc wc wc wc array_wires
 
 .option method=gear reltol=1e-4
 .tran 0.2n 700n
