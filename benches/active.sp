@@ -49,7 +49,8 @@ Vwn8 wn8s 0 0.2
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear reltol=1e-4 klu
 .tran 0.5n 1u
 
 .control

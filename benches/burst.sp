@@ -23,7 +23,8 @@ Aseqout [pd_d ready_d] [pdin readyr] seq_out
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 Creadyr readyr 0 5f
 
-.option method=gear
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear klu
 .tran 1n {burst_stop}
 
 .control

@@ -14,7 +14,8 @@ Lavix dot-product error over 16 vectors
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear reltol=1e-4 klu
 .tran 0.2n {dot_stop}
 
 .control

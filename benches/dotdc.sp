@@ -15,7 +15,8 @@ Lavix dot-product error over 16 vectors, one operating point each
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear reltol=1e-4 klu
 
 .control
 echo "vector vout vbn" > dotdc.dat

@@ -14,7 +14,8 @@ Lavix weight and input offset of each synapse
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear reltol=1e-4 klu
 
 .control
 echo "synapse x w vout vbn" > offsets.dat

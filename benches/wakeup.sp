@@ -29,7 +29,8 @@ Xholdn outn holdlow 0 0 sg13_lv_nmos w=2u l=0.13u
 Xhighp outp holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 Xhighn outn holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 
-.option method=gear
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear klu
 .tran 1n {wakeup_stop}
 
 .control

@@ -95,7 +95,7 @@ The last column names the bench or run that shows each finding closed. Where its
      - With ff transistors at 85 C and 1.08 V the wake-up took 234 ns and ready rose only 16 ns after the output settled.
      - Serious
      - The bias synapse's input currents are copied from the bias core, and the summing-node catch of row 18 was added. The case takes 203 ns with wcs passives.
-     - wakeup_supply_ns and ready_margin_supply_ns (the wake-up at 1.08 and 1.32 V at every corner), ``make crossings``
+     - the wake-up and ready-margin rows at 1.08 and 1.32 V at every corner, ``make crossings``
    * - 17
      - The active current (574 of 600 uA) and the common-mode loop's phase margin (63.1 of 60 degrees) had 4 to 5% of margin before the array's extracted wiring was added.
      - Minor
