@@ -74,18 +74,22 @@ def test_fixed_track_order_keeps_gaps(layout):
     assert [net for net, _ in lines[3]] == ["sumn"]
 
 
+class FakeUnit:
+    """A resistor segment with only what assign_pins reads, its ends width wide and height apart."""
+
+    def __init__(self, layout, token, width, height):
+        self.token = token
+        self.dummy = token.startswith("~")
+        self.device = token.lstrip("~")
+        self.kind = layout.DEVICES[self.device][0]
+        self.geo = {"bottom": (0.02, -0.43, width - 0.02, -0.13),
+                    "top": (0.02, height + 0.13, width - 0.02, height + 0.43), "x0": 0.0}
+
+
 def test_chain_of_resistor_segments(layout):
     split = layout.unit_split()
-
-    class Fake:
-        def __init__(self, token):
-            self.token = token
-            self.dummy = token.startswith("~")
-            self.device = token.lstrip("~")
-            self.kind = layout.DEVICES[self.device][0]
-            self.geo = {"bottom": (0.02, -0.43, 0.48, -0.13), "top": (0.02, 5.13, 0.48, 5.43), "x0": 0.0}
-
-    units = [Fake(token) for token in ["XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1"]]
+    tokens = ["XR1", "XR2", "XR2", "XR1", "XR1", "XR2", "XR2", "XR1"]
+    units = [FakeUnit(layout, token, 0.5, 5.0) for token in tokens]
     layout.assign_pins(units, layout.DEVICES)
     ends = [(unit.pins[0][2], unit.pins[1][2]) for unit in units]
     assert ends[0] == ("sa", "XR1_1")
@@ -98,16 +102,8 @@ def test_chain_of_resistor_segments(layout):
 
 
 def test_sink_resistor_chains_end_on_their_nodes(layout):
-    class Fake:
-        def __init__(self, token):
-            self.token = token
-            self.dummy = token.startswith("~")
-            self.device = token.lstrip("~")
-            self.kind = layout.DEVICES[self.device][0]
-            self.geo = {"bottom": (0.02, -0.43, 1.98, -0.13), "top": (0.02, 12.68, 1.98, 12.98), "x0": 0.0}
-
     tokens = dict(layout.SYNAPSE_ROWS)["degeneration"]
-    units = [Fake(token) for token in tokens]
+    units = [FakeUnit(layout, token, 2.0, 12.55) for token in tokens]
     layout.assign_pins(units, layout.DEVICES)
     ends = {}
     for unit in units:
