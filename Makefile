@@ -65,10 +65,12 @@ CROSSINGS := crossings/lavix_crossings.toml
 CROSSINGS_BENCHES := wakeup powerdown dot settle startup stab syn_op syn_grid mirror_step readout_wake bias_op
 CROSSINGS_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_low_wcs,ff_hot_high_wcs
 
+CROSSINGS_JOBS ?= 2
+
 .PHONY: crossings
-crossings: rtl
+crossings: rtl gds
 	@mkdir -p build
-	@{ signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 --out build/crossings; \
+	@{ signoff sim $(CROSSINGS) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j $(CROSSINGS_JOBS) --out build/crossings; \
 	  echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.printout
 	@status=$$(cat build/crossings.status); rm -f build/crossings.status; \
 	mv build/crossings.printout build/crossings/printout.log || exit 1; \
@@ -76,6 +78,15 @@ crossings: rtl
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS) --run build/crossings \
 	  --printout build/crossings/printout.log --figures crossings/figures.txt \
 	  --benches "$(CROSSINGS_BENCHES)" --corners $(CROSSINGS_CORNERS) --doc doc/crossings.rst
+
+# per-synapse offsets over fixed-seed mismatch samples, outside make test
+OFFSETS_JOBS ?= 8
+
+.PHONY: offsets
+offsets: rtl gds
+	@mkdir -p build
+	@signoff sim sweeps/lavix_sweeps.toml offsets -j $(OFFSETS_JOBS) --out build/sweeps > build/offsets.log 2>&1; \
+	status=$$?; cat build/offsets.log; exit $$status
 
 clean:
 	rm -rf build

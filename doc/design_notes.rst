@@ -158,3 +158,24 @@ Input pins above 0.6 V
 ----------------------
 
 With the sink cascodes gone, the input diodes' source node went back down from 0.29 to 0.27 V, and the pins now sit between 0.34 and 0.59 V at the corners and crossings (``syn_op``). The sinks keep 26 mV of saturation margin at fast_hot, where their degeneration drops the most, against the plan's 50 mV.
+
+Extracted wiring against the estimates
+--------------------------------------
+
+The drawn array carries about twice the wiring that the schematic's estimates gave it (``signoff extract`` on the array, each figure the sum of every capacitance on the net, coupling included).
+
+=============  ==========  =========
+Net            Extracted   Estimate
+=============  ==========  =========
+sump, sumn     128 fF      60 fF
+sumr           49 fF       20 fF
+vbn            299 fF      80 fF
+vbp            144 fF      80 fF
+xp1, xn1       49, 47 fF   25 fF
+xp3, xn3       22, 21 fF   25 fF
+wp3, wn3       18, 20 fF   15 fF
+=============  ==========  =========
+
+xp1 and xn1 also reach the replica synapse, so they carry twice the wire of the other inputs. With the extracted array the first wake-up at slow_cold grew from 200 to 211 ns, settling at slow_cold from 38.5 to 39.7 ns, and the active current, the dot-product error and the phase margins moved by less than 1% (``signoff run`` on the schematic with the estimates against the same run with the array extracted).
+
+The extracted array holds 700 MOS fingers and about 3100 capacitors against 160 devices in the schematic. With ngspice's default solver the dot-product transient took over 10 minutes at typical against about 1.5 minutes on the schematic. The column benches now select KLU, which brings it to under 4 minutes, except the noise bench, where KLU breaks .noise.
