@@ -179,3 +179,8 @@ wp3, wn3       18, 20 fF   15 fF
 xp1 and xn1 also reach the replica synapse, so they carry twice the wire of the other inputs. With the extracted array the first wake-up at slow_cold grew from 200 to 211 ns, settling at slow_cold from 38.5 to 39.7 ns, and the active current, the dot-product error and the phase margins moved by less than 1% (``signoff run`` on the schematic with the estimates against the same run with the array extracted).
 
 The extracted array holds 700 MOS fingers and about 3100 capacitors against 160 devices in the schematic. With ngspice's default solver the dot-product transient took over 10 minutes at typical against about 1.5 minutes on the schematic. The column benches now select KLU, which brings it to under 4 minutes, except the noise bench, where KLU breaks .noise.
+
+Common-mode margin with fast passives
+-------------------------------------
+
+With ss transistors and bcs rppd and cap_cmim at 1.08 V and 0 C the readout's common-mode loop had 59.8 degrees of phase margin (``make crossings``), because the bias units run 20% above slow_cold there while the slow transistors keep their poles low. The CMFB pair's degeneration went from 25 to 30 kOhm, which lowers the loop's gain and unity-gain frequency. The margin is now 62.7 degrees at that crossing and 65.6 degrees at fast_hot (``stab``), and the outputs' common mode sits about 3 mV further from vcm (20 mV at typical).

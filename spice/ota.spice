@@ -61,7 +61,7 @@ XCSN outn cms cap_cmim w=4.5u l=4.5u $ 30 fF
 * outputs without raising the common-mode loop gain.
 XMCA ca cms sa vss sg13_lv_nmos w=15u l=0.5u        $ gm/ID 20, the input pair's density
 XMCB cb vcm sb vss sg13_lv_nmos w=15u l=0.5u        $ gm/ID 20, the input pair's density
-XRCD sa sb vss rppd w=0.5u l=48u b=0                $ 25 kOhm, gm R/2 near 4
+XRCD sa sb vss rppd w=0.5u l=58u b=0                $ 30 kOhm, gm R/2 near 5
 XMPA ca ca vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4   $ gm/ID 12, 20 uA
 XMPB cb cb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4   $ gm/ID 12, 20 uA
 XMCTA sa nb scta vss sg13_lv_nmos w=4.8u l=0.5u ng=2 $ gm/ID 14, 20 uA

@@ -101,7 +101,10 @@ def main():
     # at the main tail's level and the three tails keep their 1:4 ratio
     w_cmfb = I_CMFB / 2 / i_pair * w_pair
     gm_cmfb = 20 * I_CMFB / 2
-    r_cmfb = 25e3
+    # 30 kOhm, up from 25, holds 60 degrees of common-mode margin with ss
+    # transistors and bcs passives, at the cost of about 3 mV of output
+    # common-mode error
+    r_cmfb = 30e3
     report("cmfb pair", f"L 0.5, gm/ID 20, W {w_cmfb:.1f} um, "
            f"R {r_cmfb / 1e3:.0f} kOhm between sources, gm R/2 {gm_cmfb * r_cmfb / 2:.1f}")
     # the loads sit about 0.16 V lower than the diode, for 2 % more current
