@@ -14,8 +14,10 @@ Lavix weight and input offset of each synapse
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
-* KLU, because the extracted array has some 3000 wiring capacitors
-.option method=gear reltol=1e-4 klu
+* KLU, because the extracted array has some 3000 wiring capacitors, and a
+* 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
+* singular matrix in a mismatch sample
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 echo "synapse x w vout vbn" > offsets.dat
