@@ -55,7 +55,7 @@ Results
 
 .. begin of the generated record
 
-The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the schematic netlists of the run of 2026-12-21 on commit 990f4e7.
+The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-21 on commit 990f4e7, on the schematic netlists, as ``signoff sim`` labels them, with synapse_array simulated from its extracted layout.
 
 =========  ===========================  ===============  ===============  ==============  ===============  ==============  ===============  ================
 Bench      Figure                       Limit            ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ff_hot_high_wcs  Status

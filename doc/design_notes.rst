@@ -130,7 +130,7 @@ Three attempts were made, each measured with the ``offsets`` and ``dotdc`` bench
 2. The quad and input diodes at three times their width. The input offset fell from 3.5 to 2.2%, but the summing wires and the input nodes carried three times the capacitance, settling took 67 ns and the first wake-up 377 ns. At twice the area, by a length of 1 um instead of 0.5 um, the input offset is 2.3% and settling 39 ns.
 3. The sink fingers against the wake-up: 3u/2u fingers gave 2.0%, 2u/2u fingers 2.1% with a 233 ns wake-up at slow_cold, and 1u/1u fingers over 6.5 kOhm gave 3.6% with the wake-up at 154 to 203 ns over the corners and crossings. The last was kept.
 
-The column now has a weight offset of 3.6% and an input offset of 2.3% (mean of 8 samples at typical), and the dot-product error with mismatch is 1.5 to 6.1% of FS over the three corners (``dotdc``), so the row stays open with that figure. The remaining route is a buffer on each bias line, so that larger sinks and tails no longer slow the wake-up, and a larger input stage behind a buffer; both were left out because each adds an amplifier to the wake-up path. The user's calibration in the README takes each synapse's two offsets off its codes and leaves 0.5 to 0.9% of FS at typical (``dotcal``).
+The column now has a weight offset of 3.4% of a full weight and an input offset of 2.0% of a full input (root mean square over the eight synapses, mean of 8 samples at typical, ``make offsets`` on commit 8fe679f with the array extracted). The dot-product error with mismatch is 1.0 to 5.8% of FS over the three corners (``dotdc`` in ``signoff run`` on the same commit, array extracted; 1.5 to 6.1% on the schematic), so the row stays open with that figure. The remaining route is a buffer on each bias line, so that larger sinks and tails no longer slow the wake-up, and a larger input stage behind a buffer; both were left out because each adds an amplifier to the wake-up path. The user's calibration in the README takes each synapse's two offsets off its codes and leaves 0.28 to 0.67% of FS over the three corners (``dotcal`` in the same run).
 
 The input offset of a translinear pair is largest at zero input and falls to about 0.64 of that at full input, so a code correction measured at zero input over-corrects at full input. The calibration measures it at 0.7 of full input, where one correction is right on average over the range. Measured at zero input it left up to 1.4% of FS.
 

@@ -142,7 +142,7 @@ def test_known_table(tmp_path):
     assert problems == []
     assert EXPECTED in text
     assert EXPECTED_MAIN in text
-    assert "run of 2026-01-05 on commit abc1234." in text
+    assert "run of 2026-01-05 on commit abc1234, on the schematic netlists." in text
     assert "schematic netlists" in text
     assert table.GENERATOR in text
     assert "active" not in text
@@ -256,3 +256,35 @@ def test_row_not_measured(tmp_path):
     write_run(tmp_path, printout=printout)
     _, problems = make_record(tmp_path)
     assert problems == ["row trim_ns: not measured"]
+
+
+def test_drawn_cells_named(tmp_path):
+    print("a cell with a layout key is named as extracted, one without is not")
+    write_run(tmp_path)
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "synapse_array"\nlayout = "a.gds"\n'
+                      '\n[[cell]]\nname = "ota"\nschematic = "ota.spice"\n')
+    assert table.read_drawn(config) == ["synapse_array"]
+    doc = tmp_path / "doc.rst"
+    doc.write_text(f"{table.BEGIN}\n{table.END}\n")
+    assert table.main(arguments(tmp_path, doc)) == 0
+    text = " ".join(doc.read_text().split())
+    assert "with synapse_array simulated from its extracted layout" in text
+    assert "ota simulated" not in text
+
+
+def test_no_drawn_cells(tmp_path):
+    print("no cell with a layout key")
+    write_run(tmp_path)
+    assert table.read_drawn(tmp_path / "config.toml") == []
+    text, _ = make_record(tmp_path)
+    assert "extracted layout" not in text
+
+
+def test_drawn_cell_without_name(tmp_path):
+    print("a garbled [[cell]] entry")
+    write_run(tmp_path)
+    config = tmp_path / "config.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nlayout = "a.gds"\n')
+    with pytest.raises(table.RecordError, match="no name"):
+        table.read_drawn(config)

@@ -25,8 +25,8 @@ class RecordError(Exception):
     pass
 
 
-def read_rows(config):
-    """Rows of a configuration and of the files it includes, by name."""
+def read_configs(config):
+    """A configuration and the files that it includes, each as parsed TOML, includes first."""
     path = Path(config)
     if not path.is_file():
         raise RecordError(f"{path}: no such configuration")
@@ -34,15 +34,34 @@ def read_rows(config):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise RecordError(f"{path}: {error}") from error
-    rows = {}
+    parts = []
     included = data.get("include", [])
     for other in [included] if isinstance(included, str) else included:
-        rows |= read_rows(other)
-    for entry in data.get("spec", []):
-        if "name" not in entry or "." not in entry.get("figure", ""):
-            raise RecordError(f"{path}: a [[spec]] entry without a name or a BENCH.NAME figure")
-        rows[entry["name"]] = entry
+        parts += read_configs(other)
+    return parts + [(path, data)]
+
+
+def read_rows(config):
+    """Rows of a configuration and of the files it includes, by name."""
+    rows = {}
+    for path, data in read_configs(config):
+        for entry in data.get("spec", []):
+            if "name" not in entry or "." not in entry.get("figure", ""):
+                raise RecordError(f"{path}: a [[spec]] entry without a name or a BENCH.NAME figure")
+            rows[entry["name"]] = entry
     return rows
+
+
+def read_drawn(config):
+    """Cells of a configuration, and of the files it includes, that are simulated from their layout."""
+    drawn = []
+    for path, data in read_configs(config):
+        for entry in data.get("cell", []):
+            if "layout" in entry:
+                if "name" not in entry:
+                    raise RecordError(f"{path}: a [[cell]] entry with a layout and no name")
+                drawn.append(entry["name"])
+    return drawn
 
 
 def read_values(path):
@@ -136,7 +155,7 @@ def run_name(values_path):
     return date, commit, folders
 
 
-def record(rows, values, runs, verdicts, figures, benches, corners, run, source="build/crossings"):
+def record(rows, values, runs, verdicts, figures, benches, corners, run, source="build/crossings", drawn=()):
     """The generated text, and the list of runs that could not be made."""
     problems = []
 
@@ -190,12 +209,15 @@ def record(rows, values, runs, verdicts, figures, benches, corners, run, source=
     date, commit, folders = run
     netlists = sorted({netlist for (name, _), (_, _, netlist) in values.items() if name in judged}) or ["no"]
     changes = f", with uncommitted changes in {', '.join(folders)}" if folders else ""
+    # signoff sim labels a netlist schematic unless every block is drawn, so the drawn cells are named here
+    layout = (f", as ``signoff sim`` labels them, with {' and '.join(drawn)} simulated from "
+              f"{'its' if len(drawn) == 1 else 'their'} extracted layout" if drawn else "")
     lines = [
         BEGIN,
         "",
         f"The two tables below are written by {GENERATOR} from {source}/spec/values.csv "
-        f"and the printout of ``signoff sim``. Their figures come from the {' and '.join(netlists)} netlists "
-        f"of the run of {date} on commit {commit}{changes}.",
+        f"and the printout of ``signoff sim``. Their figures come from the run of {date} on commit {commit}{changes}, "
+        f"on the {' and '.join(netlists)} netlists{layout}.",
         "",
         *simple_table(["Bench", "Figure", "Limit", *corners, "Status"], body),
         "",
@@ -239,7 +261,9 @@ def main(argv=None):
         print(f"crossings: {len(runs)} runs and {len(verdicts)} row verdicts from {args.printout}")
         figures = read_figures(args.figures)
         benches, corners = (re.split(r"[,\s]+", words.strip()) for words in (args.benches, args.corners))
-        text, problems = record(rows, values, runs, verdicts, figures, benches, corners, run_name(values_path), args.run)
+        drawn = read_drawn(args.config)
+        text, problems = record(rows, values, runs, verdicts, figures, benches, corners, run_name(values_path), args.run,
+                                drawn)
         replace_record(args.doc, text)
         print(f"crossings: record written to {args.doc}")
     except RecordError as error:
