@@ -118,7 +118,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. On 8 cores `signoff run signoff/lavix.toml -j 8` took 28 minutes and `signoff run signoff/synapse_array.toml` 2 minutes in the runs above.
+`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. On 8 cores `signoff run signoff/lavix.toml -j 8` took 28 minutes and `signoff run signoff/synapse_array.toml` 2 minutes in the runs above. `.ci/run` on a clean clone of commit 859de80, with an empty HOME, took 30 minutes on the same machine.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
