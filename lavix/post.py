@@ -51,14 +51,20 @@ def emit(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def dot_outputs(table, rows):
+    """Differential output at the end of each vector of the dot bench."""
+    time = measure.column(table, "time")
+    _, samples = stimulus.dot_stimulus(rows)
+    check_awake(time, measure.column(table, "idd"), samples[0] * NS - 100 * NS, samples[0] * NS)
+    return measure.sample(time, differential(table), np.array(samples) * NS)
+
+
 def dot():
     table = load("dot")
     time = measure.column(table, "time")
-    vout = differential(table)
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
     _, samples = stimulus.dot_stimulus(rows)
-    check_awake(time, measure.column(table, "idd"), samples[0] * NS - 100 * NS, samples[0] * NS)
-    outputs = measure.sample(time, vout, np.array(samples) * NS)
+    outputs = dot_outputs(table, rows)
     fullscale = outputs[0] - outputs[1]
     error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
     gain, offset, _ = measure.fit_gain_offset(ideal_dots(rows), outputs)

@@ -1,0 +1,1 @@
+"""Lavix column model"""

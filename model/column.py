@@ -1,0 +1,142 @@
+"""Lavix column model
+
+The column's output for inputs x and weights w (each from -1 to +1):
+
+    I_k  = sum_ij c_k[i, j] x_k^i w_k^j            synapse k, its own fit
+    I_0  = sum_j t[j] w_0^j                        bias synapse at its trim
+    dI   = sum_k (I_k - I_k(0, 0)) + I_0 - I_0(0)  on the summing wires
+    Vout = V_readout(dI)                           transimpedance with its limits
+
+c_k[1, 1] is the synapse's gain, x (Ip - In) / (Ip + In) times the weight stage's
+dVw / Rs_eff. c_k[1, 0] and c_k[0, 1] are its weight and input offsets times
+the gain, and the higher terms are the translinear input's error, the weight
+stage's compression and the quad tails' share of both. V_readout carries
+Rf, the loop's finite gain, the output limits and the offset.
+"""
+
+import numpy as np
+
+INPUTS = 8
+
+
+class ModelError(Exception):
+    pass
+
+
+def polynomial_fit(x, w, current, degree_x, degree_w):
+    """Least-squares c[i, j] of current = sum c[i, j] x^i w^j."""
+    x, w, current = (np.asarray(value, dtype=float) for value in (x, w, current))
+    if not x.shape == w.shape == current.shape:
+        raise ModelError("grid columns differ in length")
+    terms = (degree_x + 1) * (degree_w + 1)
+    if x.size < terms or np.unique(x).size <= degree_x or np.unique(w).size <= degree_w:
+        raise ModelError(f"{x.size} grid points can't fit {terms} terms")
+    basis = np.column_stack([x ** i * w ** j for i in range(degree_x + 1) for j in range(degree_w + 1)])
+    coefficients, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return coefficients.reshape(degree_x + 1, degree_w + 1)
+
+
+def polynomial(coefficients, x, w):
+    x = np.asarray(x, dtype=float)
+    w = np.asarray(w, dtype=float)
+    total = np.zeros(np.broadcast(x, w).shape)
+    for i in range(coefficients.shape[0]):
+        for j in range(coefficients.shape[1]):
+            total = total + coefficients[i, j] * x ** i * w ** j
+    return total
+
+
+class Readout:
+    """Output voltage against the differential wire current, from a DC sweep."""
+
+    def __init__(self, current, vout):
+        current = np.asarray(current, dtype=float)
+        vout = np.asarray(vout, dtype=float)
+        if current.size < 5 or current.shape != vout.shape:
+            raise ModelError("readout sweep too short or uneven")
+        if np.any(np.diff(current) <= 0):
+            raise ModelError("readout sweep current is not increasing")
+        self.current = current
+        self.vout = vout
+        near = np.abs(current) <= 0.25 * np.max(np.abs(current))
+        self.gain, self.offset = np.polyfit(current[near], vout[near], 1)
+
+    def __call__(self, current):
+        current = np.asarray(current, dtype=float)
+        if np.any(current < self.current[0]) or np.any(current > self.current[-1]):
+            raise ModelError("wire current outside the readout sweep")
+        return np.interp(current, self.current, self.vout)
+
+
+class Column:
+    def __init__(self, synapses, trim, readout):
+        if len(synapses) != INPUTS:
+            raise ModelError(f"{len(synapses)} synapse fits, not {INPUTS}")
+        self.synapses = synapses
+        self.trim = trim
+        self.readout = readout
+
+    def wire_current(self, x, w, trim=0.0, input_offsets=None, weight_offsets=None):
+        """dI for rows of x and w (vectors by synapse), with optional per-synapse offsets."""
+        x = np.atleast_2d(x)
+        w = np.atleast_2d(w)
+        dx = np.zeros(INPUTS) if input_offsets is None else np.asarray(input_offsets)
+        dw = np.zeros(INPUTS) if weight_offsets is None else np.asarray(weight_offsets)
+        total = np.polyval(self.trim, trim) - np.polyval(self.trim, 0.0)
+        for k, coefficients in enumerate(self.synapses):
+            total = total + polynomial(coefficients, x[:, k] + dx[k], w[:, k] + dw[k])
+            total = total - polynomial(coefficients, 0.0, 0.0)
+        return total
+
+    def output(self, x, w, **offsets):
+        return self.readout(self.wire_current(x, w, **offsets))
+
+    def fullscale(self):
+        ones = np.ones((1, INPUTS))
+        return float(self.output(ones, ones)[0] - self.output(0 * ones, 0 * ones)[0])
+
+
+def ideal_dots(x, w):
+    return np.sum(np.atleast_2d(x) * np.atleast_2d(w), axis=1) / INPUTS
+
+
+def residuals_pct(ideal, outputs, fullscale):
+    """Residuals after a gain and offset fit, in percent of full scale."""
+    ideal = np.asarray(ideal, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if ideal.shape != outputs.shape or ideal.size < 3 or np.ptp(ideal) == 0:
+        raise ModelError("the fit needs three or more vectors with differing dot products")
+    if not fullscale > 0:
+        raise ModelError(f"full scale {fullscale} is not positive")
+    gain, offset = np.polyfit(ideal, outputs, 1)
+    return 100.0 * (outputs - gain * ideal - offset) / fullscale
+
+
+def gap_pct(model_residuals, transistor_residuals):
+    """Largest difference of two sets of per-vector residuals."""
+    model_residuals = np.asarray(model_residuals, dtype=float)
+    transistor_residuals = np.asarray(transistor_residuals, dtype=float)
+    if model_residuals.shape != transistor_residuals.shape or model_residuals.size == 0:
+        raise ModelError("residual sets differ in length")
+    return float(np.max(np.abs(model_residuals - transistor_residuals)))
+
+
+def random_vectors(seed, count):
+    rng = np.random.default_rng(seed)
+    return rng.uniform(-1, 1, (count, INPUTS)), rng.uniform(-1, 1, (count, INPUTS))
+
+
+def error_pct(column, x, w, **offsets):
+    outputs = column.output(x, w, **offsets)
+    return float(np.max(np.abs(residuals_pct(ideal_dots(x, w), outputs, column.fullscale()))))
+
+
+def output_noise(frequency, wire_noise, transimpedance, readout_noise):
+    """Integrated output noise, V rms: the wires' current noise through the
+    readout's transimpedance plus the readout's own."""
+    arrays = [np.asarray(value, dtype=float) for value in (frequency, wire_noise, transimpedance, readout_noise)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].size < 2:
+        raise ModelError("noise spectra differ in length")
+    frequency, wire_noise, transimpedance, readout_noise = arrays
+    density = (transimpedance * wire_noise) ** 2 + readout_noise ** 2
+    return float(np.sqrt(np.trapezoid(density, frequency)))
