@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables rtl stimulus test pytest signoff pending clean
+.PHONY: all build tables rtl seq stimulus test pytest signoff pending clean
 
 # main job: sixteen bursts of the whole column at the typical corner
 all: build
@@ -30,6 +30,16 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# sequencer's self-checking bench and reset test
+# Compile on every run, because a patched copy of the project must never run a stale build.
+SEQ_BENCH := benches/seq/sequencer_model.sv benches/seq/sequencer_check.sv \
+	benches/seq/sequencer_reset_test.sv benches/seq/sequencer_bench.sv
+
+seq:
+	mkdir -p build/seq
+	iverilog -g2012 -Wall -s sequencer_bench -o build/seq/sequencer_bench.vvp rtl/sequencer.sv $(SEQ_BENCH)
+	vvp -n build/seq/sequencer_bench.vvp
 
 # synapse array layout and its picture
 .PHONY: gds layout-png
