@@ -88,5 +88,10 @@ offsets: rtl gds
 	@signoff sim sweeps/lavix_sweeps.toml offsets -j $(OFFSETS_JOBS) --out build/sweeps > build/offsets.log 2>&1; \
 	status=$$?; cat build/offsets.log; exit $$status
 
+# sequencer through the stock OpenROAD flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 clean:
 	rm -rf build
