@@ -17,8 +17,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # place a 40 um core inside the supply rings
-export DIE_AREA = 0 0 75.36 75.6
-export CORE_AREA = 17.76 17.01 57.6 58.59
+export DIE_AREA = 0 0 75.36 79.38
+export CORE_AREA = 17.76 18.9 57.6 60.48
 export PLACE_DENSITY = 0.5
 
 # Remake the tracks on the site pitch, because the kit's miss the cell grid, and
