@@ -8,8 +8,8 @@ Lavix dot-product error over 16 vectors, one operating point each
 .include spice/column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.inc
-.include benches/dc_sources.inc
-.include tests/cases/dot_vectors.inc
+.include benches/table_sources.inc
+.include tests/cases/dc_table.inc
 
 * awake
 Vpdin pdin 0 0
@@ -21,28 +21,22 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-echo "vector vout vbn" > dotdc.dat
+* sweep the table through the dot vectors
+* Four steps a vector keep each solve close to the last one, which spares
+* the operating point's gmin stepping at every vector.
+let last = dot_first + dot_count - 1
+dc vidx $&dot_first $&last 0.25
+let vout = v(outp) - v(outn)
+let vbn = v(xcolumn.vbn)
 
-* apply each vector and solve
-let count = length(x1)
+* write the solution at each vector
+echo "vector vout vbn" > dotdc.dat
 let index = 0
-while index < count
-  foreach k 1 2 3 4 5 6 7 8
-    let xk = x$k
-    let wk = w$k
-    let ip = 10e-6 + 6e-6 * xk[index]
-    let in = 10e-6 - 6e-6 * xk[index]
-    let wp = 0.3 + 0.1 * wk[index]
-    let wn = 0.3 - 0.1 * wk[index]
-    alter @Iinp$k[dc] = $&ip
-    alter @Iinn$k[dc] = $&in
-    alter @Vwp$k[dc] = $&wp
-    alter @Vwn$k[dc] = $&wn
-  end
-  op
-  let vout = v(outp) - v(outn)
-  let vbn = v(xcolumn.vbn)
-  echo "$&index $&vout $&vbn" >> dotdc.dat
+while index < dot_count
+  let point = 4 * index
+  let out = vout[point]
+  let bias = vbn[point]
+  echo "$&index $&out $&bias" >> dotdc.dat
   let index = index + 1
 end
 .endc

@@ -277,6 +277,49 @@ def control_vectors(rows):
     return lines
 
 
+CAL_INPUT = 0.7
+
+
+def calibration_points():
+    """The points of the user's offset calibration (x1..x8, w1..w8).
+
+    All-maximum and null first, then for each synapse x = +1 and -1 at w = 0,
+    and w = +1 and -1 at x = +0.7 and at x = -0.7, with the others at zero.
+    """
+    rows = [np.ones(2 * INPUTS), np.zeros(2 * INPUTS)]
+    for k in range(INPUTS):
+        for x, w in [(1, 0), (-1, 0), (CAL_INPUT, 1), (CAL_INPUT, -1), (-CAL_INPUT, 1), (-CAL_INPUT, -1)]:
+            row = np.zeros(2 * INPUTS)
+            row[k] = x
+            row[INPUTS + k] = w
+            rows.append(row)
+    return np.array(rows)
+
+
+def table_sources(sets):
+    """Sources xv1..xv8 and wv1..wv8 that hold row i of each set flat around one value of v(idx).
+
+    Each row holds from 0.25 below its index to 0.25 above it, so a DC sweep
+    of idx in steps of 0.25 solves every row at an integer and moves between
+    rows in small steps.
+    """
+    notes = [f"{name}: {len(rows)} rows from idx = {first}" for name, (first, rows) in sets.items()]
+    lines = header("table", notes)
+    for name, (first, rows) in sets.items():
+        lines.append(f".csparam {name}_first = {first}")
+        lines.append(f".csparam {name}_count = {len(rows)}")
+    for k in range(1, INPUTS + 1):
+        for node, column in ((f"xv{k}", k - 1), (f"wv{k}", INPUTS + k - 1)):
+            points = []
+            for first, rows in sets.values():
+                for index, row in enumerate(rows):
+                    points += [(first + index - 0.25, row[column]), (first + index + 0.25, row[column])]
+            lines.append(f"E{node} {node} 0 TABLE {{v(idx)}} =")
+            lines += ["+ " + " ".join(f"({at:g}, {value:g})" for at, value in points[start:start + 6])
+                      for start in range(0, len(points), 6)]
+    return lines
+
+
 def render():
     """Text of every generated file, by file name."""
     files = {}
@@ -293,6 +336,9 @@ def render():
     for name, lines in stimuli.items():
         files[f"{name}_stimulus.inc"] = "\n".join(lines) + "\n"
     files["dot_vectors.inc"] = "\n".join(control_vectors(dot_rows)) + "\n"
+    calibration = calibration_points()
+    table = {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
+    files["dc_table.inc"] = "\n".join(table_sources(table)) + "\n"
     return files
 
 

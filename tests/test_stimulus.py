@@ -53,3 +53,36 @@ def test_control_vectors_hold_every_entry():
     assert "let x1[1] = -1" in lines
     assert "let w8[0] = 0" in lines
     assert "let w8[1] = 0.25" in lines
+
+
+def table_points(lines, node):
+    """(idx, value) pairs of one TABLE source in the generated lines."""
+    import re
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"E{node} "))
+    text = ""
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += line[1:]
+    return [(float(at), float(value)) for at, value in re.findall(r"\(([-\d.e]+), ([-\d.e]+)\)", text)]
+
+
+def test_calibration_points_of_one_synapse():
+    rows = stimulus.calibration_points()
+    assert rows.shape == (2 + 6 * stimulus.INPUTS, 2 * stimulus.INPUTS)
+    third = rows[2 + 6 * 2: 2 + 6 * 3]
+    assert third[:, 2].tolist() == [1, -1, 0.7, 0.7, -0.7, -0.7]
+    assert third[:, stimulus.INPUTS + 2].tolist() == [0, 0, 1, -1, 1, -1]
+    assert np.count_nonzero(third) == 10
+
+
+def test_table_holds_each_row_at_its_index():
+    first = np.array([[0.5] * 8 + [-0.25] * 8, [-1.0] * 8 + [1.0] * 8])
+    second = np.array([[0.1 * k for k in range(16)]] * 3)
+    lines = stimulus.table_sources({"one": (0, first), "two": (2, second)})
+    assert ".csparam two_first = 2" in lines and ".csparam two_count = 3" in lines
+    points = dict(table_points(lines, "xv3"))
+    assert points[0.25] == 0.5 and points[0.75] == -1.0 and points[1.25] == -1.0
+    assert points[3.75] == pytest.approx(0.2)
+    weights = dict(table_points(lines, "wv1"))
+    assert weights[-0.25] == -0.25 and weights[1.25] == 1.0 and weights[2.25] == pytest.approx(0.8)
