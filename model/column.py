@@ -62,10 +62,9 @@ class Readout:
         self.gain, self.offset = np.polyfit(current[near], vout[near], 1)
 
     def __call__(self, current):
-        current = np.asarray(current, dtype=float)
-        if np.any(current < self.current[0]) or np.any(current > self.current[-1]):
-            raise ModelError("wire current outside the readout sweep")
-        return np.interp(current, self.current, self.vout)
+        # Beyond the sweep the output holds its end value, which is the
+        # output limit when the sweep reaches it.
+        return np.interp(np.asarray(current, dtype=float), self.current, self.vout)
 
 
 class Column:

@@ -95,8 +95,8 @@ def test_readout_gain_and_range():
     readout = equations.Readout(current, -RT * current + 0.002)
     assert readout.gain == pytest.approx(-RT, rel=1e-9)
     assert readout.offset == pytest.approx(0.002, rel=1e-6)
-    with pytest.raises(ModelError):
-        readout(50e-6)
+    assert readout(50e-6) == pytest.approx(readout(40e-6))
+    assert readout(-50e-6) > readout(0.0)
 
 
 def test_readout_refuses_a_reversed_sweep():

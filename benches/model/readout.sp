@@ -49,7 +49,7 @@ let rf_ohm = -0.1 / i(vrf)
 wrdata readout_op.dat v(vbn) v(sump) v(sumn) v(sumr) v(outp) v(outn) rf_ohm
 
 * transfer over the differential current
-dc vid -40 40 1
+dc vid -60 60 1
 wrdata readout_dc.dat v(id) v(outp) v(outn) v(sump) v(sumn) v(sumr)
 echo "readout swept"
 
