@@ -88,5 +88,18 @@ offsets: rtl gds
 	@signoff sim sweeps/lavix_sweeps.toml offsets -j $(OFFSETS_JOBS) --out build/sweeps > build/offsets.log 2>&1; \
 	status=$$?; cat build/offsets.log; exit $$status
 
+# datasheet plots in doc/ from runs kept in build/plots, outside make test
+PLOTS_JOBS ?= 2
+PLOTS_SAMPLES ?= 30
+
+.PHONY: plots plots-draw
+plots: rtl gds layout-png
+	$(PYTHON) tools/plots.py run --jobs $(PLOTS_JOBS) --samples $(PLOTS_SAMPLES)
+	$(PYTHON) tools/plots.py draw
+
+# redraw from the runs already kept
+plots-draw:
+	$(PYTHON) tools/plots.py draw
+
 clean:
 	rm -rf build

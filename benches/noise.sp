@@ -90,5 +90,11 @@ if $started = 1
 else
   echo "error: the bias has not started in an operating point"
 end
+
+* output noise density for the datasheet plots, from the spectrum plot before the integrated one
+set wr_singlescale
+set wr_vecnames
+setplot previous
+wrdata noise.dat onoise_spectrum
 .endc
 .end

@@ -164,5 +164,10 @@ echo "ugf_diff_mhz = $&ugf_diff_mhz"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "loop_gain_diff_db = $&dc_diff_db"
 echo "loop_gain_cm_db = $&dc_cm_db"
+
+* loop gains for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata stab.dat mag_diff ph_diff mag_cm ph_cm
 .endc
 .end
