@@ -103,5 +103,18 @@ offsets: rtl gds
 flow:
 	$(PYTHON) flow/run_flow.py
 
+# datasheet plots in doc/ from runs kept in build/plots, outside make test
+PLOTS_JOBS ?= 2
+PLOTS_SAMPLES ?= 30
+
+.PHONY: plots plots-draw
+plots: rtl gds layout-png
+	$(PYTHON) tools/plots.py run --jobs $(PLOTS_JOBS) --samples $(PLOTS_SAMPLES)
+	$(PYTHON) tools/plots.py draw
+
+# redraw from the runs already kept
+plots-draw:
+	$(PYTHON) tools/plots.py draw
+
 clean:
 	rm -rf build
