@@ -184,3 +184,28 @@ Common-mode margin with fast passives
 -------------------------------------
 
 With ss transistors and bcs rppd and cap_cmim at 1.08 V and 0 C the readout's common-mode loop had 59.8 degrees of phase margin (``make crossings``), because the bias units run 20% above slow_cold there while the slow transistors keep their poles low. The CMFB pair's degeneration went from 25 to 30 kOhm, which lowers the loop's gain and unity-gain frequency. The margin is now 62.7 degrees at that crossing and 65.6 degrees at fast_hot (``stab``), and the outputs' common mode sits about 3 mV further from vcm (20 mV at typical).
+
+Operating points of the mismatch benches
+----------------------------------------
+
+Every operating point of the full column with the extracted array started from zero and fell back to dynamic gmin stepping, about 3.5 s each. ``dotcal`` solves 66 of them and took 4.3 minutes a sample, ``dotdc`` 18 and took about a minute, and the two made up 5600 of the 12000 core-seconds of a ``signoff run``. Both benches now apply their vectors from a table of sources indexed by one voltage (``tests/cases/dc_table.inc``) and solve them in one DC sweep with four steps a vector, so each solve starts next to the last one. The outputs agree with the operating points to within a few microvolts and the code corrections to the fourth digit (samples 1 and 2 at typical), and a sample now takes 20 to 45 s.
+
+Model blocks at the summing wires' level
+----------------------------------------
+
+The readout block needs the array's common-mode currents, and the array block needs the readout's wire level, because the quad drains sit on the wires. The model bench therefore solves the array once at vdd/2 for its currents, runs the readout with them, and sweeps the synapses at the wire level that the readout gives (0.613 V at typical). The array's .noise at full scale did not converge from zero on the default solver, which .noise needs, so the wires' current noise is taken with every input and weight at zero, where the tails carry the same currents.
+
+Model stopped on the planted short resistor
+-------------------------------------------
+
+With Rs drawn a tenth as long the wire current of some random vectors left the readout's ±40 uA sweep, and the model bench stopped with an error instead of a figure, which does not count as a caught fault. The readout is now swept over ±60 uA and the model holds the output at its end value beyond that, which is the output limit. The model's full-record error with the fault is 13.2% of FS at typical, against 0.08% without it.
+
+Supply grid of the sequencer's flow
+-----------------------------------
+
+The kit's stock power grid stopped with PDN-0185 on any core narrower than about 54 um, because its straps are 75.6 um apart. The sequencer fits a 40 um core, so the flow draws its own grid on vddd and vss at a quarter of that pitch (``flow/pdn.tcl``).
+
+Unknown outputs in Icarus
+-------------------------
+
+Icarus 13 returned 1 for ``$isunknown({pd, ready})`` with pd at 1 and ready at 0, which would have counted every reset check as an unknown output. The reset test checks each output on its own.

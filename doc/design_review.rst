@@ -5,7 +5,7 @@ The column's plan was reviewed before any design work by reviewers who had only 
 
 Rows 13 to 18 come from running the first whole column further than its own benches (mismatch samples, a second vector set, the crossings), rows 19 and 20 were found while mending them, and rows 21 to 23 come from a review of the changed synapse by a reviewer who had only the specification and a description of the change.
 
-The last column names the bench or run that shows each finding closed. Where its part is not built yet, the finding stands in ``signoff/pending`` under that part.
+The last column names the bench or run that shows each finding closed, or the open item that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The last column names the bench or run that shows each finding closed. Where its
      - The sequencer on the column's supply draws about 3 uA per flip-flop at 100 MHz (about 25 uA in all) while the column is powered down, and a d_cosim model draws nothing, so the power-down bench could not see it.
      - Fatal
      - The sequencer and the pd buffer run on their own logic supply vddd. The power-down row is measured on vdd alone and the buffer's current on vddd is printed beside it.
-     - ``powerdown`` (i_pd_ua on vdd, i_pd_buffer_ua on vddd). The flow's power report for the logic is pending with the flow.
+     - ``powerdown`` (i_pd_ua on vdd, i_pd_buffer_ua on vddd), and the ``flow`` bench's power report of the sequencer on vddd (vddd_current_ua).
    * - 2
      - With 1 uA inputs the input diode node has a time constant of 7 to 45 ns, so settling at slow_cold takes 65 to 135 ns and wake-up overruns.
      - Serious
@@ -35,7 +35,7 @@ The last column names the bench or run that shows each finding closed. Where its
      - A four-level stack does not fit: at slow_cold the low-side tail falls into triode, and at fast_hot the summing nodes rise above vcm.
      - Serious
      - The weight stage is folded: a degenerated PMOS pair injects the weight current into the quad's tail nodes, which NMOS sinks hold near 0.2 V.
-     - ``dot`` prints the output extremes at every corner. The saturation margins and the crossing runs are pending with the corner work.
+     - ``dot`` prints the output extremes at every corner, ``syn_op`` the saturation margins, and ``make crossings`` runs both at the crossings.
    * - 5
      - Full scale at 1.08 V misses 0.5 V or clips, because the translinear x at full input is below 1 and a 0.6 V full scale drives an output above vdd − 0.2 V.
      - Serious
@@ -60,7 +60,7 @@ The last column names the bench or run that shows each finding closed. Where its
      - The translinear input is exact only in weak inversion. At an inversion coefficient of 0.1 the residual is near 0.5% of FS, more than the plan's 0.3% line.
      - Serious
      - The translinear line is 0.5% of FS with the quad at an inversion coefficient of at most 0.1, and the error budget was rebalanced.
-     - ``dot`` at every corner; the model's full record is pending with the model.
+     - ``dot`` at every corner, and the ``model`` bench's full record of 4096 random vectors (model_error_pct).
    * - 10
      - The source resistance takes a current from the inputs that grows faster than x, and the error budget had no line for it.
      - Minor
