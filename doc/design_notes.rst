@@ -209,3 +209,18 @@ Unknown outputs in Icarus
 -------------------------
 
 Icarus 13 returned 1 for ``$isunknown({pd, ready})`` with pd at 1 and ready at 0, which would have counted every reset check as an unknown output. The reset test checks each output on its own.
+
+Model noise through twice the transimpedance
+--------------------------------------------
+
+The readout block's ac source ran from one summing wire to the other, so it drew 1 A from sump and gave 1 A to sumn, a difference of 2 A in the wire current that the model uses. The transimpedance therefore read twice its DC value and the wires' noise counted four times in power, 0.30 to 0.43% of FS against 0.20 to 0.27% from the column's own .noise. The source now takes half from each wire, and the model bench stops unless the ac transimpedance at 1 kHz is within 2% of the DC sweep's slope.
+
+Model record near zero
+----------------------
+
+The full record drew every input and weight uniform on ±1, which kept every dot product within 0.52 of full scale. A weight stage compressed by 0.1 w³ then gave 3.9% of FS on the 16 dot vectors but 1.3% on the record, and an output limit below full scale gave nothing. The record's vectors now take magnitudes uniform from a floor to 1, with the floor drawn for each vector, and weight signs that agree with their inputs' with a probability drawn for each vector, so their dot products reach ±0.99. Both slips now fail the record (tests/test_model.py).
+
+Summing wires apart at full scale
+---------------------------------
+
+The model's full scale stood 0.5 to 0.6% of FS above the transistors' at every corner, and its residuals at the input-level vectors were half the transistors'. Each synapse block holds both wires at one voltage, while the readout's finite loop gain leaves them about 4 mV apart at full scale (``readout_dc.dat``). The whole array has 30 to 44 uS between the wires from its quads' drains, so the wires lose about 0.12 uA of 20 uA there. The synapse block now sweeps every synapse a second time with the wires 5 mV apart, the model fits each synapse's conductance, and it solves for the wires' voltage with the readout's sweep. Because each synapse's sweep holds the whole array, the array's conductance at zero is counted once and each synapse adds its change. At typical the gap fell from 0.080 to 0.004% of FS and the full scales agree within 0.01% (the block results of one ``signoff sim ... model`` run at typical, refitted).

@@ -3,7 +3,7 @@ Design review
 
 The column's plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. No simulation was run in the review. A second reading of the plan added rows 11 and 12. The plan was fixed as the table says, and no limit was eased.
 
-Rows 13 to 18 come from running the first whole column further than its own benches (mismatch samples, a second vector set, the crossings), rows 19 and 20 were found while mending them, and rows 21 to 23 come from a review of the changed synapse by a reviewer who had only the specification and a description of the change.
+Rows 13 to 18 come from running the first whole column further than its own benches (mismatch samples, a second vector set, the crossings), rows 19 and 20 were found while mending them, and rows 21 to 23 come from a review of the changed synapse by a reviewer who had only the specification and a description of the change. Rows 24 to 27 come from a review of the model, the sequencer's testbenches and its flow by a reviewer who had only the specification and those files, and who refitted the model from stored block results without running a simulation. It found no fault in the sequencer, its testbenches or the flow.
 
 The last column names the bench or run that shows each finding closed, or the open item that holds it.
 
@@ -131,3 +131,24 @@ The last column names the bench or run that shows each finding closed, or the op
      - Serious
      - That corner is slow_cold, which CI runs.
      - ``wakeup`` at slow_cold (wakeup_ns, ready_margin_ns)
+   * - 24
+     - The readout block's ac source ran from one wire to the other, a 2 A difference for 1 A, so the model's transimpedance for the wires' noise was twice the DC sweep's and its noise estimate 0.30 to 0.43% of FS against 0.20 to 0.27% from the column's .noise.
+     - Serious
+     - Half the ac current is taken from each wire, and the model bench stops unless the ac transimpedance at 1 kHz is within 2% of the DC sweep's slope.
+     - ``model`` (noise_pct), tests/test_model.py
+   * - 25
+     - The full record drew inputs and weights uniform on ±1, so no dot product passed 0.52 of FS. A weight stage compressed by 0.1 w³ gave 3.9% on the 16 vectors and 1.3% on the record, and an output limit below full scale gave nothing.
+     - Serious
+     - The record's magnitudes and sign agreement are drawn for each vector, so its dot products reach ±0.99, and both slips fail it.
+     - ``model`` (model_error_pct), tests/test_model.py
+   * - 26
+     - The transistors' own dot-product error (0.30 to 0.47% of FS) is close to the gap limit, so at typical a model with no synapse non-linearity at all still met the gap (0.295%), though it missed at slow_cold and fast_hot.
+     - Minor
+     - The limit is the specification's and stays. The bench prints the transistors' error beside the gap (transistor_dot_error_pct). With the wires' conductance of row 27 the full model's gap is a small fraction of that error.
+     - ``model`` at every corner
+   * - 27
+     - The model's full scale was 0.5 to 0.6% of FS above the transistors' at every corner. The readout's finite gain leaves the wires about 4 mV apart at full scale, and the quads' drain conductance (30 to 44 uS between the wires for the whole array) turns that into a current that neither block carried.
+     - Minor
+     - The synapse block sweeps each synapse a second time with the wires 5 mV apart, the model fits each synapse's conductance between the wires, and it solves for the wires' voltage from the readout's sweep. The gap at typical fell from 0.080 to 0.004% of FS.
+     - ``model`` (gap_pct, fullscale_v against transistor_fullscale_v)
+

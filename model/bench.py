@@ -25,6 +25,7 @@ BLOCKS = ROOT / "benches" / "model"
 CELLS = ["bias_gen", "input_mirror", "synapse_array", "ota"]
 
 GRID_STEP = 0.25
+WIRE_OFFSET = 0.005
 DEGREE_X = 5
 DEGREE_W = 5
 TRIM_DEGREE = 5
@@ -138,15 +139,21 @@ def check_bias(data, block):
         raise ModelError(f"{block}: vbn {vbn.min():.3f} V, the bias has not started")
 
 
-def synapse_fits(folder):
+def synapse_fits(folder, suffix=""):
     fits = []
     for k in range(1, equations.INPUTS + 1):
-        data = table(folder, f"synapse_{k}")
+        data = table(folder, f"synapse_{k}{suffix}")
         check_bias(data, f"synapse {k}")
         x = measure.column(data, f"v(x{k})")
         w = measure.column(data, f"v(w{k})")
         fits.append(equations.polynomial_fit(x, w, wire_current(data), DEGREE_X, DEGREE_W))
     return fits
+
+
+def conductance_fits(folder, fits):
+    """Each synapse's conductance between the wires, from its grid with the wires apart."""
+    apart = synapse_fits(folder, "_apart")
+    return [(moved - fit) / WIRE_OFFSET for fit, moved in zip(fits, apart)]
 
 
 def synapse_levels(folder):
@@ -162,7 +169,8 @@ def readout_fit(folder):
     sweep = table(folder, "readout_dc")
     current = measure.column(sweep, "v(id)") * 1e-6
     vout = measure.column(sweep, "v(outp)") - measure.column(sweep, "v(outn)")
-    readout = equations.Readout(current, vout)
+    wires = measure.column(sweep, "v(sump)") - measure.column(sweep, "v(sumn)")
+    readout = equations.Readout(current, vout, wires)
     levels = {"vsum": 0.5 * (measure.column(operating, "v(sump)")[0] + measure.column(operating, "v(sumn)")[0]),
               "vsumr": measure.column(operating, "v(sumr)")[0],
               "rf": measure.column(operating, "rf_ohm")[0]}
@@ -179,6 +187,12 @@ def noise_spectra(folder):
             raise ModelError("noise and ac frequencies differ")
     return (frequency, measure.column(wires, "onoise_spectrum"), measure.column(gain, "zt"),
             measure.column(own, "onoise_spectrum"))
+
+
+def check_transimpedance(transimpedance, gain):
+    """The ac transimpedance at its lowest frequency is the DC sweep's slope."""
+    if not abs(transimpedance[0] / abs(gain) - 1) <= 0.02:
+        raise ModelError(f"ac transimpedance {transimpedance[0]:.0f} Ohm against {abs(gain):.0f} Ohm at DC")
 
 
 def trim_fit(folder):
@@ -233,7 +247,7 @@ def main():
     write_spiceinit(folder)
 
     # common-mode currents of the array at the nominal wire level
-    base = {"grid_step": 0, "full_record": 0, "vsum": vdd / 2, "vsumr": vdd - 0.8}
+    base = {"grid_step": 0, "full_record": 0, "vsum": vdd / 2, "vsumr": vdd - 0.8, "wire_offset": 0}
     simulate(folder, write_deck(folder, "synapse_levels", BLOCKS / "synapse.sp", header, netlist, base))
     currents = synapse_levels(folder)
 
@@ -243,9 +257,11 @@ def main():
     print(f"model: wires at {levels['vsum']:.4f} V, replica at {levels['vsumr']:.4f} V", flush=True)
 
     # synapses at the readout's wire levels
-    grid = {"grid_step": GRID_STEP, "full_record": 1, "vsum": levels["vsum"], "vsumr": levels["vsumr"]}
+    grid = {"grid_step": GRID_STEP, "full_record": 1, "vsum": levels["vsum"], "vsumr": levels["vsumr"],
+            "wire_offset": WIRE_OFFSET}
     simulate(folder, write_deck(folder, "synapse", BLOCKS / "synapse.sp", header, netlist, grid))
-    model = equations.Column(synapse_fits(folder), trim_fit(folder), readout)
+    fits = synapse_fits(folder)
+    model = equations.Column(fits, trim_fit(folder), readout, conductance_fits(folder, fits))
 
     # short mismatch run of the synapses, each sample in its own folder
     # These decks run no .noise, so they take KLU, which is faster on the
@@ -291,6 +307,7 @@ def main():
 
     # noise by block
     frequency, wire_noise, transimpedance, readout_noise = noise_spectra(folder)
+    check_transimpedance(transimpedance, readout.gain)
     noise = equations.output_noise(frequency, wire_noise, transimpedance, readout_noise)
     readout_only = equations.output_noise(frequency, 0 * wire_noise, transimpedance, readout_noise)
 

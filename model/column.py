@@ -3,15 +3,19 @@
 The column's output for inputs x and weights w (each from -1 to +1):
 
     I_k  = sum_ij c_k[i, j] x_k^i w_k^j            synapse k, its own fit
+    G_k  = sum_ij g_k[i, j] x_k^i w_k^j            its conductance between the wires
     I_0  = sum_j t[j] w_0^j                        bias synapse at its trim
-    dI   = sum_k (I_k - I_k(0, 0)) + I_0 - I_0(0)  on the summing wires
+    dI   = sum_k (I_k - I_k(0, 0) + G_k Vw) + I_0 - I_0(0)
+    Vw   = Vw_readout(dI)                          wires apart by the loop's finite gain
     Vout = V_readout(dI)                           transimpedance with its limits
 
 c_k[1, 1] is the synapse's gain, x (Ip - In) / (Ip + In) times the weight stage's
 dVw / Rs_eff. c_k[1, 0] and c_k[0, 1] are its weight and input offsets times
 the gain, and the higher terms are the translinear input's error, the weight
 stage's compression and the quad tails' share of both. V_readout carries
-Rf, the loop's finite gain, the output limits and the offset.
+Rf, the loop's finite gain, the output limits and the offset. The readout's
+finite gain leaves the wires a few millivolts apart at full scale, and the
+quads' drain conductance G_k turns that into a current that the wires lose.
 """
 
 import numpy as np
@@ -47,13 +51,17 @@ def polynomial(coefficients, x, w):
 
 
 class Readout:
-    """Output voltage against the differential wire current, from a DC sweep."""
+    """Output voltage and wire voltage against the differential wire current, from a DC sweep."""
 
-    def __init__(self, current, vout):
+    def __init__(self, current, vout, wire_voltage=None):
         current = np.asarray(current, dtype=float)
         vout = np.asarray(vout, dtype=float)
         if current.size < 5 or current.shape != vout.shape:
             raise ModelError("readout sweep too short or uneven")
+        wire_voltage = np.zeros_like(current) if wire_voltage is None else np.asarray(wire_voltage, dtype=float)
+        if wire_voltage.shape != current.shape:
+            raise ModelError("readout wire voltage uneven")
+        self.wire_voltage_table = wire_voltage
         if np.any(np.diff(current) <= 0):
             raise ModelError("readout sweep current is not increasing")
         self.current = current
@@ -66,14 +74,20 @@ class Readout:
         # output limit when the sweep reaches it.
         return np.interp(np.asarray(current, dtype=float), self.current, self.vout)
 
+    def wire_voltage(self, current):
+        return np.interp(np.asarray(current, dtype=float), self.current, self.wire_voltage_table)
+
 
 class Column:
-    def __init__(self, synapses, trim, readout):
+    def __init__(self, synapses, trim, readout, conductances=None):
         if len(synapses) != INPUTS:
             raise ModelError(f"{len(synapses)} synapse fits, not {INPUTS}")
+        if conductances is not None and len(conductances) != INPUTS:
+            raise ModelError(f"{len(conductances)} conductance fits, not {INPUTS}")
         self.synapses = synapses
         self.trim = trim
         self.readout = readout
+        self.conductances = conductances or [np.zeros((1, 1))] * INPUTS
 
     def wire_current(self, x, w, trim=0.0, input_offsets=None, weight_offsets=None):
         """dI for rows of x and w (vectors by synapse), with optional per-synapse offsets."""
@@ -81,11 +95,22 @@ class Column:
         w = np.atleast_2d(w)
         dx = np.zeros(INPUTS) if input_offsets is None else np.asarray(input_offsets)
         dw = np.zeros(INPUTS) if weight_offsets is None else np.asarray(weight_offsets)
+        # Each synapse's fits hold the whole array with the others at zero, so
+        # the array's conductance is counted once at zero and each synapse
+        # adds its own change.
         total = np.polyval(self.trim, trim) - np.polyval(self.trim, 0.0)
-        for k, coefficients in enumerate(self.synapses):
+        conductance = np.mean([polynomial(wires, 0.0, 0.0) for wires in self.conductances])
+        for k, (coefficients, wires) in enumerate(zip(self.synapses, self.conductances)):
             total = total + polynomial(coefficients, x[:, k] + dx[k], w[:, k] + dw[k])
             total = total - polynomial(coefficients, 0.0, 0.0)
-        return total
+            conductance = conductance + polynomial(wires, x[:, k] + dx[k], w[:, k] + dw[k])
+            conductance = conductance - polynomial(wires, 0.0, 0.0)
+
+        # solve for the wires' voltage, which moves the current by well under 1%
+        current = total
+        for _ in range(4):
+            current = total + conductance * self.readout.wire_voltage(current)
+        return current
 
     def output(self, x, w, **offsets):
         return self.readout(self.wire_current(x, w, **offsets))
@@ -121,8 +146,20 @@ def gap_pct(model_residuals, transistor_residuals):
 
 
 def random_vectors(seed, count):
+    """Seeded vectors whose dot products spread over the whole output range.
+
+    Uniform inputs and weights would keep every dot product within about half
+    of full scale. Here each vector's magnitudes are uniform from a floor to 1,
+    with the floor itself uniform from 0 to 1, and each weight's sign agrees
+    with its input's with a probability drawn for each vector.
+    """
     rng = np.random.default_rng(seed)
-    return rng.uniform(-1, 1, (count, INPUTS)), rng.uniform(-1, 1, (count, INPUTS))
+    floor = rng.uniform(0, 1, (count, 1))
+    x = rng.choice([-1.0, 1.0], (count, INPUTS)) * rng.uniform(floor, 1, (count, INPUTS))
+    agree = rng.uniform(0, 1, (count, 1))
+    signs = np.where(rng.uniform(0, 1, (count, INPUTS)) < agree, 1.0, -1.0)
+    w = np.sign(x) * signs * rng.uniform(floor, 1, (count, INPUTS))
+    return x, w
 
 
 def error_pct(column, x, w, **offsets):

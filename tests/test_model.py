@@ -60,6 +60,23 @@ def test_weight_compression_shows_as_error():
     assert large == pytest.approx(2 * small, rel=0.1)
 
 
+def test_record_spans_the_output_range():
+    x, w = equations.random_vectors(20261222, 4096)
+    dots = equations.ideal_dots(x, w)
+    assert dots.max() > 0.95 and dots.min() < -0.95
+    assert np.all(np.abs(x) <= 1) and np.all(np.abs(w) <= 1)
+
+
+def test_record_catches_compression_and_an_output_limit():
+    x, w = equations.random_vectors(20261222, 4096)
+    assert equations.error_pct(ideal_column(cubic=0.10), x, w) > 1.5
+    column = ideal_column()
+    current = column.readout.current
+    limited = equations.Column(column.synapses, column.trim,
+                               equations.Readout(current, np.clip(RT * current, -0.45 * 0.55 / 0.56, 0.45 * 0.55 / 0.56)))
+    assert equations.error_pct(limited, x, w) > 1.5
+
+
 def test_swapped_synapse_sign_fails():
     x, w = equations.random_vectors(1, 64)
     with pytest.raises(ModelError):
@@ -158,3 +175,41 @@ def test_bias_that_has_not_started_fails(tmp_path):
     write(tmp_path / "synapse_1.dat", ["v-sweep", "v(x1)", "v(w1)", "i(vsump)", "i(vsumn)", "v(vbn)"], rows)
     with pytest.raises(ModelError):
         bench.synapse_fits(tmp_path)
+
+
+def test_ac_transimpedance_must_match_the_sweep():
+    bench.check_transimpedance(np.array([31.4e3, 31.0e3]), -31.45e3)
+    with pytest.raises(ModelError):
+        bench.check_transimpedance(np.array([62.9e3, 62.0e3]), -31.45e3)
+    with pytest.raises(ModelError):
+        bench.check_transimpedance(np.array([15.7e3, 15.0e3]), 31.45e3)
+
+
+def test_wire_conductance_takes_its_share():
+    column = ideal_column()
+    current = column.readout.current
+    readout = equations.Readout(current, RT * current, 200.0 * current)
+    conductance = np.zeros((1, 1))
+    conductance[0, 0] = -30e-6
+    lossy = equations.Column(column.synapses, column.trim, readout, [conductance] * equations.INPUTS)
+    ones = np.ones((1, equations.INPUTS))
+    expected = 8 * GAIN / (1 + 30e-6 * 200.0)
+    assert lossy.wire_current(ones, ones)[0] == pytest.approx(expected, rel=1e-6)
+    assert column.wire_current(ones, ones)[0] == pytest.approx(8 * GAIN, rel=1e-9)
+
+
+def test_wire_conductance_of_one_synapse_counts_once():
+    column = ideal_column()
+    current = column.readout.current
+    readout = equations.Readout(current, RT * current, 200.0 * current)
+    changing = np.zeros((2, 1))
+    changing[0, 0] = -30e-6
+    changing[1, 0] = -10e-6
+    fits = [changing] + [np.array([[-30e-6]])] * (equations.INPUTS - 1)
+    lossy = equations.Column(column.synapses, column.trim, readout, fits)
+    x = np.zeros((1, equations.INPUTS))
+    x[0, 0] = 1.0
+    w = np.zeros((1, equations.INPUTS))
+    w[0, 0] = 1.0
+    expected = GAIN / (1 + 40e-6 * 200.0)
+    assert lossy.wire_current(x, w)[0] == pytest.approx(expected, rel=1e-6)

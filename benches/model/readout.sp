@@ -11,14 +11,16 @@ Vx0p ix0p 0 0.45
 Vx0n ix0n 0 0.45
 
 * array stand-in: its common-mode and replica currents from the synapse
-* block, a differential current of v(id) microamperes, and 0.5 pF a wire
+* block, a differential current of v(id) microamperes, a differential ac
+* current of 1 A (half from each wire), and 0.5 pF a wire
 Vid id 0 0
 Isp sump 0 {isump}
 Isn sumn 0 {isumn}
 Isr sumr 0 {isumr}
 Gdp sump 0 id 0 0.5u
 Gdn sumn 0 id 0 -0.5u
-Iac sump sumn dc 0 ac 1
+Iacp sump 0 dc 0 ac 0.5
+Iacn 0 sumn dc 0 ac 0.5
 XCSP sump 0 cap_cmim w=18.2u l=18.2u
 XCSN sumn 0 cap_cmim w=18.2u l=18.2u
 
@@ -58,7 +60,7 @@ if full_record > 0
   ac dec 20 1k 10g
   let zt = mag(v(outp) - v(outn))
   wrdata readout_ac.dat zt
-  noise v(outp,outn) Iac dec 20 1k 10g
+  noise v(outp,outn) Iacp dec 20 1k 10g
   setplot previous
   wrdata readout_noise.dat onoise_spectrum
   echo "noise done"

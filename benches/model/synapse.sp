@@ -18,9 +18,14 @@ Xarray vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
 * summing wires and replica held at the readout's levels
 * The current-controlled sources turn the wire currents into voltages for
 * .noise, which only takes a node voltage as its output.
-Vsump sump 0 {vsum}
-Vsumn sumn 0 {vsum}
+Vsump sump dp {vsum}
+Vsumn sumn dn {vsum}
 Vsumr sumr 0 {vsumr}
+
+* differential voltage between the wires, v(dwire), for their conductance
+Vdwire dwire 0 0
+Edp dp 0 dwire 0 0.5
+Edn dn 0 dwire 0 -0.5
 Hsump isump 0 Vsump 1
 Hsumn isumn 0 Vsumn 1
 
@@ -169,6 +174,18 @@ if grid_step > 0
     wrdata synapse_{$k}.dat v(x$k) v(w$k) i(vsump) i(vsumn) v(vbn)
     echo "synapse $k swept"
   end
+end
+
+* the same with the wires apart by wire_offset, as the readout leaves them
+* at full scale
+if full_record > 0
+  alter vdwire dc = $&wire_offset
+  foreach k 1 2 3 4 5 6 7 8
+    dc vx$k -1 1 $&grid_step vw$k -1 1 $&grid_step
+    wrdata synapse_{$k}_apart.dat v(x$k) v(w$k) i(vsump) i(vsumn) v(vbn)
+    echo "synapse $k swept with the wires apart"
+  end
+  alter vdwire dc = 0
 end
 
 * bias synapse over its trim
