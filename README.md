@@ -15,10 +15,10 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ## Results
 
-Two runs on commit 8fe679f, both of 2026-12-21, give the figures below. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). Every percentage is of the full scale measured in the same run.
+The figures below come from two runs. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
 
-- **Extracted array**: `signoff run signoff/lavix.toml -j 8`, the run that CI repeats. The synapse array is simulated from its extracted layout (C-only), the bias generator, the input mirror and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn.
-- **Schematic**: `signoff sim signoff/lavix.toml ... --schematic -j 8 --out build/schematic`, every block from its schematic, the array with no wire loads.
+- **Extracted array**: `.ci/run` on a clean clone of commit 631317d (2026-12-21), which runs `signoff run` on each configuration. The synapse array is simulated from its extracted layout (C-only), the bias generator, the input mirror and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn.
+- **Schematic**: `signoff sim signoff/lavix.toml ... --schematic -j 8` on commit 8fe679f for the circuit's rows (the circuit and its benches' figures have not changed since), and `signoff sim signoff/lavix.toml model --schematic` on commit 631317d for the model's rows. Every block is simulated from its schematic, the array with no wire loads.
 
 | Row | Limit | Extracted array: worst | Where | Schematic: worst | Status |
 |---|---|---|---|---|---|
@@ -45,10 +45,16 @@ Two runs on commit 8fe679f, both of 2026-12-21, give the figures below. Corners 
 | Dot-product error with mismatch, 8 samples at each corner | at most 1.5% | 5.80% (1.04 to 5.80%) | slow_cold | 6.05% (1.46 to 6.05%) | **unmet** |
 | The same after the user's calibration, 8 samples at typical | at most 1.5% | 0.52% | typical | 0.90% | met |
 | The same after the user's calibration, 4 samples at slow_cold and fast_hot | at most 1.5% | 0.67% | fast_hot | 1.08% | met |
-| Model agreement and full record | at most 0.3% and 1.5% | | | | not built |
-| Sequencer bench and flow | 0 failures, slack at least 0 | | | | not built |
+| Model against transistors, largest difference of the 16 residuals | at most 0.3% | 0.007% | slow_cold | 0.005% | met |
+| Model's error over its full record of 4096 random vectors | at most 1.5% | 0.49% | slow_cold | 0.48% | met |
+| Sequencer testbench and reset test, failures | 0 | 0 (9413 checks) | | | met |
+| Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.57 ns | | | met |
+| Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.152 ns | | | met |
+| Sequencer flow, detailed-route violations | 0 | 0 | | | met |
 
 The dot-product error with mismatch misses the specification's 1.5% in 20 of 24 samples of the extracted run. It stays open in `signoff/pending` with its best figure after three recorded attempts (design notes, "Synapse offsets under mismatch"). The schematic and the extracted array give different mismatch draws, because the extracted netlist holds each finger as its own device. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints.
+
+The model (`model/`) takes its parameters from block runs at each corner, with the array extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.007% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.49% of FS. With each synapse's offsets drawn from the spread of a short mismatch run, the full record's error has a median of 3.6 to 4.0% of FS over 200 draws, which the user's calibration below removes. The model's noise by block is 0.18 to 0.25% of FS rms against 0.20 to 0.27% from the column's own .noise. The sequencer's logic draws 54 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
 
 ### Synapse offsets and the offset spread
 
@@ -108,7 +114,7 @@ The sequencer (rtl/sequencer.sv, ports clk, rst_n, wake, pd, ready) runs on its 
 
 ## Setting up and running
 
-The project needs the machine's ngspice 45, Icarus Verilog, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Python packages are in `requirements.txt`; `.ci/run` installs them and the apt packages that it uses.
+The project needs the machine's ngspice 45, Icarus Verilog, Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, Yosys, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off. Python packages are in `requirements.txt`; `.ci/run` installs them and the apt packages that it uses.
 
 Run the main job, sixteen bursts of the whole column through power-down at the typical corner, with:
 
@@ -118,7 +124,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. On 8 cores `signoff run signoff/lavix.toml -j 8` took 28 minutes and `signoff run signoff/synapse_array.toml` 2 minutes in the runs above. `.ci/run` on a clean clone of commit 859de80, with an empty HOME, took 30 minutes on the same machine.
+`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 31.7 minutes on 8 cores on commit 28aa44b, and 39.1 minutes on commit 631317d, the run above, while another 3-core run shared the machine for part of it. Both miss the aim of 30 minutes, which stands as an open item: the burst bench runs 14 to 18 minutes on one core and starts 6 minutes in, behind the rows ahead of it, and the planted short degeneration resistor reruns the model bench at every corner after the benches.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
@@ -127,6 +133,9 @@ Longer runs are make targets outside `make test`, and their results are recorded
 | `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 19 minutes on 2 cores |
 | `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 6 minutes |
 | `make layout-png` | `doc/synapse_array.png` from the GDS | seconds |
+| `make plots` | the benches behind the datasheet's plots at three corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 47 minutes on 2 cores |
+| `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
+| `make flow` | the sequencer through the stock OpenROAD flow, also run by `make test` through `signoff` | 1.5 minutes on 2 cores |
 
 ## Layout of the repository
 
@@ -135,11 +144,13 @@ Longer runs are make targets outside `make test`, and their results are recorded
 | `spice/` | One hand-written subcircuit per block, with the reason for each size beside the device |
 | `layout/` | The synapse array's gdstk script, its PCell helper and the picture script |
 | `rtl/` | The sequencer in SystemVerilog |
-| `benches/` | ngspice testbenches; `benches/blocks/` holds the block benches used while designing |
+| `model/` | The Python model of the column and its bench |
+| `flow/` | The sequencer's OpenROAD flow script, its configuration and constraints |
+| `benches/` | ngspice testbenches; `benches/blocks/` holds the block benches used while designing, `benches/model/` the model's block decks and `benches/seq/` the sequencer's testbench |
 | `lavix/` | Bench measurements and the stimulus generator |
-| `tools/` | The gm/ID table generator, the block sizing scripts and the crossings record's writer |
+| `tools/` | The gm/ID table generator, the block sizing scripts, the crossings record's writer and the datasheet's plots |
 | `tests/` | Python tests, test vectors made by the project (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations, the locked limits and the open items |
 | `crossings/` | The configuration and figure list of the crossings |
 | `sweeps/` | The configuration of the per-synapse offsets |
-| `doc/` | Design review, design notes, the crossings record and the layout picture |
+| `doc/` | The datasheet and its plots, the design review, the design notes and the crossings record |
