@@ -1,11 +1,4 @@
-"""Lavix model bench
-
-Run by signoff as a command bench at each corner, from the project's root:
-`python3 -m model.bench`. Simulates the blocks through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in $SIGNOFF_DIR, fits the model, runs the dot deck, and
-prints figures as `name = number`. Exits non-zero when a simulation or a fit
-fails.
-"""
+"""Lavix model bench"""
 
 import os
 import re
