@@ -124,7 +124,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 31.7 minutes on 8 cores on commit 28aa44b, and 39.1 minutes on commit 631317d, the run above, while another 3-core run shared the machine for part of it. Both miss the aim of 30 minutes, which stands as an open item: the burst bench runs 14 to 18 minutes on one core and starts 6 minutes in, behind the rows ahead of it, and the planted short degeneration resistor reruns the model bench at every corner after the benches.
+`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/`, and prints the open items in `signoff/pending`. `.ci/run` on a clean clone with an empty HOME took 31.7 minutes on 8 cores on commit 28aa44b, and 41.9 minutes on commit 6266cec, whose model adds a second sweep of the synapses. The benches common to both runs took 28% more core time in the second, so the machine ran slower, and at the first run's speed the second would take about 33 minutes (an estimate from those core times). Both miss the aim of 30 minutes, which stands as an open item: the burst bench runs 14 to 18 minutes on one core and starts 6 minutes in, behind the rows ahead of it, and the planted short degeneration resistor reruns the model bench at every corner after the benches.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
