@@ -12,7 +12,8 @@ all: build
 
 build: tables rtl gds
 
-TABLES := build/tables/nmos_tt_27C.csv build/tables/nmos_ss_0C.csv build/tables/nmos_ff_85C.csv
+TABLES := build/tables/nmos_tt_27C.csv build/tables/nmos_ss_0C.csv build/tables/nmos_ss_85C.csv \
+	build/tables/nmos_ff_85C.csv
 
 tables: $(TABLES)
 
@@ -21,6 +22,9 @@ build/tables/nmos_tt_27C.csv: tools/gmid_tables.py
 
 build/tables/nmos_ss_0C.csv: tools/gmid_tables.py
 	$(PYTHON) tools/gmid_tables.py --corner ss --temp 0
+
+build/tables/nmos_ss_85C.csv: tools/gmid_tables.py
+	$(PYTHON) tools/gmid_tables.py --corner ss --temp 85
 
 build/tables/nmos_ff_85C.csv: tools/gmid_tables.py
 	$(PYTHON) tools/gmid_tables.py --corner ff --temp 85

@@ -5,7 +5,8 @@ Readout loop gain by Tian's method
 .include spice/synapse_array.spice
 .include spice/ota.spice
 .include spice/readout.spice
-.option method=gear reltol=1e-4
+* KLU, because the extracted array has some 3000 wiring capacitors
+.option method=gear reltol=1e-4 klu
 
 * supplies
 VDD vdd 0 {vdd}
@@ -23,7 +24,7 @@ Xarray vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
 + wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 sump sumn vbn vbp 0 sumr synapse_array
 
 * readout with its output stage drains brought out, and the output load
-XDUT vdd 0 pd sump sumn outp outn drivep driven vbn vbp vcm sumr readout_core
+XDUT vdd 0 pd sump sumn outp outn drivep driven vbn vbp vcm sumr trim readout_core
 XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
 
@@ -79,8 +80,13 @@ IPP 0 drivep dc 0 ac 0
 IPN 0 driven dc 0 ac 0 180
 IPNC 0 driven dc 0 ac 0
 
+* Probes between the wire trim's output and the diode node, the only path of
+* the summing wires' common-mode loop
+VTR trim sumr dc 0 ac 0
+ITR 0 trim dc 0 ac 0
+
 .control
-save v(drivep) v(driven) i(vpp) i(vpn) v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vdd) v(vbn) v(vbp) v(xdut.xa.tail)
+save v(drivep) v(driven) i(vpp) i(vpn) v(trim) i(vtr) v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vdd) v(vbn) v(vbp) v(xdut.xa.tail)
 
 * check that the bias has started and the readout sits at its operating point
 op
@@ -130,30 +136,53 @@ ac dec 40 1e4 1e10
 let civ = (v(drivep) + v(driven)) / 2
 let cii = (i(vpp) + i(vpn)) / 2
 
+* wire trim injection, voltage then current
+alter ipp acmag=0
+alter ipnc acmag=0
+alter vtr acmag=1
+ac dec 40 1e4 1e10
+let wvv = v(trim)
+let wvi = i(vtr)
+alter vtr acmag=0
+alter itr acmag=1
+ac dec 40 1e4 1e10
+let wiv = v(trim)
+let wii = i(vtr)
+
 * loop gains, positive at low frequency for negative feedback
 let tdiff = -1 / (1 - 1 / (2 * (ac1.vdi * ac2.idv - ac1.vdv * ac2.idi) + ac1.vdv + ac2.idi))
-let tcm = -1 / (1 - 1 / (2 * (ac3.cvi * civ - ac3.cvv * cii) + ac3.cvv + cii))
+let tcm = -1 / (1 - 1 / (2 * (ac3.cvi * ac4.civ - ac3.cvv * ac4.cii) + ac3.cvv + ac4.cii))
+let twire = -1 / (1 - 1 / (2 * (ac5.wvi * wiv - ac5.wvv * wii) + ac5.wvv + wii))
 let mag_diff = abs(tdiff)
 let mag_cm = abs(tcm)
 let ph_diff = 180 / pi * cph(tdiff)
 let ph_cm = 180 / pi * cph(tcm)
 let dc_diff = mag_diff[0]
 let dc_cm = mag_cm[0]
+let mag_wire = abs(twire)
+let ph_wire = 180 / pi * cph(twire)
+let dc_wire = mag_wire[0]
 
 * Unity crossings. A loop that never crosses, or starts below unity,
 * fails the run rather than leaving an old value.
 let ugf_diff = -1
 let ugf_cm = -1
+let ugf_wire = -1
 meas ac ugf_diff when mag_diff=1 fall=1
 meas ac ugf_cm when mag_cm=1 fall=1
-if (ugf_diff lt 0) or (ugf_cm lt 0) or (dc_diff lt 10) or (dc_cm lt 10)
+meas ac ugf_wire when mag_wire=1 fall=1
+if (ugf_diff lt 0) or (ugf_cm lt 0) or (ugf_wire lt 0) or (dc_diff lt 10) or (dc_cm lt 10) or (dc_wire lt 1)
   echo "stab: a loop gain has no unity crossing"
   quit 1
 end
 meas ac phase_diff find ph_diff at=ugf_diff
 meas ac phase_cm find ph_cm at=ugf_cm
+meas ac phase_wire find ph_wire at=ugf_wire
 let pm_diff = 180 + phase_diff
 let pm_cm = 180 + phase_cm
+let pm_wire = 180 + phase_wire
+let ugf_wire_mhz = ugf_wire / 1e6
+let dc_wire_db = 20 * log10(dc_wire)
 let ugf_diff_mhz = ugf_diff / 1e6
 let ugf_cm_mhz = ugf_cm / 1e6
 let dc_diff_db = 20 * log10(dc_diff)
@@ -164,6 +193,9 @@ echo "ugf_diff_mhz = $&ugf_diff_mhz"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 echo "loop_gain_diff_db = $&dc_diff_db"
 echo "loop_gain_cm_db = $&dc_cm_db"
+echo "pm_wire_deg = $&pm_wire"
+echo "ugf_wire_mhz = $&ugf_wire_mhz"
+echo "loop_gain_wire_db = $&dc_wire_db"
 
 * loop gains for the datasheet plots
 set wr_singlescale

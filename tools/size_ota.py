@@ -32,6 +32,12 @@ I_CMFB = 40e-6
 I_LOCAL = 10e-6
 HELPER_SHARE = 1 / 8
 
+SOURCE_GM_ID = 11.2
+
+# summing wire trim: one unit a wire device, two units a tail side
+TRIM_UNITS = 2
+TRIM_DEGENERATION = 15e-3 * 1e6
+
 # the sinks' drains sit at vcm, well above the diode's, for about 10 % more current
 SINK_DRAIN_GAIN = 1.1
 
@@ -117,16 +123,18 @@ def main():
     report("crossover", f"{beta * GBW_HZ / 1e6:.0f} MHz at beta {beta:.2f}")
 
     # degenerated PMOS sources, 0.15 V across rppd, unit fingers of 1 uA
-    source = gmid.at_gm_id("pmos", 1.0, 8.3)
+    # gm/ID 11.2 gives 1 um fingers and keeps the diode's gate above the
+    # replica's quad tails with slow transistors
+    source = gmid.at_gm_id("pmos", 1.0, SOURCE_GM_ID)
     finger = 1e-6 / source["id_per_um"]
     fingers = round(I_SUM / 1e-6)
     w_source = fingers * finger
     r_degeneration = 0.15 / I_SUM
-    gm_r = 8.3 * I_SUM * r_degeneration
+    gm_r = SOURCE_GM_ID * I_SUM * r_degeneration
     sigma_vt = 4e-3 / math.sqrt(w_source * 1.0)
-    sigma_current = math.hypot(8.3 * sigma_vt / (1 + gm_r), 0.002 * gm_r / (1 + gm_r))
+    sigma_current = math.hypot(SOURCE_GM_ID * sigma_vt / (1 + gm_r), 0.002 * gm_r / (1 + gm_r))
     fs_share = sigma_current * I_SUM * R_F / FS_V
-    report("CM source", f"PMOS L 1, gm/ID 8.3, {fingers} fingers of {finger:.2f} um, "
+    report("CM source", f"PMOS L 1, gm/ID {SOURCE_GM_ID}, {fingers} fingers of {finger:.2f} um, "
            f"Rdeg {r_degeneration / 1e3:.2f} kOhm (L {rppd_length_um(r_degeneration, 1.0):.1f} um at W 1 um), "
            f"gmR {gm_r:.2f}")
     report("", f"pair sigma {sigma_current * 100:.2f} %, {fs_share * 100:.2f} % of FS")
@@ -136,10 +144,22 @@ def main():
     diode_fingers = round(i_diode / 1e-6)
     ratio = I_SUM / i_diode
     c_sumr = (2 * fingers + diode_fingers) * finger * source["cgg_per_um"]
-    gm_diode = 8.3 * i_diode / (1 + gm_r)
+    gm_diode = SOURCE_GM_ID * i_diode / (1 + gm_r)
     report("replica", f"one synapse draws {i_diode * 1e6:.0f} uA: diode in {diode_fingers} fingers, "
            f"sources {ratio:.1f} times, Rdeg {r_degeneration * ratio / 1e3:.1f} kOhm")
     report("", f"sumr carries {c_sumr * 1e15:.0f} fF, time constant {c_sumr / gm_diode * 1e9:.1f} ns")
+
+    # wire trim: the copy of the wire side sources 0 to 2 tails into sumr against one tail's sink
+    i_tail = TRIM_UNITS * 1e-6
+    trim = gmid.at_gm_id("nmos", 1.0, 25)
+    gm_side = 25 * i_tail
+    g_wire_side = gm_side / (2 + gm_side * TRIM_DEGENERATION)
+    range_wire = ratio * i_tail
+    gain = ratio * g_wire_side * R_F
+    report("wire trim", f"NMOS L 1, gm/ID 25, {i_tail * 1e6:.0f} uA a side, W {i_tail / 2 / trim['id_per_um']:.1f} um "
+           f"a wire device, {TRIM_DEGENERATION / 1e3:.0f} kOhm between the tails")
+    report("", f"range {range_wire * 1e6:.1f} uA a wire, loop gain {gain:.1f} ({20 * math.log10(gain):.1f} dB) "
+           f"through Rf")
 
 if __name__ == "__main__":
     main()
