@@ -77,18 +77,32 @@ def dot():
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
 
 
-def dotdc(name="dotdc"):
+def dc_dot_error(name):
+    """Full scale and dot-product error of a DC sweep written as NAME.dat."""
     table = load(name)
     vbn = measure.column(table, "vbn")
     if vbn.min() < 0.1:
-        raise MeasureError(f"vbn {vbn.min():.3f} V in an operating point: the bias has not started")
+        raise MeasureError(f"{name}: vbn {vbn.min():.3f} V in an operating point: the bias has not started")
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
     index = measure.column(table, "vector")
     if not np.array_equal(index, np.arange(len(rows))):
-        raise MeasureError(f"operating points {index.tolist()} do not match the {len(rows)} vectors")
+        raise MeasureError(f"{name}: operating points {index.tolist()} do not match the {len(rows)} vectors")
     outputs = measure.column(table, "vout")
     fullscale = outputs[0] - outputs[1]
-    emit({"fullscale_v": fullscale, "error_pct": measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)})
+    return fullscale, measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+
+
+def dotdc():
+    fullscale, error = dc_dot_error("dotdc")
+    emit({"fullscale_v": fullscale, "error_pct": error})
+
+
+def dotcal():
+    """The calibrated error at the corner, then with the same codes at 0 and 85 C."""
+    fullscale, error = dc_dot_error("dotcal")
+    ends = {end: dc_dot_error(f"dotcal_{end}")[1] for end in ("cold", "hot")}
+    emit({"fullscale_v": fullscale, "error_pct": error, "error_cold_pct": ends["cold"],
+          "error_hot_pct": ends["hot"], "error_ends_pct": measure.worst(ends)[1]})
 
 
 def settle():
@@ -207,7 +221,7 @@ def offsets():
 
 
 BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst, "offsets": offsets, "dotdc": dotdc,
-           "dotcal": lambda: dotdc("dotcal")}
+           "dotcal": dotcal}
 
 
 def main(argv):

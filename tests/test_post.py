@@ -189,13 +189,13 @@ def test_burst_early_ready_reads_unsettled_output(run_dir, capsys):
     assert figures(capsys)["fullscale_v"] < 0.4
 
 
-def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None):
+def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None, name="dotdc"):
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
     outputs = gain * post.ideal_dots(rows)
     outputs[6] += bump
     count = len(rows) if count is None else count
     lines = ["vector vout vbn"] + [f"{index} {outputs[index]:.9g} {vbn}" for index in range(count)]
-    (run_dir / "dotdc.dat").write_text("\n".join(lines) + "\n")
+    (run_dir / f"{name}.dat").write_text("\n".join(lines) + "\n")
 
 
 def test_dotdc_known_gain(run_dir, capsys):
@@ -222,6 +222,36 @@ def test_dotdc_dead_bias_or_missing_vector_fails(run_dir):
     assert post.main(["post", "dotdc"]) == 1
     dotdc_file(run_dir, count=15)
     assert post.main(["post", "dotdc"]) == 1
+
+
+def dotcal_files(run_dir, cold_bump=0.0, hot_bump=0.0, hot_count=None):
+    dotdc_file(run_dir, name="dotcal")
+    dotdc_file(run_dir, bump=cold_bump, name="dotcal_cold")
+    dotdc_file(run_dir, gain=0.45, bump=hot_bump, count=hot_count, name="dotcal_hot")
+
+
+def test_dotcal_ends_known_answer(run_dir, capsys):
+    dotcal_files(run_dir, hot_bump=0.009)
+    assert post.main(["post", "dotcal"]) == 0
+    result = figures(capsys)
+    assert result["error_pct"] < 1e-6
+    assert result["error_cold_pct"] < 1e-6
+    assert 1.5 < result["error_hot_pct"] < 2.0
+    assert result["error_ends_pct"] == result["error_hot_pct"]
+
+
+def test_dotcal_worst_end_in_either_order(run_dir, capsys):
+    dotcal_files(run_dir, cold_bump=0.01, hot_bump=0.002)
+    assert post.main(["post", "dotcal"]) == 0
+    result = figures(capsys)
+    assert result["error_ends_pct"] == result["error_cold_pct"] > result["error_hot_pct"] > 0
+
+
+def test_dotcal_missing_end_fails(run_dir):
+    dotcal_files(run_dir, hot_count=15)
+    assert post.main(["post", "dotcal"]) == 1
+    (run_dir / "dotcal_hot.dat").unlink()
+    assert post.main(["post", "dotcal"]) == 1
 
 
 def offsets_file(run_dir, gains, weight_offsets, input_offsets, vbn=0.3):
