@@ -224,3 +224,37 @@ Summing wires apart at full scale
 ---------------------------------
 
 The model's full scale stood 0.5 to 0.6% of FS above the transistors' at every corner, and its residuals at the input-level vectors were half the transistors'. Each synapse block holds both wires at one voltage, while the readout's finite loop gain leaves them about 4 mV apart at full scale (``readout_dc.dat``). The whole array has 30 to 44 uS between the wires from its quads' drains, so the wires lose about 0.12 uA of 20 uA there. The synapse block now sweeps every synapse a second time with the wires 5 mV apart, the model fits each synapse's conductance, and it solves for the wires' voltage with the readout's sweep. Because each synapse's sweep holds the whole array, the array's conductance at zero is counted once and each synapse adds its change. At typical the gap fell from 0.080 to 0.004% of FS and the full scales agree within 0.01% (the block results of one ``signoff sim ... model`` run at typical, refitted).
+
+Summing wires low with slow transistors at 85 C
+-----------------------------------------------
+
+With ss transistors, wcs passives, 1.08 V and 85 C the summing wires sat 132 to 145 mV below vcm, the differential loop gain fell to 27 dB, the first wake-up took 383 ns and ready rose 133 ns before the output was within 1% (``stab`` and ``wakeup`` at slow_hot, array extracted). The replica's PMOS diode carried 7 uA in 0.5 um fingers, and its gate, which is also the replica's quad drains, fell to 0.24 V, below the replica's quad tails (0.24 to 0.34 V, set by the input pins). The replica's quads ran in triode and drew about 15% less than each synapse, so the common-mode sources came up short by about 4 uA a wire and the difference flowed in through Rf. The low wires squeezed the OTA's tail to 0.13 V and let the helper pair take a large share of it.
+
+Two changes mend it. The sources and the diode now have 1 um fingers (gm/ID 11 instead of 8.3), which lifts the diode's gate by about 60 mV at every corner. A limited trim now closes a loop around the wires. An NMOS pair compares the wires' mean with vcm, and a copy of its wire side injects 0 to 4 uA into the diode node against a fixed 2 uA sink, which moves each source by up to 9 uA. The replica still sets most of the current, so the sources follow the bias at release, and the trim takes out what the replica misses. At release the wires start low, the pair's wire side is off and the sink turns the sources further on. With both changes the wires sit within 15 mV of vcm at every corner, the differential loop gain at slow_hot is 34 dB, and the first wake-up at slow_hot takes 205 ns with 45 ns of ready margin (``stab``, ``wakeup`` at slow_hot on the schematic with the array extracted).
+
+The replica's quads are still close to triode at slow_hot (7 mV between drain and tail). A diode whose gate sits a threshold below its drain would put them at vcm, but it adds a second local loop on sumr, so it was left out while the trim holds the row.
+
+Trim pair in triode
+-------------------
+
+The first trim drew its current straight from the diode node through the pair's vcm side. At slow_hot that device had 45 mV across it and left saturation, and at every corner the pair's two sides saw drain voltages 0.5 to 0.9 V apart, whose drain-induced threshold shift pulled the wires 20 to 25 mV low instead of trimming them (``stab`` operating point at the four corners). Each side now has its own PMOS diode load, so both see the same drain voltage, and the wire side's copy injects into the diode node.
+
+Trim loop margin
+----------------
+
+Without degeneration the trim loop had 12 dB of gain and 53.6 degrees of phase margin at typical, with its two poles at the summing wires (about 7 MHz) and at the diode node (about 9 to 17 MHz). A 15 kOhm rppd resistor between the pair's two tails lowers the gain to 9 dB and gives 68 to 85 degrees over the four corners (``stab``, pm_wire_deg), at the cost of 15 mV of residual offset at slow_hot against 12 mV without it.
+
+Differential loop gain at slow_hot
+----------------------------------
+
+With the wires at vcm the differential loop gain at slow_hot is 34 dB against 37.4 to 38.2 dB at the other corners. The rest of the loss is the OTA's own: the first-stage outputs sit a PMOS gate-source voltage below vdd, which is 0.67 V for the second stage at ss and 85 C, so the input pair keeps only 38 mV above its saturation voltage and its tail 13 mV, and the first stage's gain falls by about 1.8 dB and the second stage's by about 0.9 dB (device operating points of ``stab`` at slow_hot against typical). Settling at slow_hot is 42.6 ns against 50 ns and the dot-product error 0.35%, so the second stage was not widened, because that would load the first-stage outputs and move both phase margins.
+
+Loop-gain bench on KLU
+----------------------
+
+The loop-gain bench solves its operating point again before each of its six ac analyses, each with dynamic gmin stepping on the default solver, and took about 3 minutes a corner. On KLU the printed figures agree to five digits (slow_hot, before the trim) and a corner takes about 70 s, so the bench now selects KLU. The noise bench stays on the default solver.
+
+Calibration at 0 C lost at 85 C
+-------------------------------
+
+With the user's calibration taken at 0 C with slow transistors and 1.08 V and the same codes applied at 85 C, one of 4 samples read 3.45% of FS (``dotcal`` at slow_cold with the codes applied again at 0 and 85 C, samples 1 to 4, before the trim). In that sample the null vector read +74 mV and negative full scale −0.45 V against +0.57 V. At 85 C the summing wires sat 130 mV below vcm, only 50 to 80 mV above the quads' tail nodes, so the quads left saturation on the side that carries the most current, and the code corrections, which reach 8% beyond a full weight, pushed that side further. With the wires held at vcm the same four samples read 0.34 to 0.84% at 85 C and 0.39 to 0.65% at 0 C. The ``dotcal`` bench now sweeps the dot vectors again at 0 and 85 C with the codes taken at its corner's temperature, and the worse end is held as its own rows at every corner.

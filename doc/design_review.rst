@@ -5,6 +5,8 @@ The column's plan was reviewed before any design work by reviewers who had only 
 
 Rows 13 to 18 come from running the first whole column further than its own benches (mismatch samples, a second vector set, the crossings), rows 19 and 20 were found while mending them, and rows 21 to 23 come from a review of the changed synapse by a reviewer who had only the specification and a description of the change. Rows 24 to 27 come from a review of the model, the sequencer's testbenches and its flow by a reviewer who had only the specification and those files, and who refitted the model from stored block results without running a simulation. It found no fault in the sequencer, its testbenches or the flow.
 
+Rows 28 to 31 come from running the drawn column further than its own benches (slow transistors at 27, 55 and 85 C and 1.08 V, the calibration taken at one temperature and applied at others, and a clean-clone CI run timed with ``time``), and from one reviewer's hand calculation of a loop on the summing wires.
+
 The last column names the bench or run that shows each finding closed, or the open item that holds it.
 
 .. list-table::
@@ -151,4 +153,23 @@ The last column names the bench or run that shows each finding closed, or the op
      - Minor
      - The synapse block sweeps each synapse a second time with the wires 5 mV apart, the model fits each synapse's conductance between the wires, and it solves for the wires' voltage from the readout's sweep. The gap at typical fell from 0.080 to 0.004% of FS.
      - ``model`` (gap_pct, fullscale_v against transistor_fullscale_v)
-
+   * - 28
+     - Slow transistors at the hot end. With ss, wcs passives, 1.08 V and 85 C the summing wires sat 132 mV below vcm, the differential loop gain fell to 27 dB, the first wake-up took 383 ns and ready rose 133 ns before the output was within 1%. At 55 C the wake-up took 295 ns and at 27 C 243 ns. No sign-off corner put slow transistors at the hot end.
+     - Fatal
+     - A fourth corner, slow_hot (ss, 1.08 V, 85 C, wcs). The replica's diode and the sources have 1 um fingers, and a limited trim loop holds the wires at vcm (design notes, "Summing wires low with slow transistors at 85 C").
+     - Every row at slow_hot; ``wakeup`` at 27 and 55 C on slow_hot (wakeup_slow_warm_ns, ready_margin_slow_warm_ns); ``stab`` (summing_offset_mv, pm_wire_deg) at every corner
+   * - 29
+     - CI on a clean clone took 54.8 minutes and 221 core-minutes on 8 cores, so a CI machine with 2 cores needed about 111 minutes of simulation against its limit of 120 minutes.
+     - Serious
+     - Static figures from DC sweeps, stop times and holds no longer than each measurement needs, only the nodes that a post-processor reads saved, and the loop-gain bench on KLU. No row, corner, sample or fault was dropped.
+     - ``.ci/run`` on a clean clone timed with ``time``, recorded in the README
+   * - 30
+     - The user's calibration taken at 0 C with slow transistors and 1.08 V left 4 of 8 samples above 1.5% at 85 C (up to 5.0%), with the null vector at −0.14 V and positive full scale compressed to 0.37 V.
+     - Serious
+     - The cause was the wires' low common mode at 85 C, which left the quads 50 to 80 mV above their tails and out of saturation on the heavy side. The trim loop of row 28 removes it (design notes, "Calibration at 0 C lost at 85 C").
+     - ``dotcal`` sweeps the dot vectors again at 0 and 85 C with the codes of its corner (dot_error_calibrated_ends_pct, dot_error_calibrated_ends_extremes_pct)
+   * - 31
+     - A loop on the summing wires' common mode has its plant poles near 7 MHz (the wires) and 9 MHz (sumr), so it must cross near 3 to 4 MHz for 60 degrees, and the wires' level explained only about 3 of the 11 to 13 dB of loop gain lost at slow_hot.
+     - Serious
+     - The trim is limited to about 9 uA a wire on top of the replica and saturates towards turning the sources on at release. It is a single degenerated stage with 7 to 9 dB of gain, so it crosses at 4 to 9 MHz with 68 to 85 degrees of margin. The wires' level accounts for 7 dB of the loss; the remaining 4 dB is the OTA's own at ss and 85 C (design notes, "Differential loop gain at slow_hot").
+     - ``stab`` at every corner (pm_wire_deg, pm_diff_deg, pm_cm_deg), ``wakeup`` at slow_hot
