@@ -51,27 +51,47 @@ def emit(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def dot_points(table, rows):
+    """Columns of the dot bench's DC sweep at each vector, once the bias has started.
+
+    The sweep holds vector i of the table's dot set at idx = first + i, and
+    moves between vectors in quarter steps that are not read.
+    """
+    sweep = measure.column(table, "v-sweep")
+    first, _ = stimulus.table_sets(rows)["dot"]
+    picks = []
+    for index in range(len(rows)):
+        hits = np.nonzero(np.abs(sweep - (first + index)) < 1e-6)[0]
+        if hits.size != 1:
+            raise MeasureError(f"vector {index}: {hits.size} points at idx = {first + index}")
+        picks.append(hits[0])
+    points = {name: values[picks] for name, values in table.items()}
+
+    # check that the bias has started at every vector
+    vbn = measure.column(points, "v(xcolumn.vbn)")
+    if vbn.min() < 0.1:
+        raise MeasureError(f"vbn {vbn.min():.3f} V in an operating point: the bias has not started")
+    supply = measure.column(points, "idd")
+    if supply.min() < AWAKE_MIN_A:
+        raise MeasureError(f"supply current {supply.min() * 1e6:.1f} uA: the bias has not started")
+    return points
+
+
 def dot_outputs(table, rows):
-    """Differential output at the end of each vector of the dot bench."""
-    time = measure.column(table, "time")
-    _, samples = stimulus.dot_stimulus(rows)
-    check_awake(time, measure.column(table, "idd"), samples[0] * NS - 100 * NS, samples[0] * NS)
-    return measure.sample(time, differential(table), np.array(samples) * NS)
+    """Differential output at each vector of the dot bench."""
+    return differential(dot_points(table, rows))
 
 
 def dot():
-    table = load("dot")
-    time = measure.column(table, "time")
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
-    _, samples = stimulus.dot_stimulus(rows)
-    outputs = dot_outputs(table, rows)
+    points = dot_points(load("dot"), rows)
+    outputs = differential(points)
     fullscale = outputs[0] - outputs[1]
     error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
     gain, offset, _ = measure.fit_gain_offset(ideal_dots(rows), outputs)
-    outp = measure.sample(time, measure.column(table, "v(outp)"), np.array(samples) * NS)
-    outn = measure.sample(time, measure.column(table, "v(outn)"), np.array(samples) * NS)
-    summing = [measure.sample(time, measure.column(table, f"v(xcolumn.{node})"), np.array(samples) * NS)
-               for node in ("sump", "sumn")]
+    outp = measure.column(points, "v(outp)")
+    outn = measure.column(points, "v(outn)")
+    summing = [measure.column(points, f"v(xcolumn.{node})") for node in ("sump", "sumn")]
     emit({"fullscale_v": fullscale, "error_pct": error, "gain_v": gain, "offset_mv": offset * 1e3,
           "out_max_v": max(outp.max(), outn.max()), "out_min_v": min(outp.min(), outn.min()),
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Test vectors and bench stimuli
 
-Writes the dot-product and burst vectors (tests/cases/*_vectors.csv) and the
-ngspice sources that apply them in each whole-column bench
+Writes the dot-product and burst vectors (tests/cases/*_vectors.csv), the
+vector table that the DC benches sweep (tests/cases/dc_table.inc) and the
+ngspice sources that apply the vectors in each transient bench
 (tests/cases/*_stimulus.inc). Each written file names this script as its
 generator. Run it again after changing a timing below.
 """
@@ -27,8 +28,6 @@ W_SPAN = 0.1
 EDGE = 1.0
 CLOCK_PERIOD = 10.0
 CLOCK_DELAY = 2.0
-DOT_START = 500.0
-DOT_STEP = 150.0
 SETTLE_START = 500.0
 SETTLE_STEP = 200.0
 WAKE_CYCLES = 25
@@ -151,17 +150,6 @@ def applied(rows, starts, initial_x=0.0, initial_w=0.0):
             xs[k].step(start, row[k - 1])
             ws[k].step(start, row[INPUTS + k - 1])
     return xs, ws
-
-
-def dot_stimulus(rows):
-    starts = [DOT_START + index * DOT_STEP for index in range(len(rows))]
-    xs, ws = applied(rows, starts)
-    samples = [start + DOT_STEP - 2.0 for start in starts]
-    lines = header("dot", [f"{len(rows)} vectors of tests/cases/dot_vectors.csv, each held {DOT_STEP:g} ns from {DOT_START:g} ns"])
-    lines += pin_sources(xs, ws, Waves(0.0))
-    lines.append(".param dot_stop = " + f"{starts[-1] + DOT_STEP:g}n")
-    lines.append("* sample times, ns: " + " ".join(f"{time:g}" for time in samples))
-    return lines, samples
 
 
 def settle_stimulus():
@@ -320,6 +308,12 @@ def table_sources(sets):
     return lines
 
 
+def table_sets(dot_rows):
+    """The sets of the vector table with their first rows: the calibration points, then the dot vectors."""
+    calibration = calibration_points()
+    return {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
+
+
 def render():
     """Text of every generated file, by file name."""
     files = {}
@@ -328,7 +322,6 @@ def render():
     dot_rows = parse_csv(files["dot_vectors.csv"])
     burst_rows = parse_csv(files["burst_vectors.csv"])
     stimuli = {
-        "dot": dot_stimulus(dot_rows)[0],
         "settle": settle_stimulus()[0],
         "burst": burst_stimulus(burst_rows)[0],
         "wakeup": wakeup_stimulus()[0],
@@ -336,9 +329,7 @@ def render():
     for name, lines in stimuli.items():
         files[f"{name}_stimulus.inc"] = "\n".join(lines) + "\n"
     files["dot_vectors.inc"] = "\n".join(control_vectors(dot_rows)) + "\n"
-    calibration = calibration_points()
-    table = {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
-    files["dc_table.inc"] = "\n".join(table_sources(table)) + "\n"
+    files["dc_table.inc"] = "\n".join(table_sources(table_sets(dot_rows))) + "\n"
     return files
 
 

@@ -40,46 +40,89 @@ def run_dir(tmp_path, monkeypatch):
     return tmp_path
 
 
-def dot_files(run_dir, gain=0.5, bump=0.0, swap=False):
+def dot_file(run_dir, gain=0.5, bumps=None, swap=False, vbn=0.3, idd=400e-6, count=None):
+    """A DC sweep of the vector table in quarter steps, each vector at its own idx."""
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
-    starts = [stimulus.DOT_START + index * stimulus.DOT_STEP for index in range(len(rows))]
-    time = np.arange(0, starts[-1] + stimulus.DOT_STEP, 0.5) * NS
+    first, _ = stimulus.table_sets(rows)["dot"]
+    count = len(rows) if count is None else count
     levels = gain * post.ideal_dots(rows)
-    levels[5] += bump
-    vout = held(time, starts, levels, tau_ns=5)
+    for index, bump in (bumps or {}).items():
+        levels[index] += bump
+    sweep = np.arange(first, first + count - 1 + 1e-9, 0.25)
+    vout = np.interp(sweep, first + np.arange(len(rows)), levels)
     outp, outn = 0.6 + vout / 2, 0.6 - vout / 2
     if swap:
         outp, outn = outn, outp
-    write(run_dir / "dot.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
-                                "v(xcolumn.sump)": np.full_like(time, 0.6),
-                                "v(xcolumn.sumn)": np.full_like(time, 0.6),
-                                "idd": np.full_like(time, 400e-6)})
+    write(run_dir / "dot.dat", {"v-sweep": sweep, "v(outp)": outp, "v(outn)": outn,
+                                "v(xcolumn.sump)": 0.6 + vout / 40, "v(xcolumn.sumn)": 0.6 - vout / 40,
+                                "v(xcolumn.vbn)": np.full_like(sweep, vbn), "idd": np.full_like(sweep, idd)})
 
 
 def test_dot_known_gain(run_dir, capsys):
-    dot_files(run_dir)
+    dot_file(run_dir)
     assert post.main(["post", "dot"]) == 0
     result = figures(capsys)
-    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-4)
-    assert result["error_pct"] < 0.01
+    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["error_pct"] < 1e-6
+    assert result["gain_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["out_max_v"] == pytest.approx(0.85, rel=1e-6)
+    assert result["out_min_v"] == pytest.approx(0.35, rel=1e-6)
+    assert result["sum_max_v"] == pytest.approx(0.6125, rel=1e-6)
+    assert result["sum_min_v"] == pytest.approx(0.5875, rel=1e-6)
 
 
 def test_dot_one_bad_vector(run_dir, capsys):
-    dot_files(run_dir, bump=0.01)
+    dot_file(run_dir, bumps={5: 0.01})
     assert post.main(["post", "dot"]) == 0
     result = figures(capsys)
     assert 1.5 < result["error_pct"] < 2.0
 
 
+def test_dot_worst_vector_in_either_order(run_dir, capsys):
+    dot_file(run_dir, bumps={5: 0.01, 9: -0.002})
+    assert post.main(["post", "dot"]) == 0
+    first = figures(capsys)["error_pct"]
+    dot_file(run_dir, bumps={5: -0.002, 9: 0.01})
+    assert post.main(["post", "dot"]) == 0
+    second = figures(capsys)["error_pct"]
+    assert 1.5 < first < 2.0 and 1.5 < second < 2.0
+
+
+def test_dot_reads_only_the_vectors(run_dir, capsys):
+    dot_file(run_dir)
+    path = run_dir / "dot.dat"
+    lines = path.read_text().splitlines()
+
+    # a point between two vectors far off the line is not read
+    fields = lines[3].split()
+    fields[1] = "1.1"
+    lines[3] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["post", "dot"]) == 0
+    assert figures(capsys)["error_pct"] < 1e-6
+
+
 def test_dot_swapped_outputs_fail(run_dir):
-    dot_files(run_dir, swap=True)
+    dot_file(run_dir, swap=True)
     assert post.main(["post", "dot"]) == 1
 
 
 def test_dot_dead_bias_fails(run_dir):
-    dot_files(run_dir)
+    dot_file(run_dir, vbn=0.02)
+    assert post.main(["post", "dot"]) == 1
+    dot_file(run_dir, idd=1e-6)
+    assert post.main(["post", "dot"]) == 1
+
+
+def test_dot_missing_or_garbled_sweep_fails(run_dir):
+    dot_file(run_dir, count=15)
+    assert post.main(["post", "dot"]) == 1
+    dot_file(run_dir)
     path = run_dir / "dot.dat"
-    path.write_text(path.read_text().replace("0.0004\n", "1e-06\n"))
+    path.write_text(path.read_text().replace("v(xcolumn.vbn)", "v(vbn)"))
+    assert post.main(["post", "dot"]) == 1
+    path.write_text(path.read_text().replace("0.85", "0.8.5", 1))
     assert post.main(["post", "dot"]) == 1
 
 

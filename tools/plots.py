@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lavix import measure, stimulus  # noqa: E402
+from lavix import measure, post, stimulus  # noqa: E402
 from lavix.measure import MeasureError  # noqa: E402
 
 GENERATOR = "tools/plots.py"
@@ -191,10 +191,8 @@ def differential(table):
 
 
 def dot_transfer(table, rows):
-    """Output at each vector's sample time against its ideal dot product, and the fit's residual in %FS."""
-    time = measure.column(table, "time")
-    _, samples = stimulus.dot_stimulus(rows)
-    outputs = measure.sample(time, differential(table), np.array(samples) * NS)
+    """Output at each vector against its ideal dot product, and the fit's residual in %FS."""
+    outputs = post.dot_outputs(table, rows)
     ideal = np.array([np.dot(row[:stimulus.INPUTS], row[stimulus.INPUTS:]) / stimulus.INPUTS for row in rows])
     fullscale = outputs[0] - outputs[1]
     if not fullscale > 0:
