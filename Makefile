@@ -7,8 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all build tables rtl seq stimulus test pytest signoff pending clean
 
 # main job: sixteen bursts of the whole column at the typical corner
+BURST_MINUTES ?= 15
+
 all: build
-	signoff sim signoff/lavix.toml burst --corner typical
+	@echo "make: signoff sim signoff/lavix.toml burst --corner typical"
+	@echo "make: sixteen bursts of the whole column through power-down with the sequencer, about $(BURST_MINUTES) minutes on one core"
+	@start=$$(date +%s); \
+	{ signoff sim signoff/lavix.toml burst --corner typical; echo $$? > build/burst.status; } 2>&1 | tee build/burst.log; \
+	status=$$(cat build/burst.status); rm -f build/burst.status; \
+	echo "make: burst bench finished in $$(( ($$(date +%s) - start + 30) / 60 )) minutes with status $$status"; \
+	grep -E '^(burst |row )' build/burst.log || echo "make: the burst bench printed no figures"; \
+	exit $$status
 
 build: tables rtl gds
 
