@@ -16,7 +16,7 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
 * KLU, because the extracted array has some 3000 wiring capacitors
 .option method=gear reltol=1e-4 klu
-.tran 0.1n {settle_stop}
+.tran 0.1n {settle_stop} 0 0.2n
 
 .control
 set wr_singlescale
