@@ -30,15 +30,16 @@ Xhighp outp holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 Xhighn outn holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 
 * KLU, because the extracted array has some 3000 wiring capacitors
+* A maximum step of half the clock period lets the solver stride between
+* clock edges where nothing moves.
 .option method=gear klu
-.tran 1n {wakeup_stop}
+.tran 1n {wakeup_stop} 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(pd) v(readyr) i(Vdd)
+save v(outp) v(outn) v(pd) v(readyr)
 run
-let idd = -i(Vdd)
-wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr) idd
+wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr)
 .endc
 .end

@@ -150,7 +150,7 @@ def wakeup():
     margin_ns = {}
     for index, (edge, release) in enumerate(zip(edges, release_times(time, pd, edges, level))):
         final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
-        null = measure.sample(time, vout, (edge + hold + 248) * NS)[0]
+        null = measure.sample(time, vout, (edge + hold + stimulus.WAKE_NULL_HOLD - 2) * NS)[0]
         fullscale = final - null
         keep = time <= (edge + hold - 1) * NS
         settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)

@@ -31,9 +31,11 @@ CLOCK_DELAY = 2.0
 SETTLE_START = 100.0
 SETTLE_STEP = 120.0
 WAKE_CYCLES = 25
+WAKE_SLEEP = 120.0
 BURST_SLEEP = 120.0
 BURST_READ = 20.0
-WAKE_HOLD = 650.0
+WAKE_HOLD = 450.0
+WAKE_NULL_HOLD = 100.0
 
 
 def vectors(seed, count=16):
@@ -173,8 +175,8 @@ def next_edge(time_ns):
     return CLOCK_DELAY + cycles * CLOCK_PERIOD
 
 
-def sequenced(bursts):
-    """Wake, inputs and weights for a list of bursts.
+def sequenced(bursts, sleep):
+    """Wake, inputs and weights for a list of bursts, each after a sleep of its own.
 
     Each burst is (x row, w row, trim, awake ns, extra steps). Weights and trim
     change at the start of the sleep before their burst and stay through it;
@@ -190,7 +192,7 @@ def sequenced(bursts):
         for k in range(1, INPUTS + 1):
             ws[k].step(time, w_row[k - 1])
         trims.step(time, trim)
-        rise = time + BURST_SLEEP + 5.0
+        rise = time + sleep + 5.0
         edge = next_edge(rise)
         wake.step(rise, 1.0, 0.1)
         for k in range(1, INPUTS + 1):
@@ -211,7 +213,7 @@ def sequenced(bursts):
 def burst_stimulus(rows):
     awake = WAKE_CYCLES * CLOCK_PERIOD + BURST_READ
     bursts = [(row[:INPUTS], row[INPUTS:], 0.0, awake, []) for row in rows]
-    wake, xs, ws, trims, releases, stop = sequenced(bursts)
+    wake, xs, ws, trims, releases, stop = sequenced(bursts, BURST_SLEEP)
     lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
@@ -226,10 +228,10 @@ def wakeup_stimulus():
     null input so that the same run gives full scale."""
     ones = np.ones(INPUTS)
     zeros = np.zeros(INPUTS)
-    awake = WAKE_HOLD + 250.0
+    awake = WAKE_HOLD + WAKE_NULL_HOLD
     bursts = [(ones, ones, 1.0, awake, [(WAKE_HOLD, zeros, ones)]),
               (ones, ones, -1.0, awake, [(WAKE_HOLD, zeros, ones)])]
-    wake, xs, ws, trims, releases, stop = sequenced(bursts)
+    wake, xs, ws, trims, releases, stop = sequenced(bursts, WAKE_SLEEP)
     lines = header("wakeup", ["two wake-ups at full scale, trim +1 then -1, null input "
                               + f"{WAKE_HOLD:g} ns after each release"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")

@@ -122,10 +122,10 @@ def test_missing_or_garbled_data(tmp_path):
 def test_wakeup_cases_from_each_release():
     first, second = plots.wakeup_cases(table("wakeup.dat"))
     assert first["release_ns"] == pytest.approx(233.0)
-    assert second["release_ns"] == pytest.approx(1273.0)
+    assert second["release_ns"] == pytest.approx(923.0)
     assert first["final"] == pytest.approx(0.5)
     assert second["final"] == pytest.approx(0.48)
-    assert first["time_ns"].min() >= -50 and first["time_ns"].max() <= 650 - 2 - 1
+    assert first["time_ns"].min() >= -50 and first["time_ns"].max() <= stimulus.WAKE_HOLD - 2 - 1
 
     # ready rises 250 ns after the release, in units of its own high level
     rise = first["time_ns"][np.argmax(first["ready"] > 0.5)]

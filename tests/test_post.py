@@ -167,19 +167,23 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
     assert result["t_swing_ns"] > result["t_one_ns"]
 
 
-def wakeup_files(run_dir, taus, ready_after_ns):
+def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False):
     _, edges = stimulus.wakeup_stimulus()
-    stop = edges[-1] + stimulus.WAKE_HOLD + 260
+    awake_ns = stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD
+    stop = edges[-1] + awake_ns + 10
     time = np.arange(0, stop, 0.1) * NS
     pd = np.full_like(time, 1.2)
     ready = np.zeros_like(time)
     vout = np.zeros_like(time)
     for edge, tau in zip(edges, taus):
-        awake = (time >= (edge + 0.2) * NS) & (time < (edge + stimulus.WAKE_HOLD + 250) * NS)
+        awake = (time >= (edge + 0.2) * NS) & (time < (edge + awake_ns) * NS)
         pd[awake] = 0.0
         ready[awake & (time >= (edge + 0.2 + ready_after_ns) * NS)] = 1.2
         rising = awake & (time < (edge + stimulus.WAKE_HOLD) * NS)
         vout[rising] = 0.55 * (1 - np.exp(-(time[rising] - (edge + 0.2) * NS) / (tau * NS)))
+        vout[awake & ~rising] = null
+    if swap:
+        vout = -vout
     write(run_dir / "wakeup.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
                                    "v(pd)": pd, "v(readyr)": ready})
 
@@ -202,6 +206,30 @@ def test_wakeup_early_ready_gives_negative_margin(run_dir, capsys):
     wakeup_files(run_dir, taus=[30.0, 30.0], ready_after_ns=100.0)
     assert post.main(["post", "wakeup"]) == 0
     assert figures(capsys)["ready_margin_ns"] < 0
+
+
+def test_wakeup_band_from_the_null_hold(run_dir, capsys):
+    # a null output 0.05 V below zero widens full scale and the 1% band with it
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, null=-0.05)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["t_wake_ns"] == pytest.approx(30.0 * np.log(55 / 0.6), rel=0.01)
+
+
+def test_wakeup_swapped_outputs_or_no_ready_fail(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, swap=True)
+    assert post.main(["post", "wakeup"]) == 1
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD)
+    assert post.main(["post", "wakeup"]) == 1
+
+
+def test_wakeup_short_or_garbled_record_fails(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0)
+    path = run_dir / "wakeup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) - 200]) + "\n")
+    assert post.main(["post", "wakeup"]) == 1
+    path.write_text("\n".join(lines).replace("v(readyr)", "v(ready)") + "\n")
+    assert post.main(["post", "wakeup"]) == 1
 
 
 def burst_files(run_dir, gain=0.5, ready_after_ns=250.0):

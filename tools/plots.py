@@ -404,7 +404,7 @@ def plot_wakeup(runs, doc):
     bottom.set_ylabel("Level / supply")
     bottom.set_xlabel("Time after pd falls (ns)")
     bottom.text(0.01, 0.55, "pd (solid), ready (dotted)", transform=bottom.transAxes, fontsize=6.5)
-    bottom.set_xlim(-50, 450)
+    bottom.set_xlim(-50, stimulus.WAKE_HOLD)
     style((top, bottom))
     finish(figure, doc / "wakeup.png", "Wake-up at full scale from power-down, sequencer driving pd and ready",
            run.caption(folders))
