@@ -24,15 +24,16 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 Creadyr readyr 0 5f
 
 * KLU, because the extracted array has some 3000 wiring capacitors
+* A maximum step of half the clock period lets the solver stride between
+* clock edges where nothing moves.
 .option method=gear klu
-.tran 1n {burst_stop}
+.tran 1n {burst_stop} 0 5n
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(readyr) i(Vdd)
+save v(outp) v(outn) v(readyr)
 run
-let idd = -i(Vdd)
-wrdata burst.dat v(outp) v(outn) v(readyr) idd
+wrdata burst.dat v(outp) v(outn) v(readyr)
 .endc
 .end

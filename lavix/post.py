@@ -175,6 +175,11 @@ def burst():
     reads = [measure.first_crossing(time, ready, level, rising=True, after=edge * NS) for edge in edges]
     if len(reads) != len(rows):
         raise MeasureError("a burst raised no ready")
+
+    # check that each burst raised its own ready before the next release
+    for index, (read, following) in enumerate(zip(reads, edges[1:])):
+        if read >= following * NS:
+            raise MeasureError(f"burst {index} raised no ready before the next release")
     outputs = measure.sample(time, vout, np.array(reads))
     fullscale = outputs[0] - outputs[1]
     error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)

@@ -32,8 +32,8 @@ SETTLE_START = 100.0
 SETTLE_STEP = 120.0
 WAKE_CYCLES = 25
 WAKE_SLEEP = 120.0
-BURST_SLEEP = 120.0
-BURST_READ = 20.0
+BURST_SLEEP = 80.0
+BURST_READ = 5.0
 WAKE_HOLD = 450.0
 WAKE_NULL_HOLD = 100.0
 
@@ -214,7 +214,8 @@ def burst_stimulus(rows):
     awake = WAKE_CYCLES * CLOCK_PERIOD + BURST_READ
     bursts = [(row[:INPUTS], row[INPUTS:], 0.0, awake, []) for row in rows]
     wake, xs, ws, trims, releases, stop = sequenced(bursts, BURST_SLEEP)
-    lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down"])
+    lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down, "
+                             f"each after {BURST_SLEEP:g} ns of sleep and read {BURST_READ:g} ns before wake falls"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
     lines.append(f".param burst_stop = {stop + 20:g}n")

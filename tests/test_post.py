@@ -232,15 +232,17 @@ def test_wakeup_short_or_garbled_record_fails(run_dir):
     assert post.main(["post", "wakeup"]) == 1
 
 
-def burst_files(run_dir, gain=0.5, ready_after_ns=250.0):
+def burst_files(run_dir, gain=0.5, ready_after_ns=250.0, skip=None):
     rows = stimulus.read_csv(stimulus.CASES / "burst_vectors.csv")
     _, edges = stimulus.burst_stimulus(rows)
-    time = np.arange(0, edges[-1] + 400, 0.2) * NS
+    awake_ns = stimulus.WAKE_CYCLES * stimulus.CLOCK_PERIOD + stimulus.BURST_READ
+    time = np.arange(0, edges[-1] + awake_ns + 20, 0.2) * NS
     ready = np.zeros_like(time)
     vout = np.zeros_like(time)
-    for edge, level in zip(edges, gain * post.ideal_dots(rows)):
-        awake = (time >= edge * NS) & (time < (edge + 310) * NS)
-        ready[awake & (time >= (edge + ready_after_ns) * NS)] = 1.2
+    for index, (edge, level) in enumerate(zip(edges, gain * post.ideal_dots(rows))):
+        awake = (time >= edge * NS) & (time < (edge + awake_ns) * NS)
+        if index != skip:
+            ready[awake & (time >= (edge + ready_after_ns) * NS)] = 1.2
         vout[awake] = level * (1 - np.exp(-(time[awake] - edge * NS) / (20 * NS)))
     write(run_dir / "burst.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
                                   "v(readyr)": ready})
@@ -258,6 +260,22 @@ def test_burst_early_ready_reads_unsettled_output(run_dir, capsys):
     burst_files(run_dir, ready_after_ns=20.0)
     assert post.main(["post", "burst"]) == 0
     assert figures(capsys)["fullscale_v"] < 0.4
+
+
+def test_burst_without_its_ready_fails(run_dir):
+    burst_files(run_dir, skip=5)
+    assert post.main(["post", "burst"]) == 1
+    burst_files(run_dir, skip=15)
+    assert post.main(["post", "burst"]) == 1
+
+
+def test_burst_swapped_or_garbled_outputs_fail(run_dir):
+    burst_files(run_dir, gain=-0.5)
+    assert post.main(["post", "burst"]) == 1
+    burst_files(run_dir)
+    path = run_dir / "burst.dat"
+    path.write_text(path.read_text().replace("v(readyr)", "v(ready)"))
+    assert post.main(["post", "burst"]) == 1
 
 
 def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None):

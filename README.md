@@ -120,6 +120,8 @@ Run the main job, sixteen bursts of the whole column through power-down at the t
 
     make
 
+It names the bench and its expected run time before it starts, and repeats the bench's figures and rows with its run time at the end.
+
 Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
