@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Test vectors and bench stimuli
 
-Writes the dot-product and burst vectors (tests/cases/*_vectors.csv) and the
-ngspice sources that apply them in each whole-column bench
+Writes the dot-product and burst vectors (tests/cases/*_vectors.csv), the
+vector table that the DC benches sweep (tests/cases/dc_table.inc) and the
+ngspice sources that apply the vectors in each transient bench
 (tests/cases/*_stimulus.inc). Each written file names this script as its
 generator. Run it again after changing a timing below.
 """
@@ -27,14 +28,14 @@ W_SPAN = 0.1
 EDGE = 1.0
 CLOCK_PERIOD = 10.0
 CLOCK_DELAY = 2.0
-DOT_START = 500.0
-DOT_STEP = 150.0
-SETTLE_START = 500.0
-SETTLE_STEP = 200.0
+SETTLE_START = 100.0
+SETTLE_STEP = 120.0
 WAKE_CYCLES = 25
-BURST_SLEEP = 120.0
-BURST_READ = 20.0
-WAKE_HOLD = 650.0
+WAKE_SLEEP = 120.0
+BURST_SLEEP = 80.0
+BURST_READ = 5.0
+WAKE_HOLD = 450.0
+WAKE_NULL_HOLD = 100.0
 
 
 def vectors(seed, count=16):
@@ -153,17 +154,6 @@ def applied(rows, starts, initial_x=0.0, initial_w=0.0):
     return xs, ws
 
 
-def dot_stimulus(rows):
-    starts = [DOT_START + index * DOT_STEP for index in range(len(rows))]
-    xs, ws = applied(rows, starts)
-    samples = [start + DOT_STEP - 2.0 for start in starts]
-    lines = header("dot", [f"{len(rows)} vectors of tests/cases/dot_vectors.csv, each held {DOT_STEP:g} ns from {DOT_START:g} ns"])
-    lines += pin_sources(xs, ws, Waves(0.0))
-    lines.append(".param dot_stop = " + f"{starts[-1] + DOT_STEP:g}n")
-    lines.append("* sample times, ns: " + " ".join(f"{time:g}" for time in samples))
-    return lines, samples
-
-
 def settle_stimulus():
     """Null, then one input to +1, all to +1, all to -1, each step ending at 4 uA on some pin."""
     ones = np.ones(INPUTS)
@@ -185,8 +175,8 @@ def next_edge(time_ns):
     return CLOCK_DELAY + cycles * CLOCK_PERIOD
 
 
-def sequenced(bursts):
-    """Wake, inputs and weights for a list of bursts.
+def sequenced(bursts, sleep):
+    """Wake, inputs and weights for a list of bursts, each after a sleep of its own.
 
     Each burst is (x row, w row, trim, awake ns, extra steps). Weights and trim
     change at the start of the sleep before their burst and stay through it;
@@ -202,7 +192,7 @@ def sequenced(bursts):
         for k in range(1, INPUTS + 1):
             ws[k].step(time, w_row[k - 1])
         trims.step(time, trim)
-        rise = time + BURST_SLEEP + 5.0
+        rise = time + sleep + 5.0
         edge = next_edge(rise)
         wake.step(rise, 1.0, 0.1)
         for k in range(1, INPUTS + 1):
@@ -223,8 +213,9 @@ def sequenced(bursts):
 def burst_stimulus(rows):
     awake = WAKE_CYCLES * CLOCK_PERIOD + BURST_READ
     bursts = [(row[:INPUTS], row[INPUTS:], 0.0, awake, []) for row in rows]
-    wake, xs, ws, trims, releases, stop = sequenced(bursts)
-    lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down"])
+    wake, xs, ws, trims, releases, stop = sequenced(bursts, BURST_SLEEP)
+    lines = header("burst", [f"{len(rows)} bursts of tests/cases/burst_vectors.csv through power-down, "
+                             f"each after {BURST_SLEEP:g} ns of sleep and read {BURST_READ:g} ns before wake falls"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
     lines.append(f".param burst_stop = {stop + 20:g}n")
@@ -238,10 +229,10 @@ def wakeup_stimulus():
     null input so that the same run gives full scale."""
     ones = np.ones(INPUTS)
     zeros = np.zeros(INPUTS)
-    awake = WAKE_HOLD + 250.0
+    awake = WAKE_HOLD + WAKE_NULL_HOLD
     bursts = [(ones, ones, 1.0, awake, [(WAKE_HOLD, zeros, ones)]),
               (ones, ones, -1.0, awake, [(WAKE_HOLD, zeros, ones)])]
-    wake, xs, ws, trims, releases, stop = sequenced(bursts)
+    wake, xs, ws, trims, releases, stop = sequenced(bursts, WAKE_SLEEP)
     lines = header("wakeup", ["two wake-ups at full scale, trim +1 then -1, null input "
                               + f"{WAKE_HOLD:g} ns after each release"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
@@ -320,6 +311,12 @@ def table_sources(sets):
     return lines
 
 
+def table_sets(dot_rows):
+    """The sets of the vector table with their first rows: the calibration points, then the dot vectors."""
+    calibration = calibration_points()
+    return {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
+
+
 def render():
     """Text of every generated file, by file name."""
     files = {}
@@ -328,7 +325,6 @@ def render():
     dot_rows = parse_csv(files["dot_vectors.csv"])
     burst_rows = parse_csv(files["burst_vectors.csv"])
     stimuli = {
-        "dot": dot_stimulus(dot_rows)[0],
         "settle": settle_stimulus()[0],
         "burst": burst_stimulus(burst_rows)[0],
         "wakeup": wakeup_stimulus()[0],
@@ -336,9 +332,7 @@ def render():
     for name, lines in stimuli.items():
         files[f"{name}_stimulus.inc"] = "\n".join(lines) + "\n"
     files["dot_vectors.inc"] = "\n".join(control_vectors(dot_rows)) + "\n"
-    calibration = calibration_points()
-    table = {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
-    files["dc_table.inc"] = "\n".join(table_sources(table)) + "\n"
+    files["dc_table.inc"] = "\n".join(table_sources(table_sets(dot_rows))) + "\n"
     return files
 
 

@@ -40,46 +40,89 @@ def run_dir(tmp_path, monkeypatch):
     return tmp_path
 
 
-def dot_files(run_dir, gain=0.5, bump=0.0, swap=False):
+def dot_file(run_dir, gain=0.5, bumps=None, swap=False, vbn=0.3, idd=400e-6, count=None):
+    """A DC sweep of the vector table in quarter steps, each vector at its own idx."""
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
-    starts = [stimulus.DOT_START + index * stimulus.DOT_STEP for index in range(len(rows))]
-    time = np.arange(0, starts[-1] + stimulus.DOT_STEP, 0.5) * NS
+    first, _ = stimulus.table_sets(rows)["dot"]
+    count = len(rows) if count is None else count
     levels = gain * post.ideal_dots(rows)
-    levels[5] += bump
-    vout = held(time, starts, levels, tau_ns=5)
+    for index, bump in (bumps or {}).items():
+        levels[index] += bump
+    sweep = np.arange(first, first + count - 1 + 1e-9, 0.25)
+    vout = np.interp(sweep, first + np.arange(len(rows)), levels)
     outp, outn = 0.6 + vout / 2, 0.6 - vout / 2
     if swap:
         outp, outn = outn, outp
-    write(run_dir / "dot.dat", {"time": time, "v(outp)": outp, "v(outn)": outn,
-                                "v(xcolumn.sump)": np.full_like(time, 0.6),
-                                "v(xcolumn.sumn)": np.full_like(time, 0.6),
-                                "idd": np.full_like(time, 400e-6)})
+    write(run_dir / "dot.dat", {"v-sweep": sweep, "v(outp)": outp, "v(outn)": outn,
+                                "v(xcolumn.sump)": 0.6 + vout / 40, "v(xcolumn.sumn)": 0.6 - vout / 40,
+                                "v(xcolumn.vbn)": np.full_like(sweep, vbn), "idd": np.full_like(sweep, idd)})
 
 
 def test_dot_known_gain(run_dir, capsys):
-    dot_files(run_dir)
+    dot_file(run_dir)
     assert post.main(["post", "dot"]) == 0
     result = figures(capsys)
-    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-4)
-    assert result["error_pct"] < 0.01
+    assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["error_pct"] < 1e-6
+    assert result["gain_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["out_max_v"] == pytest.approx(0.85, rel=1e-6)
+    assert result["out_min_v"] == pytest.approx(0.35, rel=1e-6)
+    assert result["sum_max_v"] == pytest.approx(0.6125, rel=1e-6)
+    assert result["sum_min_v"] == pytest.approx(0.5875, rel=1e-6)
 
 
 def test_dot_one_bad_vector(run_dir, capsys):
-    dot_files(run_dir, bump=0.01)
+    dot_file(run_dir, bumps={5: 0.01})
     assert post.main(["post", "dot"]) == 0
     result = figures(capsys)
     assert 1.5 < result["error_pct"] < 2.0
 
 
+def test_dot_worst_vector_in_either_order(run_dir, capsys):
+    dot_file(run_dir, bumps={5: 0.01, 9: -0.002})
+    assert post.main(["post", "dot"]) == 0
+    first = figures(capsys)["error_pct"]
+    dot_file(run_dir, bumps={5: -0.002, 9: 0.01})
+    assert post.main(["post", "dot"]) == 0
+    second = figures(capsys)["error_pct"]
+    assert 1.5 < first < 2.0 and 1.5 < second < 2.0
+
+
+def test_dot_reads_only_the_vectors(run_dir, capsys):
+    dot_file(run_dir)
+    path = run_dir / "dot.dat"
+    lines = path.read_text().splitlines()
+
+    # a point between two vectors far off the line is not read
+    fields = lines[3].split()
+    fields[1] = "1.1"
+    lines[3] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["post", "dot"]) == 0
+    assert figures(capsys)["error_pct"] < 1e-6
+
+
 def test_dot_swapped_outputs_fail(run_dir):
-    dot_files(run_dir, swap=True)
+    dot_file(run_dir, swap=True)
     assert post.main(["post", "dot"]) == 1
 
 
 def test_dot_dead_bias_fails(run_dir):
-    dot_files(run_dir)
+    dot_file(run_dir, vbn=0.02)
+    assert post.main(["post", "dot"]) == 1
+    dot_file(run_dir, idd=1e-6)
+    assert post.main(["post", "dot"]) == 1
+
+
+def test_dot_missing_or_garbled_sweep_fails(run_dir):
+    dot_file(run_dir, count=15)
+    assert post.main(["post", "dot"]) == 1
+    dot_file(run_dir)
     path = run_dir / "dot.dat"
-    path.write_text(path.read_text().replace("0.0004\n", "1e-06\n"))
+    path.write_text(path.read_text().replace("v(xcolumn.vbn)", "v(vbn)"))
+    assert post.main(["post", "dot"]) == 1
+    path.write_text(path.read_text().replace("0.85", "0.8.5", 1))
     assert post.main(["post", "dot"]) == 1
 
 
@@ -124,19 +167,23 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
     assert result["t_swing_ns"] > result["t_one_ns"]
 
 
-def wakeup_files(run_dir, taus, ready_after_ns):
+def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False):
     _, edges = stimulus.wakeup_stimulus()
-    stop = edges[-1] + stimulus.WAKE_HOLD + 260
+    awake_ns = stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD
+    stop = edges[-1] + awake_ns + 10
     time = np.arange(0, stop, 0.1) * NS
     pd = np.full_like(time, 1.2)
     ready = np.zeros_like(time)
     vout = np.zeros_like(time)
     for edge, tau in zip(edges, taus):
-        awake = (time >= (edge + 0.2) * NS) & (time < (edge + stimulus.WAKE_HOLD + 250) * NS)
+        awake = (time >= (edge + 0.2) * NS) & (time < (edge + awake_ns) * NS)
         pd[awake] = 0.0
         ready[awake & (time >= (edge + 0.2 + ready_after_ns) * NS)] = 1.2
         rising = awake & (time < (edge + stimulus.WAKE_HOLD) * NS)
         vout[rising] = 0.55 * (1 - np.exp(-(time[rising] - (edge + 0.2) * NS) / (tau * NS)))
+        vout[awake & ~rising] = null
+    if swap:
+        vout = -vout
     write(run_dir / "wakeup.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
                                    "v(pd)": pd, "v(readyr)": ready})
 
@@ -161,15 +208,41 @@ def test_wakeup_early_ready_gives_negative_margin(run_dir, capsys):
     assert figures(capsys)["ready_margin_ns"] < 0
 
 
-def burst_files(run_dir, gain=0.5, ready_after_ns=250.0):
+def test_wakeup_band_from_the_null_hold(run_dir, capsys):
+    # a null output 0.05 V below zero widens full scale and the 1% band with it
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, null=-0.05)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["t_wake_ns"] == pytest.approx(30.0 * np.log(55 / 0.6), rel=0.01)
+
+
+def test_wakeup_swapped_outputs_or_no_ready_fail(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, swap=True)
+    assert post.main(["post", "wakeup"]) == 1
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD)
+    assert post.main(["post", "wakeup"]) == 1
+
+
+def test_wakeup_short_or_garbled_record_fails(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0)
+    path = run_dir / "wakeup.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) - 200]) + "\n")
+    assert post.main(["post", "wakeup"]) == 1
+    path.write_text("\n".join(lines).replace("v(readyr)", "v(ready)") + "\n")
+    assert post.main(["post", "wakeup"]) == 1
+
+
+def burst_files(run_dir, gain=0.5, ready_after_ns=250.0, skip=None):
     rows = stimulus.read_csv(stimulus.CASES / "burst_vectors.csv")
     _, edges = stimulus.burst_stimulus(rows)
-    time = np.arange(0, edges[-1] + 400, 0.2) * NS
+    awake_ns = stimulus.WAKE_CYCLES * stimulus.CLOCK_PERIOD + stimulus.BURST_READ
+    time = np.arange(0, edges[-1] + awake_ns + 20, 0.2) * NS
     ready = np.zeros_like(time)
     vout = np.zeros_like(time)
-    for edge, level in zip(edges, gain * post.ideal_dots(rows)):
-        awake = (time >= edge * NS) & (time < (edge + 310) * NS)
-        ready[awake & (time >= (edge + ready_after_ns) * NS)] = 1.2
+    for index, (edge, level) in enumerate(zip(edges, gain * post.ideal_dots(rows))):
+        awake = (time >= edge * NS) & (time < (edge + awake_ns) * NS)
+        if index != skip:
+            ready[awake & (time >= (edge + ready_after_ns) * NS)] = 1.2
         vout[awake] = level * (1 - np.exp(-(time[awake] - edge * NS) / (20 * NS)))
     write(run_dir / "burst.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
                                   "v(readyr)": ready})
@@ -187,6 +260,22 @@ def test_burst_early_ready_reads_unsettled_output(run_dir, capsys):
     burst_files(run_dir, ready_after_ns=20.0)
     assert post.main(["post", "burst"]) == 0
     assert figures(capsys)["fullscale_v"] < 0.4
+
+
+def test_burst_without_its_ready_fails(run_dir):
+    burst_files(run_dir, skip=5)
+    assert post.main(["post", "burst"]) == 1
+    burst_files(run_dir, skip=15)
+    assert post.main(["post", "burst"]) == 1
+
+
+def test_burst_swapped_or_garbled_outputs_fail(run_dir):
+    burst_files(run_dir, gain=-0.5)
+    assert post.main(["post", "burst"]) == 1
+    burst_files(run_dir)
+    path = run_dir / "burst.dat"
+    path.write_text(path.read_text().replace("v(readyr)", "v(ready)"))
+    assert post.main(["post", "burst"]) == 1
 
 
 def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None, name="dotdc"):
