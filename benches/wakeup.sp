@@ -10,9 +10,12 @@ Lavix wake-up from power-down with the sequencer
 .include benches/fixture.inc
 .include tests/cases/wakeup_stimulus.inc
 
-* sequencer in Icarus, on vddd through the kit buffers
+* sequencer in Icarus, on vddd, pd through the kit buffer
+* The bench clock reaches only the sequencer's input bridge, so it comes from
+* the source through 50 Ohm. A kit buffer there switched its own nodes at every
+* edge and set half of this run's time steps.
 Vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-Xclkbuf clk clksrc vddd 0 sg13g2_buf_1
+Rclk clksrc clk 50
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
@@ -38,8 +41,8 @@ Xhighn outn holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(pd) v(readyr)
+save v(outp) v(outn) v(pd) v(readyr) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
 run
-wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr)
+wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
 .endc
 .end

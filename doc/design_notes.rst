@@ -258,3 +258,8 @@ Calibration at 0 C lost at 85 C
 -------------------------------
 
 With the user's calibration taken at 0 C with slow transistors and 1.08 V and the same codes applied at 85 C, one of 4 samples read 3.45% of FS (``dotcal`` at slow_cold with the codes applied again at 0 and 85 C, samples 1 to 4, before the trim). In that sample the null vector read +74 mV and negative full scale −0.45 V against +0.57 V. At 85 C the summing wires sat 130 mV below vcm, only 50 to 80 mV above the quads' tail nodes, so the quads left saturation on the side that carries the most current, and the code corrections, which reach 8% beyond a full weight, pushed that side further. With the wires held at vcm the same four samples read 0.34 to 0.84% at 85 C and 0.39 to 0.65% at 0 C. The ``dotcal`` bench now sweeps the dot vectors again at 0 and 85 C with the codes taken at its corner's temperature, and the worse end is held as its own rows at every corner.
+
+Clock buffer set the sequenced benches' time steps
+--------------------------------------------------
+
+In the wake-up and burst benches three quarters of the time points fell in the half nanosecond after each clock edge, because the bench clock passed through a kit buffer (sg13g2_buf_1) whose internal nodes switch in tens of picoseconds at every edge, and the solver's one time step serves the whole column. The clock reaches nothing but the sequencer's input bridge, so it now comes from the bench's source with 100 ps edges through 50 Ohm. The pd buffer, which the column does see, stays a kit buffer. The wake-up figures at typical moved by less than 0.1 ns (130.94 against 130.93 ns, ready margin 118.93 against 119.28 ns) and a wake-up run takes 122 core-seconds against about 330 before. A 1 ns ramp into the buffer, or 50 fF on its output, made the run longer.

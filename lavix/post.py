@@ -160,8 +160,11 @@ def wakeup():
     _, edges = stimulus.wakeup_stimulus()
     level = 0.5 * pd.max()
     hold = stimulus.WAKE_HOLD
+    wires = (measure.column(table, "v(xcolumn.sump)") + measure.column(table, "v(xcolumn.sumn)")) / 2
+    wire_offset = wires - measure.column(table, "v(xcolumn.vcm)")
     wake_ns = {}
     margin_ns = {}
+    offset_mv = {}
     for index, (edge, release) in enumerate(zip(edges, release_times(time, pd, edges, level))):
         final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
         null = measure.sample(time, vout, (edge + hold + stimulus.WAKE_NULL_HOLD - 2) * NS)[0]
@@ -172,10 +175,13 @@ def wakeup():
         case = "trim_high_out_low" if index == 0 else "trim_low_out_high"
         wake_ns[case] = settled / NS
         margin_ns[case] = (ready_rise - release - settled) / NS
+        offset_mv[case] = 1e3 * measure.sample(time, wire_offset, (edge + hold - 2) * NS)[0]
         print(f"{case}: full scale {fullscale:.4f} V, ready after {(ready_rise - release) / NS:.1f} ns", flush=True)
     emit({**{f"t_wake_{case}_ns": value for case, value in wake_ns.items()},
           "t_wake_ns": measure.worst(wake_ns)[1],
-          "ready_margin_ns": measure.worst(margin_ns, largest=False)[1]})
+          "ready_margin_ns": measure.worst(margin_ns, largest=False)[1],
+          **{f"sum_offset_{case}_mv": value for case, value in offset_mv.items()},
+          "sum_offset_mv": max(offset_mv.values(), key=abs)})
 
 
 def burst():

@@ -167,7 +167,7 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
     assert result["t_swing_ns"] > result["t_one_ns"]
 
 
-def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False):
+def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offsets=(0.0, 0.0), columns=None):
     _, edges = stimulus.wakeup_stimulus()
     awake_ns = stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD
     stop = edges[-1] + awake_ns + 10
@@ -184,8 +184,32 @@ def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False):
         vout[awake & ~rising] = null
     if swap:
         vout = -vout
-    write(run_dir / "wakeup.dat", {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2,
-                                   "v(pd)": pd, "v(readyr)": ready})
+    wires = np.full_like(time, 0.6)
+    for edge, offset in zip(edges, wire_offsets):
+        wires[(time >= (edge + 100) * NS) & (time < (edge + awake_ns) * NS)] += offset
+    data = {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2, "v(pd)": pd, "v(readyr)": ready,
+            "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
+            "v(xcolumn.vcm)": np.full_like(time, 0.6)}
+    if columns is not None:
+        data = {name: data[name] for name in columns}
+    write(run_dir / "wakeup.dat", data)
+
+
+def test_wakeup_wire_offset_largest_magnitude(run_dir, capsys):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, wire_offsets=(0.004, -0.012))
+    assert post.main(["post", "wakeup"]) == 0
+    result = figures(capsys)
+    assert result["sum_offset_trim_high_out_low_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert result["sum_offset_mv"] == pytest.approx(-12.0, abs=1e-6)
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, wire_offsets=(-0.012, 0.004))
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["sum_offset_mv"] == pytest.approx(-12.0, abs=1e-6)
+
+
+def test_wakeup_without_wires_fails(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0,
+                 columns=["time", "v(outp)", "v(outn)", "v(pd)", "v(readyr)"])
+    assert post.main(["post", "wakeup"]) == 1
 
 
 def test_wakeup_worst_case_and_margin(run_dir, capsys):
