@@ -247,7 +247,7 @@ Without degeneration the trim loop had 12 dB of gain and 53.6 degrees of phase m
 Differential loop gain at slow_hot
 ----------------------------------
 
-With the wires at vcm the differential loop gain at slow_hot is 34 dB against 37.4 to 38.2 dB at the other corners. The rest of the loss is the OTA's own: the first-stage outputs sit a PMOS gate-source voltage below vdd, which is 0.67 V for the second stage at ss and 85 C, so the input pair keeps only 38 mV above its saturation voltage and its tail 13 mV, and the first stage's gain falls by about 1.8 dB and the second stage's by about 0.9 dB (device operating points of ``stab`` at slow_hot against typical). Settling at slow_hot is 42.6 ns against 50 ns and the dot-product error 0.35%, so the second stage was not widened, because that would load the first-stage outputs and move both phase margins.
+With the wires at vcm the differential loop gain at slow_hot is 34 dB against 37.4 to 38.2 dB at the other corners, and the crossings with ff transistors at 1.08 V and 85 C show the same 34 dB (``make crossings``). The rest of the loss is the OTA's own at the low supply and the hot end: the first-stage outputs sit a PMOS gate-source voltage below vdd, which is 0.67 V for the second stage at ss and 85 C, so the input pair keeps only 38 mV above its saturation voltage and its tail 13 mV, and the first stage's gain falls by about 1.8 dB and the second stage's by about 0.9 dB (device operating points of ``stab`` at slow_hot against typical). Settling at slow_hot is 42.6 ns against 50 ns and the dot-product error 0.35%, so the second stage was not widened, because that would load the first-stage outputs and move both phase margins.
 
 Loop-gain bench on KLU
 ----------------------

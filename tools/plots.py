@@ -24,9 +24,9 @@ from lavix.measure import MeasureError  # noqa: E402
 
 GENERATOR = "tools/plots.py"
 CONFIG = "signoff/lavix.toml"
-CORNERS = ["typical", "slow_cold", "fast_hot"]
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 NS = 1e-9
-COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "slow_hot": "tab:orange", "fast_hot": "tab:red"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOG_FIGURE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
 RUN_LINE = re.compile(r"(\w+) ([\w.= ]+?): (.*)")
