@@ -73,10 +73,22 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations run beside the column's, whose planted
+# faults leave most cores idle near its end.
+MAIN_CONFIG := signoff/lavix.toml
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, in the background into $$log"; \
+	  signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  config=$${job#*:}; wait $${job%%:*} || status=1; \
+	  echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:

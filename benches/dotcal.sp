@@ -77,32 +77,42 @@ end
 
 * sweep them again at both ends of the temperature range with the same codes
 * The user calibrates once, so the codes taken at this corner's temperature
-* must hold over the whole range.
-option temp=0
-dc vidx $&dot_first $&last 0.25
-let vout = v(outp) - v(outn)
-let vbn = v(xcolumn.vbn)
-echo "vector vout vbn" > dotcal_cold.dat
-let index = 0
-while index < dot_count
-  let point = 4 * index
-  let out = vout[point]
-  let bias = vbn[point]
-  echo "$&index $&out $&bias" >> dotcal_cold.dat
-  let index = index + 1
+* must hold over the whole range. The end at this corner's own temperature is
+* the sweep above.
+set corner_temp = $temp
+if abs($corner_temp) < 0.5
+  shell cp dotcal.dat dotcal_cold.dat
+else
+  option temp=0
+  dc vidx $&dot_first $&last 0.25
+  let vout = v(outp) - v(outn)
+  let vbn = v(xcolumn.vbn)
+  echo "vector vout vbn" > dotcal_cold.dat
+  let index = 0
+  while index < dot_count
+    let point = 4 * index
+    let out = vout[point]
+    let bias = vbn[point]
+    echo "$&index $&out $&bias" >> dotcal_cold.dat
+    let index = index + 1
+  end
 end
-option temp=85
-dc vidx $&dot_first $&last 0.25
-let vout = v(outp) - v(outn)
-let vbn = v(xcolumn.vbn)
-echo "vector vout vbn" > dotcal_hot.dat
-let index = 0
-while index < dot_count
-  let point = 4 * index
-  let out = vout[point]
-  let bias = vbn[point]
-  echo "$&index $&out $&bias" >> dotcal_hot.dat
-  let index = index + 1
+if abs($corner_temp - 85) < 0.5
+  shell cp dotcal.dat dotcal_hot.dat
+else
+  option temp=85
+  dc vidx $&dot_first $&last 0.25
+  let vout = v(outp) - v(outn)
+  let vbn = v(xcolumn.vbn)
+  echo "vector vout vbn" > dotcal_hot.dat
+  let index = 0
+  while index < dot_count
+    let point = 4 * index
+    let out = vout[point]
+    let bias = vbn[point]
+    echo "$&index $&out $&bias" >> dotcal_hot.dat
+    let index = index + 1
+  end
 end
 
 * largest code correction, in percent of a full code

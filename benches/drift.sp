@@ -9,41 +9,60 @@ Lavix offset before trim and its drift after a trim at 27 C
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.inc
 
-* inputs at x = 0, weights at zero; the control section moves them
+* inputs and weights at zero, moved to full scale together by v(scale)
+Vscale scale 0 dc 0
 Iinp1 0 inp1 dc 10u
+Ginp1 0 inp1 scale 0 6u
 Iinn1 0 inn1 dc 10u
+Ginn1 0 inn1 scale 0 -6u
 Iinp2 0 inp2 dc 10u
+Ginp2 0 inp2 scale 0 6u
 Iinn2 0 inn2 dc 10u
+Ginn2 0 inn2 scale 0 -6u
 Iinp3 0 inp3 dc 10u
+Ginp3 0 inp3 scale 0 6u
 Iinn3 0 inn3 dc 10u
+Ginn3 0 inn3 scale 0 -6u
 Iinp4 0 inp4 dc 10u
+Ginp4 0 inp4 scale 0 6u
 Iinn4 0 inn4 dc 10u
+Ginn4 0 inn4 scale 0 -6u
 Iinp5 0 inp5 dc 10u
+Ginp5 0 inp5 scale 0 6u
 Iinn5 0 inn5 dc 10u
+Ginn5 0 inn5 scale 0 -6u
 Iinp6 0 inp6 dc 10u
+Ginp6 0 inp6 scale 0 6u
 Iinn6 0 inn6 dc 10u
+Ginn6 0 inn6 scale 0 -6u
 Iinp7 0 inp7 dc 10u
+Ginp7 0 inp7 scale 0 6u
 Iinn7 0 inn7 dc 10u
+Ginn7 0 inn7 scale 0 -6u
 Iinp8 0 inp8 dc 10u
+Ginp8 0 inp8 scale 0 6u
 Iinn8 0 inn8 dc 10u
+Ginn8 0 inn8 scale 0 -6u
+
+* trim swept on wp0, with wn0 opposite
 Vwp0 wp0s 0 dc 0.3
-Vwn0 wn0s 0 dc 0.3
-Vwp1 wp1s 0 dc 0.3
-Vwn1 wn1s 0 dc 0.3
-Vwp2 wp2s 0 dc 0.3
-Vwn2 wn2s 0 dc 0.3
-Vwp3 wp3s 0 dc 0.3
-Vwn3 wn3s 0 dc 0.3
-Vwp4 wp4s 0 dc 0.3
-Vwn4 wn4s 0 dc 0.3
-Vwp5 wp5s 0 dc 0.3
-Vwn5 wn5s 0 dc 0.3
-Vwp6 wp6s 0 dc 0.3
-Vwn6 wn6s 0 dc 0.3
-Vwp7 wp7s 0 dc 0.3
-Vwn7 wn7s 0 dc 0.3
-Vwp8 wp8s 0 dc 0.3
-Vwn8 wn8s 0 dc 0.3
+Bwn0 wn0s 0 v=0.6-v(wp0s)
+Bwp1 wp1s 0 v=0.3+0.1*v(scale)
+Bwn1 wn1s 0 v=0.3-0.1*v(scale)
+Bwp2 wp2s 0 v=0.3+0.1*v(scale)
+Bwn2 wn2s 0 v=0.3-0.1*v(scale)
+Bwp3 wp3s 0 v=0.3+0.1*v(scale)
+Bwn3 wn3s 0 v=0.3-0.1*v(scale)
+Bwp4 wp4s 0 v=0.3+0.1*v(scale)
+Bwn4 wn4s 0 v=0.3-0.1*v(scale)
+Bwp5 wp5s 0 v=0.3+0.1*v(scale)
+Bwn5 wn5s 0 v=0.3-0.1*v(scale)
+Bwp6 wp6s 0 v=0.3+0.1*v(scale)
+Bwn6 wn6s 0 v=0.3-0.1*v(scale)
+Bwp7 wp7s 0 v=0.3+0.1*v(scale)
+Bwn7 wn7s 0 v=0.3-0.1*v(scale)
+Bwp8 wp8s 0 v=0.3+0.1*v(scale)
+Bwn8 wn8s 0 v=0.3-0.1*v(scale)
 
 * awake
 Vpdin pdin 0 0
@@ -57,26 +76,21 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 .control
 set started = 1
 
-* offset and trim slope at 27 C
+* offset and trim slope at 27 C, in one sweep of the trim
+* Each sweep below solves its first point from zero and the rest from the
+* point before, which spares the operating point's gmin stepping.
 option temp=27
-op
-let tmp = v(outp) - v(outn)
+dc vwp0 0.3 0.35 0.05
+let vout = v(outp) - v(outn)
+if vecmin(v(xcolumn.vbn)) < 0.1
+  set started = 0
+end
+let tmp = vout[0]
 set off_untrimmed = "$&tmp"
-if v(xcolumn.vbn) < 0.1
-  set started = 0
-end
-alter @Vwp0[dc] = 0.35
-alter @Vwn0[dc] = 0.25
-op
-let tmp = v(outp) - v(outn)
-set off_half = "$&tmp"
-if v(xcolumn.vbn) < 0.1
-  set started = 0
-end
+let slope = (vout[1] - vout[0]) / 0.5
 
 * trim to null, limited to the trim's range
-let slope = (($off_half) - ($off_untrimmed)) / 0.5
-let trim = -($off_untrimmed) / slope
+let trim = -vout[0] / slope
 if trim > 1
   let trim = 1
 end
@@ -85,51 +99,29 @@ if trim < -1
 end
 set trim_w0 = "$&trim"
 let wp = 0.3 + 0.1 * trim
-let wn = 0.3 - 0.1 * trim
-alter @Vwp0[dc] = $&wp
-alter @Vwn0[dc] = $&wn
-op
-let tmp = v(outp) - v(outn)
-set off_27 = "$&tmp"
-if v(xcolumn.vbn) < 0.1
-  set started = 0
-end
+alter vwp0 dc = $&wp
 
-* full scale with the trim at its nulling value
-foreach k 1 2 3 4 5 6 7 8
-  alter @Iinp$k[dc] = 16e-6
-  alter @Iinn$k[dc] = 4e-6
-  alter @Vwp$k[dc] = 0.4
-  alter @Vwn$k[dc] = 0.2
-end
-op
-let tmp = v(outp) - v(outn)
-set full = "$&tmp"
-if v(xcolumn.vbn) < 0.1
+* trimmed null and full scale at 27 C
+dc vscale 0 1 0.25
+let vout = v(outp) - v(outn)
+if vecmin(v(xcolumn.vbn)) < 0.1
   set started = 0
 end
-foreach k 1 2 3 4 5 6 7 8
-  alter @Iinp$k[dc] = 10e-6
-  alter @Iinn$k[dc] = 10e-6
-  alter @Vwp$k[dc] = 0.3
-  alter @Vwn$k[dc] = 0.3
-end
+let tmp = vout[0]
+set off_27 = "$&tmp"
+let tmp = vout[4]
+set full = "$&tmp"
 
 * trimmed offset at both ends of the temperature range
-option temp=0
-op
-let tmp = v(outp) - v(outn)
+dc temp 0 85 42.5
+let vout = v(outp) - v(outn)
+if vecmin(v(xcolumn.vbn)) < 0.1
+  set started = 0
+end
+let tmp = vout[0]
 set off_0 = "$&tmp"
-if v(xcolumn.vbn) < 0.1
-  set started = 0
-end
-option temp=85
-op
-let tmp = v(outp) - v(outn)
+let tmp = vout[2]
 set off_85 = "$&tmp"
-if v(xcolumn.vbn) < 0.1
-  set started = 0
-end
 
 let fs = ($full) - ($off_27)
 let drift_cold = abs(($off_0) - ($off_27)) / fs * 100

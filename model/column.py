@@ -41,12 +41,15 @@ def polynomial_fit(x, w, current, degree_x, degree_w):
 
 
 def polynomial(coefficients, x, w):
-    x = np.asarray(x, dtype=float)
-    w = np.asarray(w, dtype=float)
-    total = np.zeros(np.broadcast(x, w).shape)
-    for i in range(coefficients.shape[0]):
-        for j in range(coefficients.shape[1]):
-            total = total + coefficients[i, j] * x ** i * w ** j
+    """sum c[i, j] x^i w^j by Horner's rule, first in w for each power of x, then in x."""
+    x, w = np.broadcast_arrays(np.asarray(x, dtype=float), np.asarray(w, dtype=float))
+    shape = (-1,) + (1,) * x.ndim
+    rows = np.zeros((coefficients.shape[0],) + x.shape)
+    for j in reversed(range(coefficients.shape[1])):
+        rows = rows * w + coefficients[:, j].reshape(shape)
+    total = np.zeros(x.shape)
+    for i in reversed(range(coefficients.shape[0])):
+        total = total * x + rows[i]
     return total
 
 

@@ -37,6 +37,19 @@ def test_fit_recovers_a_known_polynomial():
     assert fit[0, 1] == pytest.approx(0.0, abs=1e-15)
 
 
+def test_polynomial_known_terms_and_order():
+    coefficients = np.zeros((3, 4))
+    coefficients[2, 1] = 3.0
+    coefficients[0, 3] = -1.0
+    coefficients[1, 0] = 0.5
+    x = np.array([0.5, -1.0, 2.0])
+    w = np.array([2.0, 0.5, -1.0])
+    expected = 3.0 * x ** 2 * w - w ** 3 + 0.5 * x
+    assert equations.polynomial(coefficients, x, w) == pytest.approx(expected, rel=1e-12)
+    assert equations.polynomial(coefficients, w, x) != pytest.approx(expected, rel=1e-3)
+    assert equations.polynomial(coefficients, 0.5, 2.0) == pytest.approx(expected[0], rel=1e-12)
+
+
 def test_fit_refuses_too_few_points():
     with pytest.raises(ModelError):
         equations.polynomial_fit([0, 1, -1], [0, 1, -1], [0, 1, 1], 3, 3)
