@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all build tables rtl seq stimulus test pytest signoff pending clean
 
 # main job: sixteen bursts of the whole column at the typical corner
-BURST_MINUTES ?= 8
+BURST_MINUTES ?= 10
 
 all: build
 	@echo "make: signoff sim signoff/lavix.toml burst --corner typical"

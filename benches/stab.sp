@@ -200,6 +200,6 @@ echo "loop_gain_wire_db = $&dc_wire_db"
 * loop gains for the datasheet plots
 set wr_singlescale
 set wr_vecnames
-wrdata stab.dat mag_diff ph_diff mag_cm ph_cm
+wrdata stab.dat mag_diff ph_diff mag_cm ph_cm mag_wire ph_wire
 .endc
 .end

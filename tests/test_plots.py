@@ -155,12 +155,17 @@ def test_loop_gains_in_db():
     np.testing.assert_allclose(loops["diff"][0], [40, 40, 20, 0])
     np.testing.assert_allclose(loops["cm"][0], [60, 40, 20, 0])
     assert loops["cm"][1][1] == -60
+    np.testing.assert_allclose(loops["wire"][0], 20 * np.log10([3, 3, 2, 1]))
     assert frequency[-1] == 1e7
 
 
 def test_loop_gain_missing_column():
     data = table("stab.dat")
     del data["ph_cm"]
+    with pytest.raises(MeasureError):
+        plots.loop_gains(data)
+    data = table("stab.dat")
+    del data["mag_wire"]
     with pytest.raises(MeasureError):
         plots.loop_gains(data)
 

@@ -241,12 +241,12 @@ def settle_steps(table):
 
 
 def loop_gains(table):
-    """Magnitude in dB and phase in degrees of the differential and common-mode loop gains."""
+    """Magnitude in dB and phase in degrees of the differential, common-mode and wire trim loop gains."""
     frequency = measure.column(table, "frequency")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("frequency is not positive and increasing")
     loops = {}
-    for loop in ("diff", "cm"):
+    for loop in ("diff", "cm", "wire"):
         magnitude = measure.column(table, f"mag_{loop}")
         if np.any(magnitude <= 0):
             raise MeasureError(f"loop gain {loop} is not positive")
@@ -441,8 +441,8 @@ def plot_stab(runs, doc):
     frequency, loops = loop_gains(load_table(folder / "stab.dat"))
     figures = run.figures("stab", "typical")
     figure, (top, bottom) = new_figure(2, 1, sharex=True)
-    names = {"diff": "differential", "cm": "common mode"}
-    for (loop, (magnitude, phase)), colour in zip(loops.items(), ("tab:blue", "tab:orange")):
+    names = {"diff": "differential", "cm": "common mode", "wire": "summing wires"}
+    for (loop, (magnitude, phase)), colour in zip(loops.items(), ("tab:blue", "tab:orange", "tab:green")):
         label = (f"{names[loop]}: {figures[f'loop_gain_{loop}_db']:.1f} dB, unity at {figures[f'ugf_{loop}_mhz']:.1f} MHz, "
                  f"margin {figures[f'pm_{loop}_deg']:.1f}°")
         top.semilogx(frequency, magnitude, color=colour, linewidth=0.9, label=label)
