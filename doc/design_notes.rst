@@ -263,3 +263,20 @@ Clock buffer set the sequenced benches' time steps
 --------------------------------------------------
 
 In the wake-up and burst benches three quarters of the time points fell in the half nanosecond after each clock edge, because the bench clock passed through a kit buffer (sg13g2_buf_1) whose internal nodes switch in tens of picoseconds at every edge, and the solver's one time step serves the whole column. The clock reaches nothing but the sequencer's input bridge, so it now comes from the bench's source with 100 ps edges through 50 Ohm. The pd buffer, which the column does see, stays a kit buffer. The wake-up figures at typical moved by less than 0.1 ns (130.94 against 130.93 ns, ready margin 118.93 against 119.28 ns) and a wake-up run takes 122 core-seconds against about 330 before. A 1 ns ramp into the buffer, or 50 fF on its output, made the run longer.
+
+CI past its time
+----------------
+
+A clean-clone CI run took 54.8 minutes and 221 core-minutes on 8 cores before slow_hot was added, and a CI machine with 2 cores would have needed about 111 minutes of its 120. The benches were shortened without dropping a row, a corner, a sample or a fault, and each change was checked against the figures it replaced at typical and at one other corner.
+
+- The dot bench solves its 16 vectors as one DC sweep through the vector table, as ``dotdc`` does, and the model compares against that sweep. The dot-product error at typical moved from 0.30126 to 0.30147% of FS, because the transient's samples were not quite settled.
+- The wake-up bench holds its full-scale input 380 ns and its null input 100 ns, against 650 and 250 ns, and the settle bench holds each step 120 ns. The burst bench sleeps 80 ns between bursts and drops wake 5 ns after ready. The sequenced benches stride up to 5 ns between clock edges and save only the nodes that their post-processors read. The clock buffer of the previous note went too.
+- The loop-gain bench runs on KLU.
+- The drift bench reaches its six operating points in three sweeps (the trim, the inputs to full scale, the temperature), the array bench solves its 16 vectors in one sweep, and the noise bench takes full scale from one sweep. Each sweep solves its first point from zero and the rest from the point before, which spares the gmin stepping that every operating point of the extracted array needs (about 7 s each). Their figures agree with the operating points to five digits.
+- ``dotcal`` sweeps the calibrated codes only at the end of the temperature range that is not its own.
+- The model evaluates its polynomials by Horner's rule, which took its full record and offset draws from 87 s to 7 s a corner.
+- ``make signoff`` runs the drawn array's configuration beside the column's, because the column's planted faults leave most cores idle near its end.
+
+With slow_hot added and every row, sample and fault kept, ``.ci/run`` on a clean clone of commit 95aa41f took 28.9 minutes and 151 core-minutes on 8 cores. The model bench under the planted short degeneration resistor now sets the end, two corners at a time, because its dot sweep converges slowly with the outputs at their limits (about 2.5 minutes of its 7).
+
+A DC sweep in half steps through the vector table, tried as well, made every run slower. The sweep's predictor extrapolated the last ramp past each vector, so more points fell back to gmin stepping (18 against 7 in a ``dotcal`` sample).
