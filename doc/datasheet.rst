@@ -273,7 +273,7 @@ The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cyc
 Plots
 -----
 
-Each plot names the run that made it, ``make plots`` on commit 4e28b5c, whose circuit is the one above. Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics. The offset and drift plot shows the 30 samples at typical, and the settling, loop-gain and noise plots are at typical.
+Each plot names the run that made it, ``make plots`` on commit 991f9f6, whose circuit is the one above. Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics. The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
 
 .. image:: dot_transfer.png
 

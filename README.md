@@ -141,7 +141,7 @@ Longer runs are make targets outside `make test`, and their results are recorded
 | `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 16 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
 | `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 6 minutes |
 | `make layout-png` | `doc/synapse_array.png` from the GDS | seconds |
-| `make plots` | the benches behind the datasheet's plots at three corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 47 minutes on 2 cores |
+| `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 12 minutes (`PLOTS_JOBS=8`) |
 | `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
 | `make flow` | the sequencer through the stock OpenROAD flow, also run by `make test` through `signoff` | 1.5 minutes on 2 cores |
 
