@@ -132,7 +132,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the drawn array's beside the column's), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit 95aa41f with an empty HOME took 28.9 minutes and 151 core-minutes on 8 cores (`time`: real 28m56s, user 149m37s, sys 1m30s), against the aim of 30 minutes and 160 core-minutes, and on commit d360284, which adds only the documents, the plots and the trim loop's columns in the loop-gain bench's data, 29.2 minutes and 156 core-minutes (real 29m13s, user 154m59s, sys 1m34s). Both margins are thin. From the core time, a CI machine with 2 cores would need about 76 minutes of its 120. The column's benches take 16.5 minutes, and its planted faults 12 minutes more, most of it the model bench at three corners with the short degeneration resistor, two corners at a time.
+`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the drawn array's beside the column's), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit 95aa41f with an empty HOME took 28.9 minutes and 151 core-minutes on 8 cores (`time`: real 28m56s, user 149m37s, sys 1m30s), against the aim of 30 minutes and 160 core-minutes, and on commit d360284, which adds only the documents, the plots and the trim loop's columns in the loop-gain bench's data, 29.2 minutes and 156 core-minutes (real 29m13s, user 154m59s, sys 1m34s). Both margins are thin. From the core time, a CI machine with 2 cores would need about 76 to 78 minutes of its 120. The column's benches take 16.5 minutes, and its planted faults 12 minutes more, most of it the model bench at three corners with the short degeneration resistor, two corners at a time.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
