@@ -97,7 +97,7 @@ pending:
 
 # each bench once at the crossings of the specification's ranges, outside make test
 CROSSINGS := crossings/lavix_crossings.toml
-CROSSINGS_BENCHES := wakeup powerdown dot settle startup stab syn_op syn_grid mirror_step readout_wake bias_op
+CROSSINGS_BENCHES := wakeup powerdown dot dotdc settle startup stab syn_op syn_grid mirror_step readout_wake bias_op
 CROSSINGS_CORNERS := ss_cold_low_wcs,ff_hot_low_bcs,ss_cold_low_bcs,ff_hot_low_wcs,ss_hot_low_wcs,ss_hot_low_bcs,ff_hot_high_wcs
 
 CROSSINGS_JOBS ?= 2

@@ -1,6 +1,7 @@
 Lavix active supply current at full scale
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -48,6 +49,9 @@ Vwn8 wn8s 0 0.2
 * awake throughout
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+
+* straight read
+Vswapin swapin 0 0
 
 * KLU, because the extracted array has some 3000 wiring capacitors
 .option method=gear reltol=1e-4 klu

@@ -1,6 +1,7 @@
 Lavix dot-product error after the user's offset calibration
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -14,6 +15,9 @@ Lavix dot-product error after the user's offset calibration
 * awake
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+
+* straight read
+Vswapin swapin 0 0
 
 * KLU, because the extracted array has some 3000 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a

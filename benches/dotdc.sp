@@ -1,6 +1,7 @@
-Lavix dot-product error over 16 vectors, one operating point each
+Lavix dot-product error over 16 vectors, straight and swapped
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -15,28 +16,36 @@ Lavix dot-product error over 16 vectors, one operating point each
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 
+* swap from the table, over the second pass of the vectors
+Eswapin swapin 0 swapv 0 {vdd}
+
 * KLU, because the extracted array has some 3000 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
 * singular matrix in a mismatch sample
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
-* sweep the table through the dot vectors
+* sweep the table through the dot vectors, straight and then swapped
 * Four steps a vector keep each solve close to the last one, which spares
 * the operating point's gmin stepping at every vector.
-let last = dot_first + dot_count - 1
+let last = chop_first + chop_count - 1
 dc vidx $&dot_first $&last 0.25
 let vout = v(outp) - v(outn)
 let vbn = v(xcolumn.vbn)
 
-* write the solution at each vector
-echo "vector vout vbn" > dotdc.dat
+* write both reads of each vector
+echo "vector vout vswap vbn" > dotdc.dat
 let index = 0
 while index < dot_count
   let point = 4 * index
+  let swapped = 4 * (chop_first - dot_first + index)
   let out = vout[point]
+  let outswap = vout[swapped]
   let bias = vbn[point]
-  echo "$&index $&out $&bias" >> dotdc.dat
+  if vbn[swapped] < bias
+    let bias = vbn[swapped]
+  end
+  echo "$&index $&out $&outswap $&bias" >> dotdc.dat
   let index = index + 1
 end
 .endc

@@ -1,6 +1,7 @@
 Lavix offset before trim and its drift after a trim at 27 C
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -67,6 +68,9 @@ Bwn8 wn8s 0 v=0.3-0.1*v(scale)
 * awake
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+
+* straight read
+Vswapin swapin 0 0
 
 * KLU, because the extracted array has some 3000 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a

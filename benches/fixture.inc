@@ -11,7 +11,10 @@ Xcolumn vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8
 + inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
 + wp0 wp1 wp2 wp3 wp4 wp5 wp6 wp7 wp8
 + wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8
-+ outp outn column
++ outp outn swap column
+
+* swap from its logic source through the kit buffer
+Xswapbuf swap swapin vddd 0 sg13g2_buf_1
 
 * input sources: cascoded DAC outputs
 Rsrcp1 inp1 0 10meg

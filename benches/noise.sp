@@ -1,6 +1,7 @@
 Lavix output noise from .noise
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -66,6 +67,9 @@ Vwn8 wn8s 0 dc 0.3
 * awake
 Vpdin pdin 0 0
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+
+* straight read
+Vswapin swapin 0 0
 
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,7 @@
 Lavix wake-up from power-down with the sequencer
 .include spice/bias_gen.spice
 .include spice/input_mirror.spice
+.include spice/weight_swap.spice
 .include spice/synapse.spice
 .include spice/synapse_array.spice
 .include spice/ota.spice
@@ -10,7 +11,7 @@ Lavix wake-up from power-down with the sequencer
 .include benches/fixture.inc
 .include tests/cases/wakeup_stimulus.inc
 
-* sequencer in Icarus, on vddd, pd through the kit buffer
+* sequencer in Icarus, on vddd, pd and swap through kit buffers
 * The bench clock reaches only the sequencer's input bridge, so it comes from
 * the source through 50 Ohm. A kit buffer there switched its own nodes at every
 * edge and set half of this run's time steps.
@@ -20,9 +21,9 @@ Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-Aseqin [clk rst_n wake] [clk_d rst_n_d wake_d] seq_in
-Aseq [clk_d rst_n_d wake_d] [pd_d ready_d] seq_logic
-Aseqout [pd_d ready_d] [pdin readyr] seq_out
+Aseqin [clk rst_n wake mode] [clk_d rst_n_d wake_d mode_d] seq_in
+Aseq [clk_d rst_n_d wake_d mode_d] [pd_d ready_d swap_d] seq_logic
+Aseqout [pd_d ready_d swap_d] [pdin readyr swapin] seq_out
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 Creadyr readyr 0 5f
 
@@ -41,8 +42,8 @@ Xhighn outn holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(pd) v(readyr) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
+save v(outp) v(outn) v(pd) v(readyr) v(swap) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
 run
-wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
+wrdata wakeup.dat v(outp) v(outn) v(pd) v(readyr) v(swap) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vcm)
 .endc
 .end

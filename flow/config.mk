@@ -21,6 +21,10 @@ export DIE_AREA = 0 0 75.36 79.38
 export CORE_AREA = 17.76 18.9 57.6 60.48
 export PLACE_DENSITY = 0.5
 
+# Keep the pins on the top and bottom edges, because on the left and right
+# every rail meets the ring through a stack of vias that a pin's route must pass.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Remake the tracks on the site pitch, because the kit's miss the cell grid, and
 # lower global routing's layer capacity to 0.3 of the tracks.
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -97,9 +97,14 @@ def dot():
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
 
 
-def dc_dot_error(name):
-    """Full scale and dot-product error of a DC sweep written as NAME.dat."""
+def dc_dot_error(name, column="vout"):
+    """Full scale and dot-product error of one output column of a DC sweep written as NAME.dat.
+
+    The column "chopped" is the mean of the straight and swapped reads.
+    """
     table = load(name)
+    if column == "chopped":
+        table["chopped"] = 0.5 * (measure.column(table, "vout") + measure.column(table, "vswap"))
     vbn = measure.column(table, "vbn")
     if vbn.min() < 0.1:
         raise MeasureError(f"{name}: vbn {vbn.min():.3f} V in an operating point: the bias has not started")
@@ -107,14 +112,19 @@ def dc_dot_error(name):
     index = measure.column(table, "vector")
     if not np.array_equal(index, np.arange(len(rows))):
         raise MeasureError(f"{name}: operating points {index.tolist()} do not match the {len(rows)} vectors")
-    outputs = measure.column(table, "vout")
+    outputs = measure.column(table, column)
     fullscale = outputs[0] - outputs[1]
     return fullscale, measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
 
 
 def dotdc():
+    """Both reads of each vector, each alone and their mean (the chopped read)."""
     fullscale, error = dc_dot_error("dotdc")
-    emit({"fullscale_v": fullscale, "error_pct": error})
+    swapped_fullscale, swapped_error = dc_dot_error("dotdc", "vswap")
+    chopped_fullscale, chopped_error = dc_dot_error("dotdc", "chopped")
+    emit({"fullscale_v": fullscale, "error_pct": error, "swapped_fullscale_v": swapped_fullscale,
+          "swapped_error_pct": swapped_error, "chopped_fullscale_v": chopped_fullscale,
+          "chopped_error_pct": chopped_error})
 
 
 def dotcal():
@@ -152,11 +162,13 @@ def release_times(time, pd, edges, level):
 
 
 def wakeup():
+    """Both wake-ups' first reads, and the second read of the one in the chopped mode."""
     table = load("wakeup")
     time = measure.column(table, "time")
     vout = differential(table)
     pd = measure.column(table, "v(pd)")
     ready = measure.column(table, "v(readyr)")
+    swap = measure.column(table, "v(swap)")
     _, edges = stimulus.wakeup_stimulus()
     level = 0.5 * pd.max()
     hold = stimulus.WAKE_HOLD
@@ -165,23 +177,53 @@ def wakeup():
     wake_ns = {}
     margin_ns = {}
     offset_mv = {}
+    second = {}
     for index, (edge, release) in enumerate(zip(edges, release_times(time, pd, edges, level))):
+        case = "trim_high_out_low" if index == 0 else "trim_low_out_high"
+        end = (edge + hold - 1) * NS
+        window = (time >= release) & (time <= end)
+        swapped = swap[window].max() > level
+        if swapped != (index == 1):
+            raise MeasureError(f"{case}: swap {'rose' if swapped else 'never rose'} in the "
+                               f"{'chopped' if index == 1 else 'single'} mode")
         final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
         null = measure.sample(time, vout, (edge + hold + stimulus.WAKE_NULL_HOLD - 2) * NS)[0]
         fullscale = final - null
-        keep = time <= (edge + hold - 1) * NS
-        settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
         ready_rise = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release)
-        case = "trim_high_out_low" if index == 0 else "trim_low_out_high"
+
+        # first read up to the swap, if any
+        first_end = end
+        first_final = final
+        if swapped:
+            swap_rise = measure.first_crossing(time, swap, level, rising=True, after=release)
+            if ready_rise >= swap_rise:
+                raise MeasureError(f"{case}: the first ready did not rise before the swap")
+            first_end = swap_rise - 1 * NS
+            first_final = measure.sample(time, vout, swap_rise - 2 * NS)[0]
+        keep = time <= first_end
+        settled = measure.settle_time(time[keep], vout[keep], release, first_final, 0.01 * fullscale)
         wake_ns[case] = settled / NS
         margin_ns[case] = (ready_rise - release - settled) / NS
         offset_mv[case] = 1e3 * measure.sample(time, wire_offset, (edge + hold - 2) * NS)[0]
         print(f"{case}: full scale {fullscale:.4f} V, ready after {(ready_rise - release) / NS:.1f} ns", flush=True)
+
+        # second read from the swap to the end of the hold, to 0.5%
+        if swapped:
+            second_ready = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=swap_rise)
+            keep = time <= end
+            second_settled = measure.settle_time(time[keep], vout[keep], swap_rise, final, 0.005 * fullscale)
+            second = {"t_second_read_ns": second_settled / NS,
+                      "ready_second_margin_ns": (second_ready - swap_rise - second_settled) / NS,
+                      "second_ready_after_swap_ns": (second_ready - swap_rise) / NS,
+                      "swap_step_pct": 100 * (final - first_final) / fullscale}
+            print(f"{case}: swap {(swap_rise - release) / NS:.1f} ns after release, second read settled "
+                  f"{second_settled / NS:.1f} ns after it", flush=True)
     emit({**{f"t_wake_{case}_ns": value for case, value in wake_ns.items()},
           "t_wake_ns": measure.worst(wake_ns)[1],
           "ready_margin_ns": measure.worst(margin_ns, largest=False)[1],
           **{f"sum_offset_{case}_mv": value for case, value in offset_mv.items()},
-          "sum_offset_mv": max(offset_mv.values(), key=abs)})
+          "sum_offset_mv": max(offset_mv.values(), key=abs),
+          **second})
 
 
 def burst():

@@ -225,8 +225,9 @@ def burst_stimulus(rows):
 
 def wakeup_stimulus():
     """Two wake-ups at full scale: trim at +1 with the outputs held at 0 V in
-    power-down, then trim at -1 with them held at vdd. Each burst ends on the
-    null input so that the same run gives full scale."""
+    power-down, then trim at -1 with them held at vdd and the sequencer in the
+    chopped mode. Each burst ends on the null input so that the same run gives
+    full scale."""
     ones = np.ones(INPUTS)
     zeros = np.zeros(INPUTS)
     awake = WAKE_HOLD + WAKE_NULL_HOLD
@@ -234,9 +235,14 @@ def wakeup_stimulus():
               (ones, ones, -1.0, awake, [(WAKE_HOLD, zeros, ones)])]
     wake, xs, ws, trims, releases, stop = sequenced(bursts, WAKE_SLEEP)
     lines = header("wakeup", ["two wake-ups at full scale, trim +1 then -1, null input "
-                              + f"{WAKE_HOLD:g} ns after each release"])
+                              + f"{WAKE_HOLD:g} ns after each release, the second in the chopped mode"])
     lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
     lines += pin_sources(xs, ws, trims)
+
+    # chopped mode from the sleep before the second burst
+    mode = Waves(0.0)
+    mode.step(releases[0] + awake + 20.0, 1.0, 0.1)
+    lines.append(f"Vmode mode 0 {mode.logic_pwl()}")
 
     # next-stage reset: outputs low before the first burst, high before the second
     hold_low = Waves(0.0)
@@ -287,7 +293,7 @@ def calibration_points():
     return np.array(rows)
 
 
-def table_sources(sets):
+def table_sources(sets, swapped=None):
     """Sources xv1..xv8 and wv1..wv8 that hold row i of each set flat around one value of v(idx).
 
     Each row holds from 0.25 below its index to 0.25 above it, so a DC sweep
@@ -308,13 +314,31 @@ def table_sources(sets):
             lines.append(f"E{node} {node} 0 TABLE {{v(idx)}} =")
             lines += ["+ " + " ".join(f"({at:g}, {value:g})" for at, value in points[start:start + 6])
                       for start in range(0, len(points), 6)]
+
+    # swap select, 1 over the swapped set, moving with its first row
+    if swapped is None:
+        return lines
+    first, rows = sets[swapped]
+    points = [(first - 0.75, 0), (first - 0.25, 1), (first + len(rows) - 0.75, 1), (first + len(rows) - 0.25, 0)]
+    lines.append("Eswapv swapv 0 TABLE {v(idx)} =")
+    lines.append("+ " + " ".join(f"({at:g}, {value:g})" for at, value in points))
     return lines
 
 
+SWAPPED = "chop"
+
+
 def table_sets(dot_rows):
-    """The sets of the vector table with their first rows: the calibration points, then the dot vectors."""
+    """The sets of the vector table with their first rows.
+
+    The calibration points come first, then the dot vectors, then the dot
+    vectors again for the chopped read's second solve, with swap at 1.
+    """
     calibration = calibration_points()
-    return {"cal": (0, calibration), "dot": (len(calibration), dot_rows)}
+    first = len(calibration)
+    return {"cal": (0, calibration), "dot": (first, dot_rows), SWAPPED: (first + len(dot_rows), dot_rows)}
+
+
 
 
 def render():
@@ -332,7 +356,7 @@ def render():
     for name, lines in stimuli.items():
         files[f"{name}_stimulus.inc"] = "\n".join(lines) + "\n"
     files["dot_vectors.inc"] = "\n".join(control_vectors(dot_rows)) + "\n"
-    files["dc_table.inc"] = "\n".join(table_sources(table_sets(dot_rows))) + "\n"
+    files["dc_table.inc"] = "\n".join(table_sources(table_sets(dot_rows), SWAPPED)) + "\n"
     return files
 
 

@@ -292,11 +292,13 @@ def main():
     draws = np.random.default_rng(DRAW_SEED)
     drawn = []
     drawn_dot = []
+    drawn_chopped = []
     for _ in range(DRAWS):
         offset = {"input_offsets": draws.normal(0, sigma_x, equations.INPUTS),
                   "weight_offsets": draws.normal(0, sigma_w, equations.INPUTS)}
         drawn.append(equations.error_pct(model, record_x, record_w, **offset))
         drawn_dot.append(equations.error_pct(model, x, w, **offset))
+        drawn_chopped.append(equations.error_pct(model, record_x, record_w, chopped=True, **offset))
 
     # noise by block
     frequency, wire_noise, transimpedance, readout_noise = noise_spectra(folder)
@@ -332,6 +334,10 @@ def main():
         "full_error_draws_max_pct": float(np.max(drawn)),
         "dot_error_draws_median_pct": float(np.median(drawn_dot)),
         "dot_error_draws_p90_pct": float(np.percentile(drawn_dot, 90)),
+        "chopped_full_error_pct": equations.error_pct(model, record_x, record_w, chopped=True),
+        "chopped_error_draws_median_pct": float(np.median(drawn_chopped)),
+        "chopped_error_draws_p90_pct": float(np.percentile(drawn_chopped, 90)),
+        "chopped_error_draws_max_pct": float(np.max(drawn_chopped)),
         "noise_pct": 100 * noise / fullscale,
         "noise_readout_pct": 100 * readout_only / fullscale,
     })

@@ -16,6 +16,16 @@ stage's compression and the quad tails' share of both. V_readout carries
 Rf, the loop's finite gain, the output limits and the offset. The readout's
 finite gain leaves the wires a few millivolts apart at full scale, and the
 quads' drain conductance G_k turns that into a current that the wires lose.
+
+A chopped read takes each vector twice, the second time with every signal
+synapse's input and weight swapped, and averages:
+
+    Vchop = (Vout(x + dx, w + dw) + Vout(-x + dx, -w + dw)) / 2
+
+Each synapse's offsets dx and dw sit behind the swap, so they keep their sign
+while x and w change theirs. For a bilinear synapse the mean is
+g (x w + dx dw), and the constant dx dw goes into the fit's offset. The bias
+synapse is never swapped.
 """
 
 import numpy as np
@@ -115,12 +125,16 @@ class Column:
             current = total + conductance * self.readout.wire_voltage(current)
         return current
 
-    def output(self, x, w, **offsets):
-        return self.readout(self.wire_current(x, w, **offsets))
+    def output(self, x, w, chopped=False, **offsets):
+        single = self.readout(self.wire_current(x, w, **offsets))
+        if not chopped:
+            return single
+        swapped = self.readout(self.wire_current(-np.asarray(x), -np.asarray(w), **offsets))
+        return 0.5 * (single + swapped)
 
-    def fullscale(self):
+    def fullscale(self, chopped=False):
         ones = np.ones((1, INPUTS))
-        return float(self.output(ones, ones)[0] - self.output(0 * ones, 0 * ones)[0])
+        return float(self.output(ones, ones, chopped)[0] - self.output(0 * ones, 0 * ones, chopped)[0])
 
 
 def ideal_dots(x, w):
@@ -165,9 +179,9 @@ def random_vectors(seed, count):
     return x, w
 
 
-def error_pct(column, x, w, **offsets):
-    outputs = column.output(x, w, **offsets)
-    return float(np.max(np.abs(residuals_pct(ideal_dots(x, w), outputs, column.fullscale()))))
+def error_pct(column, x, w, chopped=False, **offsets):
+    outputs = column.output(x, w, chopped, **offsets)
+    return float(np.max(np.abs(residuals_pct(ideal_dots(x, w), outputs, column.fullscale(chopped)))))
 
 
 def output_noise(frequency, wire_noise, transimpedance, readout_noise):

@@ -3,11 +3,15 @@
 .subckt input_mirror vdd vss pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8
 + inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8 ix0p ix0n
 + xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8
-+ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
++ xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 swap
 
 * power-down complement
 XMI1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u           ; logic
 XMI2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u           ; logic
+
+* swap complement
+XMI3 swapb swap vdd vdd sg13_lv_pmos w=2u l=0.13u         ; 16 switch gates, 0.5 pF
+XMI4 swapb swap vss vss sg13_lv_nmos w=1u l=0.13u         ; 16 switch gates, 0.5 pF
 
 * bias pair, 9.6 and 2.4 uA
 XD0P ix0p ix0p s0 vss sg13_lv_nmos w=80u l=0.5u ng=8      ; 2x quad width, best fit
@@ -24,61 +28,98 @@ XJ0N ix0n xn0 vss rppd w=1u l=1u b=0                      ; pin to quad gates
 XMP0P vdd pd ix0p vss sg13_lv_nmos w=0.5u l=0.13u         ; precharge
 XMP0N vdd pd ix0n vss sg13_lv_nmos w=0.5u l=0.13u         ; precharge
 
+* Each pair's swap switches sit between its pins and its diodes. They carry
+* the input current, and their resistance only lifts the pin. At ss, 0 C and
+* 1.08 V the diodes sit at 0.5 V and a 2 um switch cannot pass 16 uA, and a
+* PMOS half adds nothing there.
+
 * input pair 1
-XD1P inp1 inp1 s1 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD1N inn1 inn1 s1 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD1P dp1 dp1 s1 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD1N dn1 dn1 s1 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS1A inp1 swapb dp1 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; 14 mV at 16 uA, ss 0 C 1.08 V
+XS1B inn1 swapb dn1 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS1C inp1 swap dn1 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS1D inn1 swap dp1 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR1 s1 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ1P inp1 xp1 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ1N inn1 xn1 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ1P dp1 xp1 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ1N dn1 xn1 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 2
-XD2P inp2 inp2 s2 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD2N inn2 inn2 s2 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD2P dp2 dp2 s2 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD2N dn2 dn2 s2 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS2A inp2 swapb dp2 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS2B inn2 swapb dn2 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS2C inp2 swap dn2 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS2D inn2 swap dp2 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR2 s2 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ2P inp2 xp2 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ2N inn2 xn2 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ2P dp2 xp2 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ2N dn2 xn2 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 3
-XD3P inp3 inp3 s3 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD3N inn3 inn3 s3 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD3P dp3 dp3 s3 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD3N dn3 dn3 s3 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS3A inp3 swapb dp3 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS3B inn3 swapb dn3 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS3C inp3 swap dn3 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS3D inn3 swap dp3 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR3 s3 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ3P inp3 xp3 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ3N inn3 xn3 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ3P dp3 xp3 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ3N dn3 xn3 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 4
-XD4P inp4 inp4 s4 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD4N inn4 inn4 s4 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD4P dp4 dp4 s4 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD4N dn4 dn4 s4 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS4A inp4 swapb dp4 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS4B inn4 swapb dn4 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS4C inp4 swap dn4 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS4D inn4 swap dp4 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR4 s4 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ4P inp4 xp4 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ4N inn4 xn4 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ4P dp4 xp4 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ4N dn4 xn4 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 5
-XD5P inp5 inp5 s5 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD5N inn5 inn5 s5 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD5P dp5 dp5 s5 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD5N dn5 dn5 s5 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS5A inp5 swapb dp5 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS5B inn5 swapb dn5 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS5C inp5 swap dn5 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS5D inn5 swap dp5 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR5 s5 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ5P inp5 xp5 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ5N inn5 xn5 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ5P dp5 xp5 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ5N dn5 xn5 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 6
-XD6P inp6 inp6 s6 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD6N inn6 inn6 s6 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD6P dp6 dp6 s6 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD6N dn6 dn6 s6 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS6A inp6 swapb dp6 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS6B inn6 swapb dn6 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS6C inp6 swap dn6 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS6D inn6 swap dp6 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR6 s6 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ6P inp6 xp6 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ6N inn6 xn6 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ6P dp6 xp6 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ6N dn6 xn6 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 7
-XD7P inp7 inp7 s7 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD7N inn7 inn7 s7 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD7P dp7 dp7 s7 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD7N dn7 dn7 s7 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS7A inp7 swapb dp7 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS7B inn7 swapb dn7 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS7C inp7 swap dn7 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS7D inn7 swap dp7 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR7 s7 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ7P inp7 xp7 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ7N inn7 xn7 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ7P dp7 xp7 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ7N dn7 xn7 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * input pair 8
-XD8P inp8 inp8 s8 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
-XD8N inn8 inn8 s8 vss sg13_lv_nmos w=80u l=1u ng=8        ; 2x quad width, best fit
+XD8P dp8 dp8 s8 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XD8N dn8 dn8 s8 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
+XS8A inp8 swapb dp8 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS8B inn8 swapb dn8 vss sg13_lv_nmos w=16u l=0.13u ng=2   ; straight
+XS8C inp8 swap dn8 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
+XS8D inn8 swap dp8 vss sg13_lv_nmos w=16u l=0.13u ng=2    ; crossed
 XR8 s8 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
-XJ8P inp8 xp8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
-XJ8N inn8 xn8 vss rppd w=1u l=1u b=0                      ; pin to quad gates
+XJ8P dp8 xp8 vss rppd w=1u l=1u b=0                       ; diode to quad gates
+XJ8N dn8 xn8 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 
 * wire loads, pin to diode
 XCWP1 inp1 vss cparasitic c=15f

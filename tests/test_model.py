@@ -90,6 +90,31 @@ def test_record_catches_compression_and_an_output_limit():
     assert equations.error_pct(limited, x, w) > 1.5
 
 
+def test_chopped_read_cancels_offsets():
+    x, w = equations.random_vectors(1, 512)
+    column = ideal_column()
+    offsets = {"input_offsets": np.linspace(-0.03, 0.03, equations.INPUTS),
+               "weight_offsets": np.linspace(0.04, -0.02, equations.INPUTS)}
+    single = equations.error_pct(column, x, w, **offsets)
+    assert single > 1.0
+    assert equations.error_pct(column, x, w, chopped=True, **offsets) == pytest.approx(0.0, abs=1e-9)
+    assert column.fullscale(chopped=True) == pytest.approx(column.fullscale(), rel=1e-9)
+
+
+def test_chopped_read_keeps_even_terms():
+    # a term of odd degree (x w^2) flips with the swap and cancels, one of even degree (x w^3) stays
+    x, w = equations.random_vectors(2, 512)
+    odd = ideal_column()
+    even = ideal_column()
+    for coefficients in odd.synapses:
+        coefficients[1, 2] = 0.1 * GAIN
+    for coefficients in even.synapses:
+        coefficients[1, 3] = 0.1 * GAIN
+    assert equations.error_pct(odd, x, w) > 0.5
+    assert equations.error_pct(odd, x, w, chopped=True) == pytest.approx(0.0, abs=1e-9)
+    assert equations.error_pct(even, x, w, chopped=True) > 0.5
+
+
 def test_swapped_synapse_sign_fails():
     x, w = equations.random_vectors(1, 64)
     with pytest.raises(ModelError):

@@ -167,32 +167,84 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
     assert result["t_swing_ns"] > result["t_one_ns"]
 
 
-def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offsets=(0.0, 0.0), columns=None):
+def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offsets=(0.0, 0.0), columns=None,
+                 swap_after_ns=270.0, second_ready_ns=60.0, dip=0.3, second_tau_ns=5.0, swapped_cases=(1,)):
+    """Two wake-ups. In each case of swapped_cases, swap rises swap_after_ns after the release, ready
+    falls with it and rises again second_ready_ns later, and the output dips and recovers."""
     _, edges = stimulus.wakeup_stimulus()
     awake_ns = stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD
     stop = edges[-1] + awake_ns + 10
     time = np.arange(0, stop, 0.1) * NS
     pd = np.full_like(time, 1.2)
     ready = np.zeros_like(time)
+    swap_level = np.zeros_like(time)
     vout = np.zeros_like(time)
-    for edge, tau in zip(edges, taus):
+    for index, (edge, tau) in enumerate(zip(edges, taus)):
         awake = (time >= (edge + 0.2) * NS) & (time < (edge + awake_ns) * NS)
         pd[awake] = 0.0
         ready[awake & (time >= (edge + 0.2 + ready_after_ns) * NS)] = 1.2
         rising = awake & (time < (edge + stimulus.WAKE_HOLD) * NS)
         vout[rising] = 0.55 * (1 - np.exp(-(time[rising] - (edge + 0.2) * NS) / (tau * NS)))
         vout[awake & ~rising] = null
+        if index in swapped_cases:
+            swap_at = (edge + 0.2 + swap_after_ns) * NS
+            swapped = awake & (time >= swap_at)
+            swap_level[swapped] = 1.2
+            ready[swapped & (time < swap_at + second_ready_ns * NS)] = 0.0
+            after = rising & swapped
+            vout[after] -= dip * np.exp(-(time[after] - swap_at) / (second_tau_ns * NS))
     if swap:
         vout = -vout
     wires = np.full_like(time, 0.6)
     for edge, offset in zip(edges, wire_offsets):
         wires[(time >= (edge + 100) * NS) & (time < (edge + awake_ns) * NS)] += offset
     data = {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2, "v(pd)": pd, "v(readyr)": ready,
-            "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
+            "v(swap)": swap_level, "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
             "v(xcolumn.vcm)": np.full_like(time, 0.6)}
     if columns is not None:
         data = {name: data[name] for name in columns}
     write(run_dir / "wakeup.dat", data)
+
+
+def test_wakeup_second_read_known_answer(run_dir, capsys):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, dip=0.3, second_tau_ns=5.0)
+    assert post.main(["post", "wakeup"]) == 0
+    result = figures(capsys)
+    settled = 5.0 * np.log(0.3 / (0.005 * 0.55))
+    assert result["t_second_read_ns"] == pytest.approx(settled, rel=0.01)
+    assert result["ready_second_margin_ns"] == pytest.approx(60.0 - settled, rel=0.01)
+    assert result["second_ready_after_swap_ns"] == pytest.approx(60.0, abs=0.2)
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, dip=0.3, second_tau_ns=10.0)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["t_second_read_ns"] == pytest.approx(2 * settled, rel=0.01)
+
+
+def test_wakeup_early_second_ready_gives_negative_margin(run_dir, capsys):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, second_ready_ns=10.0, second_tau_ns=10.0)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["ready_second_margin_ns"] < 0
+
+
+def test_wakeup_first_read_ends_at_the_swap(run_dir, capsys):
+    # the dip after the swap does not count against the first read
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, dip=0.3, second_tau_ns=20.0)
+    assert post.main(["post", "wakeup"]) == 0
+    assert figures(capsys)["t_wake_trim_low_out_high_ns"] == pytest.approx(30.0 * np.log(100), rel=0.01)
+
+
+def test_wakeup_swap_in_the_wrong_mode_fails(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, swapped_cases=())
+    assert post.main(["post", "wakeup"]) == 1
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, swapped_cases=(0, 1))
+    assert post.main(["post", "wakeup"]) == 1
+
+
+def test_wakeup_swap_before_ready_or_no_second_ready_fails(run_dir):
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, swap_after_ns=200.0)
+    assert post.main(["post", "wakeup"]) == 1
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0,
+                 second_ready_ns=stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD)
+    assert post.main(["post", "wakeup"]) == 1
 
 
 def test_wakeup_wire_offset_largest_magnitude(run_dir, capsys):
@@ -302,38 +354,70 @@ def test_burst_swapped_or_garbled_outputs_fail(run_dir):
     assert post.main(["post", "burst"]) == 1
 
 
-def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None, name="dotdc"):
+def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None, name="dotdc", swapped_bump=None):
+    """Both reads of each vector; the swapped read carries swapped_bump on vector 6, or none for a file
+    without it, as the calibration bench writes."""
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
     outputs = gain * post.ideal_dots(rows)
+    swapped = outputs.copy()
     outputs[6] += bump
     count = len(rows) if count is None else count
-    lines = ["vector vout vbn"] + [f"{index} {outputs[index]:.9g} {vbn}" for index in range(count)]
+    if swapped_bump is None:
+        lines = ["vector vout vbn"] + [f"{index} {outputs[index]:.9g} {vbn}" for index in range(count)]
+    else:
+        swapped[6] += swapped_bump
+        lines = ["vector vout vswap vbn"] + [f"{index} {outputs[index]:.9g} {swapped[index]:.9g} {vbn}"
+                                             for index in range(count)]
     (run_dir / f"{name}.dat").write_text("\n".join(lines) + "\n")
 
 
 def test_dotdc_known_gain(run_dir, capsys):
-    dotdc_file(run_dir)
+    dotdc_file(run_dir, swapped_bump=0.0)
     assert post.main(["post", "dotdc"]) == 0
     result = figures(capsys)
     assert result["fullscale_v"] == pytest.approx(0.5, rel=1e-6)
+    assert result["chopped_fullscale_v"] == pytest.approx(0.5, rel=1e-6)
     assert result["error_pct"] < 1e-6
+    assert result["chopped_error_pct"] < 1e-6
 
 
 def test_dotdc_one_bad_vector(run_dir, capsys):
-    dotdc_file(run_dir, bump=0.01)
+    dotdc_file(run_dir, bump=0.01, swapped_bump=0.0)
     assert post.main(["post", "dotdc"]) == 0
-    assert 1.5 < figures(capsys)["error_pct"] < 2.0
+    result = figures(capsys)
+    assert 1.5 < result["error_pct"] < 2.0
+    assert result["swapped_error_pct"] < 1e-6
+    assert result["chopped_error_pct"] == pytest.approx(result["error_pct"] / 2, rel=0.02)
+
+
+def test_dotdc_chopped_read_cancels_opposite_errors(run_dir, capsys):
+    dotdc_file(run_dir, bump=0.01, swapped_bump=-0.01)
+    assert post.main(["post", "dotdc"]) == 0
+    result = figures(capsys)
+    assert result["error_pct"] > 1.5 and result["swapped_error_pct"] > 1.5
+    assert result["chopped_error_pct"] < 1e-6
+
+
+def test_dotdc_error_in_either_read(run_dir, capsys):
+    dotdc_file(run_dir, bump=0.0, swapped_bump=0.01)
+    assert post.main(["post", "dotdc"]) == 0
+    result = figures(capsys)
+    assert result["error_pct"] < 1e-6
+    assert 1.5 < result["swapped_error_pct"] < 2.0
+    assert result["chopped_error_pct"] == pytest.approx(result["swapped_error_pct"] / 2, rel=0.02)
 
 
 def test_dotdc_negative_gain_fails(run_dir):
-    dotdc_file(run_dir, gain=-0.5)
+    dotdc_file(run_dir, gain=-0.5, swapped_bump=0.0)
     assert post.main(["post", "dotdc"]) == 1
 
 
-def test_dotdc_dead_bias_or_missing_vector_fails(run_dir):
-    dotdc_file(run_dir, vbn=0.01)
+def test_dotdc_dead_bias_missing_vector_or_read_fails(run_dir):
+    dotdc_file(run_dir, vbn=0.01, swapped_bump=0.0)
     assert post.main(["post", "dotdc"]) == 1
-    dotdc_file(run_dir, count=15)
+    dotdc_file(run_dir, count=15, swapped_bump=0.0)
+    assert post.main(["post", "dotdc"]) == 1
+    dotdc_file(run_dir)
     assert post.main(["post", "dotdc"]) == 1
 
 

@@ -86,3 +86,14 @@ def test_table_holds_each_row_at_its_index():
     assert points[3.75] == pytest.approx(0.2)
     weights = dict(table_points(lines, "wv1"))
     assert weights[-0.25] == -0.25 and weights[1.25] == 1.0 and weights[2.25] == pytest.approx(0.8)
+    assert not any(line.startswith("Eswapv") for line in lines)
+
+
+def test_swap_select_covers_the_swapped_set():
+    first = np.zeros((2, 16))
+    second = np.ones((3, 16))
+    lines = stimulus.table_sources({"one": (0, first), "two": (2, second)}, "two")
+    swap = dict(table_points(lines, "swapv"))
+    assert swap == {1.25: 0.0, 1.75: 1.0, 4.25: 1.0, 4.75: 0.0}
+    sets = stimulus.table_sets(np.ones((16, 16)))
+    assert sets[stimulus.SWAPPED][0] == sets["dot"][0] + 16

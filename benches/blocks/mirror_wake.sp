@@ -74,7 +74,7 @@ Vsumn sumn 0 {vdd/2}
 Vsumr sumr 0 {vdd/2}
 
 XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
-+ ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
++ ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 0 input_mirror
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wp0 wc wc wc wc wc wc wc wc wn0 wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
 

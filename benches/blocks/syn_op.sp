@@ -39,7 +39,7 @@ Vsump sump 0 {vdd/2}
 Vsumn sumn 0 {vdd/2}
 
 XIM vdd 0 pd inp1 0 0 0 0 0 0 0 inn1 0 0 0 0 0 0 0 ix0p ix0n
-+ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
++ xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 0 input_mirror
 XSYN vdd xp1 xn1 wp wn sump sumn vbn vbp 0 synapse
 
 .nodeset v(vbn)=0.3 v(vbp)={vdd-0.45} v(xbias.kick)=0

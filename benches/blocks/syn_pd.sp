@@ -58,7 +58,7 @@ Rsumn sumn 0 1g
 Rsumr sumr 0 1g
 
 XIM vddm 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 inn6 inn7 inn8
-+ ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 input_mirror
++ ix0p ix0n xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8 0 input_mirror
 XSA vdda xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wp wp wp wp wp wp wp wp wp wn wn wn wn wn wn wn wn wn sump sumn vbn vbp 0 sumr synapse_array
 

@@ -2,24 +2,32 @@
 `timescale 1ns / 1ps
 
 module sequencer_model #(
-    parameter int WAKE_CYCLES = 25
+    parameter int WAKE_CYCLES = 25,
+    parameter int READ_CYCLES = 2,
+    parameter int SWAP_CYCLES = 6
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic wake,
+    input  logic mode,
     output logic pd,
-    output logic ready
+    output logic ready,
+    output logic swap
 );
 
   typedef enum {
     Asleep,
     Waking,
-    Awake
+    Awake,
+    FirstRead,
+    Swapping,
+    SecondRead
   } state_e;
 
   state_e state;
+  bit chopped;
   int synchroniser_edges;
-  int waking_edges;
+  int phase_edges;
 
   // step the state on each edge and at reset
   always @(posedge clk or negedge rst_n) begin
@@ -33,14 +41,29 @@ module sequencer_model #(
       state = Asleep;
     end else if (state == Asleep) begin
       state = Waking;
-      waking_edges = 0;
+      chopped = mode;
+      phase_edges = 0;
     end else if (state == Waking) begin
-      waking_edges++;
-      if (waking_edges == WAKE_CYCLES) state = Awake;
+      phase_edges++;
+      if (phase_edges == WAKE_CYCLES) begin
+        state = chopped ? FirstRead : Awake;
+        phase_edges = 0;
+      end
+    end else if (state == FirstRead) begin
+      // ready holds through READ_CYCLES edges and falls on the next
+      phase_edges++;
+      if (phase_edges == READ_CYCLES + 1) begin
+        state = Swapping;
+        phase_edges = 0;
+      end
+    end else if (state == Swapping) begin
+      phase_edges++;
+      if (phase_edges == SWAP_CYCLES) state = SecondRead;
     end
   end
 
   assign pd = state == Asleep;
-  assign ready = state == Awake;
+  assign ready = state == Awake || state == FirstRead || state == SecondRead;
+  assign swap = state == Swapping || state == SecondRead;
 
 endmodule
