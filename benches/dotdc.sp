@@ -48,5 +48,39 @@ while index < dot_count
   echo "$&index $&out $&outswap $&bias" >> dotdc.dat
   let index = index + 1
 end
+
+* highest input pin over both reads
+let pin_max_v = 0
+foreach k 1 2 3 4 5 6 7 8
+  let pinp = vecmax(v(inp$k))
+  let pinn = vecmax(v(inn$k))
+  if pinp > pin_max_v
+    let pin_max_v = pinp
+  end
+  if pinn > pin_max_v
+    let pin_max_v = pinn
+  end
+end
+echo "pin_max_v = $&pin_max_v"
+
+* write each pair's input and weight at the array, both reads of the first vector
+let swapped = 4 * (chop_first - dot_first)
+echo "synapse x_straight x_swapped w_straight w_swapped" > dotdc_swap.dat
+let xd = v(xcolumn.xp0) - v(xcolumn.xn0)
+let wd = v(wp0) - v(wn0)
+let x1 = xd[0]
+let x2 = xd[swapped]
+let w1 = wd[0]
+let w2 = wd[swapped]
+echo "0 $&x1 $&x2 $&w1 $&w2" >> dotdc_swap.dat
+foreach k 1 2 3 4 5 6 7 8
+  let xd = v(xcolumn.xp$k) - v(xcolumn.xn$k)
+  let wd = v(xcolumn.wsp$k) - v(xcolumn.wsn$k)
+  let x1 = xd[0]
+  let x2 = xd[swapped]
+  let w1 = wd[0]
+  let w2 = wd[swapped]
+  echo "$k $&x1 $&x2 $&w1 $&w2" >> dotdc_swap.dat
+end
 .endc
 .end

@@ -280,3 +280,27 @@ A clean-clone CI run took 54.8 minutes and 221 core-minutes on 8 cores before sl
 With slow_hot added and every row, sample and fault kept, ``.ci/run`` on a clean clone of commit 95aa41f took 28.9 minutes and 151 core-minutes on 8 cores. The model bench under the planted short degeneration resistor now sets the end, two corners at a time, because its dot sweep converges slowly with the outputs at their limits (about 2.5 minutes of its 7).
 
 A DC sweep in half steps through the vector table, tried as well, made every run slower. The sweep's predictor extrapolated the last ramp past each vector, so more points fell back to gmin stepping (18 against 7 in a ``dotcal`` sample).
+
+Input swap switches at the diodes' level
+----------------------------------------
+
+The chopped read swaps each input pair between the pins and the input diodes, so the switches carry the input current. The first switches were NMOS, sized in ``tools/size_swap.py`` with 16 uA alone through a diode over a typical source resistor, where the diode sat at 0.50 V and 16 um gave 14 mV. The design review of the mode found them below threshold in the column at slow_cold. There the pair's 20 uA runs through a wcs source resistor, the diode sits at 0.59 V, and the pin rose to 1.58 V in the synapse operating-point bench, because the bench's current source forces its current. The script now solves the whole pair at full scale into its two diodes over their shared source resistor, with the passives of each corner. An NMOS cannot pass 16 uA there at any width that fits, and a PMOS with its n-well on the pin needs no body effect and conducts better as the pin rises. The switches are PMOS of 64 um in 32 fingers, 5 mV at 16 uA, which keeps the pins at the plan's 0.6 V at slow_cold (0.599 V in the script's deck). Fingers of 2 um matter, because the models give a single 64 um finger a fraction of the current of 32 fingers of the same width.
+
+The weight switches carry no current once settled, so they only add to the weight source's resistance. NMOS of 4 um stay under 1.3 kOhm at 0.4 V against the 10 kOhm of a weight DAC.
+
+With the first NMOS input switches the power-down current at fast_hot rose from 0.277 to 0.379 uA (``powerdown`` on commit 10b93b6), because the straight switches' gates sat at vdd over pins at 0 V and leaked by tunnelling, about 6 nA a switch. Every input switch gate is now low in power-down. The straight switches take swap and the crossed ones NOR(swap, pd), so in power-down every gate sits at 0 V with the pins and diodes, no oxide holds a field and no switch conducts.
+
+Cheaper offsets for the single read
+-----------------------------------
+
+Two changes that the single read's offsets suggest were weighed against the rows.
+
+- One PMOS weight tail at the midpoint of Rs would remove the weight tails' share of the weight offset. Each half of Rs (about 37 kOhm) would then carry 6 uA at zero weight, 0.22 V between the tail and the pair's sources, while the tails keep only 0.11 to 0.18 V of saturation margin at the corners and crossings (``syn_op``). It was not made.
+- The input diodes at twice their area (160u/1u) left the input offset at 2.18% of a full input (root mean square over the eight synapses, mean of 8 samples at typical, ``make offsets`` on the tree of commit 10b93b6 before it was committed, with the first NMOS switches) against 2.0 to 2.1% before, so the quads, not the diodes, set it. Settling at slow_hot stayed at 42.6 ns. The wider diodes move the translinear loop off its best width ratio, though. The dot-product error rose from 0.45 to 0.64% of FS at slow_cold and from 0.35 to 0.89% at slow_hot, and full scale at slow_hot fell from 0.574 to 0.549 V (``dot`` and ``settle`` on the same tree). The diodes stay at 80u/1u.
+
+The single read therefore stays at the offsets of the three attempts above, and the mismatch row carries ``out_of_reach`` with their records. The chopped read holds the dot product over mismatch without a calibration.
+
+Second read after the swap
+--------------------------
+
+At the swap the weight switches move each weight pair's gates by 0.2 V through the weight source's 10 kOhm, and the input diodes take their new currents, so for a few tens of nanoseconds the product passes through other values before it returns to the same output. At slow_hot the output was within 0.5% of FS 44.5 ns after the swap (``wakeup`` on commit 10b93b6, the second wake-up in the mode), so the sequencer waits six cycles (60 ns) after the swap before it raises ready again. The first read keeps ready for three cycles, and the second read costs 90 ns in all.

@@ -7,6 +7,8 @@ Rows 13 to 18 come from running the first whole column further than its own benc
 
 Rows 28 to 31 come from running the drawn column further than its own benches (slow transistors at 27, 55 and 85 C and 1.08 V, the calibration taken at one temperature and applied at others, and a clean-clone CI run timed with ``time``), and from one reviewer's hand calculation of a loop on the summing wires.
 
+Rows 32 to 34 come from the second review of the plan against the drawn column's offsets, which set the dot-product error with mismatch, and rows 35 to 42 from a review of the chopped read by a reviewer who had only the specification and the changed plan. That reviewer read the swap switches, the sequencer's new states and the benches, checked the switches, the weight path and the swap edges with small decks of its own, and ran the synapse operating-point bench at slow_cold.
+
 The last column names the bench or run that shows each finding closed, or the open item that holds it.
 
 .. list-table::
@@ -173,3 +175,58 @@ The last column names the bench or run that shows each finding closed, or the op
      - Serious
      - The trim is limited to about 9 uA a wire on top of the replica and saturates towards turning the sources on at release. It is a single degenerated stage with 7 to 9 dB of gain, so it crosses at 4 to 9 MHz with 68 to 85 degrees of margin. The wires' level accounts for 7 dB of the loss; the remaining 4 dB is the OTA's own at ss and 85 C (design notes, "Differential loop gain at slow_hot").
      - ``stab`` at every corner (pm_wire_deg, pm_diff_deg, pm_cm_deg), ``wakeup`` at slow_hot
+   * - 32
+     - The folded weight stage subtracts each 6 uA weight tail from a 10 uA sink, so the quad tails' difference, about 4 uA peak to peak at full weight, carries the mismatch of both devices magnified by the ratio of the bias currents to that swing. A Monte Carlo of ideal synapses (x + dx)(w + dw) over the 16 vectors with the gain and offset fit keeps all 24 samples of the mismatch row within 1.5% of FS with a probability near 0.9 only at a weight offset sigma of 0.5% and an input offset sigma of 0.8%, against 3.4% and 2.0% measured.
+     - Serious
+     - A stacked weight stage (row 33) was analysed and rejected, and the area needed for the targets (row 34) does not fit the budgets. The single read stays printed as unmet with ``out_of_reach`` and the records of three attempts and this analysis. The chopped read holds the dot product over mismatch.
+     - ``dotdc`` over 8 samples at every corner (dot_error_mismatch_pct, dot_error_chopped_mismatch_pct)
+   * - 33
+     - A stacked weight stage (one tail, a degenerated weight pair whose drains are the quad tails) at ss, 85 C, 1.08 V with every weight at ±1: tail drain at least 0.13 V, heavy pair source 0.43 V, quad tails 0.57 to 0.59 V, so the summing wires need at least 0.72 V, while the PMOS common-mode sources allow at most 0.59 V and the OTA's input pair 0.69 V. The stack is 137 mV short, and a smaller tail trades this for weight-stage linearity (28 mV short at 3 uA with 2.5% residual).
+     - Fatal
+     - The stacked stage is rejected and the folded stage stays.
+     - This calculation, recorded here
+   * - 34
+     - Offset targets by area. With one PMOS tail at the midpoint of Rs the weight tails' share (about 1.6% of the 3.4%) goes and the sinks' (about 3.0%) stays, and 0.5% would need about 35 times the sink area, some 30 pF on vbn. The 0.8% input target needs 6.25 times the quad and diode area, which takes settling at slow_hot to about 61 to 66 ns.
+     - Serious
+     - The chopped read of the plan's "Chopped read". The single-read row is marked out of reach. The two cheaper changes were weighed (design notes, "Cheaper offsets for the single read"): the midpoint tail costs 0.22 V of tail headroom that the tails do not have, and diodes of twice the area left the input offset at 2.2% while the dot-product error at slow_hot rose from 0.35 to 0.89% of FS, so neither was made.
+     - ``dotdc`` chopped over 8 samples at every corner (dot_error_chopped_mismatch_pct)
+   * - 35
+     - The first input swap switches (NMOS, 16 um) could not pass 16 uA at slow_cold. There the pair's 20 uA through a wcs source resistor puts the diode at 0.59 V, the switch is below threshold, and the synapse operating-point bench drove the pin to 1.58 V, above vdd. With a real DAC held at 0.88 V the switch passed 14.4 uA for 16 uA, 6% of a full input. The sizing script had put 16 uA alone through a typical resistor.
+     - Fatal
+     - The sizing script solves the whole pair at full scale over its shared source resistor with each corner's passives. The switches are PMOS of 64 um in 32 fingers with their n-wells on the pins, which keeps the pins at 0.6 V at slow_cold (design notes, "Input swap switches at the diodes' level"). ``dotdc`` prints the highest pin over both reads.
+     - tools/size_swap.py (run by the tests), ``dotdc`` (pin_max_v) at every corner
+   * - 36
+     - No mode gives a dot product that is both settled and within 1.5% over mismatch 300 ns after release. Only the chopped read meets 1.5% over mismatch, and its second ready comes 340 ns after release (250 + 30 + 60 ns). Even with no read window and the 20% wake margin, the schedule needs about 310 ns.
+     - Serious
+     - The specification's wake-up row is held by the first read, which the chopped mode gives at 250 ns as the single mode does. The chopped read's 340 ns is stated in the README and the datasheet, and ``wakeup`` prints release to the second ready. It is listed in ``signoff/pending`` (chopped_read_latency).
+     - ``wakeup`` (second_ready_after_release_ns), signoff/pending
+   * - 37
+     - The chopped wake-up's first read was judged against its own value 2 ns before the swap, so the out-high wake-up could no longer fail by a slow creep that stays under 1% of its own end, the shape of the summing wires' old fault at slow_hot. The out-high direction now runs only in the mode.
+     - Serious
+     - The first read is judged against the settled second read at the end of the hold, which equals the straight read of the same vector to 0.02% of FS with no mismatch. A third wake-up was not added, because it would lengthen every wake-up run by half.
+     - ``wakeup`` (t_wake_trim_low_out_high_ns), tests/test_post.py
+   * - 38
+     - A wiring slip of the switches can keep every row green: the bias synapse swapped by mistake only moves a constant that the fit removes, and a signal synapse left fully unswapped passes the nominal row and adds only its own offset share to the mismatch row. The planted slip (weight pair 3 crossed wired straight) is the easiest case to catch.
+     - Serious
+     - ``dotdc`` reads each pair's input and weight at the array in both reads of the all-maximum vector, and a row counts the pairs that do not change sign (and the bias input if it does). The bias weight is at zero trim in that bench and is not judged, because it has no switch in its path. A mismatch run of ``offsets`` with swap high was not made.
+     - ``dotdc`` (swap_faults) at every corner, tests/test_post.py
+   * - 39
+     - There is no end-to-end chopped read with the sequencer: the burst bench runs with mode low, and the chopped error comes only from DC operating points.
+     - Minor
+     - Not changed. The wake-up bench's second wake-up runs the sequencer's swap at full scale and reads both reads, and the chopped error is taken from DC operating points, as the single read's is.
+     - ``wakeup`` (second wake-up in the mode)
+   * - 40
+     - At the swap the switches broke before they made, and the pins jumped from 0.55 to 0.71 V at ss, 85 C, and at power-down entry to 1.1 to 2.2 V. The input settling after the swap was slower at ss, 0 C (31 ns to 0.1%) than at ss, 85 C, and the second read's margin ran at none of the supply and temperature points of the first read's.
+     - Minor
+     - With the PMOS switches the crossed gates turn on one NOR delay after swap rises and the straight ones turn off two inverter delays after it, so by their logic depth the switches make before they break. The swap edges were not simulated apart from the wake-up bench. The second read's margin is a row at 1.08 and 1.32 V and with slow transistors at 27 and 55 C, as the first read's is.
+     - ``wakeup`` (ready_second_margin_ns and its low-supply, high-supply and slow-warm rows)
+   * - 41
+     - The straight input switches' gates sat at vdd in power-down over pins at 0 V and leaked about 6 nA each by tunnelling, about 0.1 uA in all at fast_hot, for which the plan's power-down table has no line.
+     - Minor
+     - Every input switch gate is at 0 V in power-down (the crossed gates take NOR(swap, pd)).
+     - ``powerdown`` at fast_hot (pd_current_ua)
+   * - 42
+     - The datasheet still said that the chopped read was not built, and the plan's block and port tables lack mode, swap and weight_swap.
+     - Minor
+     - The README and the datasheet describe the mode, its ports and its timing. The plan is not the project's to change.
+     - README, doc/datasheet.rst

@@ -117,14 +117,45 @@ def dc_dot_error(name, column="vout"):
     return fullscale, measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
 
 
+SWAP_MIN_V = {"x": 0.01, "w": 0.05}
+
+
+def swap_faults(table):
+    """Pairs whose input or weight at the array does not follow the swap at the all-maximum vector.
+
+    Every signal synapse's input and weight must change sign from the straight
+    read to the swapped one, and the bias synapse's input must keep its sign.
+    The bias synapse's weight is at zero trim here, so it is not judged. A
+    difference smaller than SWAP_MIN_V counts as a fault.
+    """
+    synapses = measure.column(table, "synapse").astype(int)
+    if sorted(synapses.tolist()) != list(range(stimulus.INPUTS + 1)):
+        raise MeasureError(f"swap check: synapses {synapses.tolist()}, not 0 to {stimulus.INPUTS}")
+    faults = []
+    for index, k in enumerate(synapses):
+        for kind in ("x", "w"):
+            if k == 0 and kind == "w":
+                continue
+            straight = measure.column(table, f"{kind}_straight")[index]
+            swapped = measure.column(table, f"{kind}_swapped")[index]
+            flips = straight * swapped < 0
+            large = min(abs(straight), abs(swapped)) >= SWAP_MIN_V[kind]
+            if not large or flips != (k != 0):
+                faults.append(f"{kind}{k}")
+    return faults
+
+
 def dotdc():
     """Both reads of each vector, each alone and their mean (the chopped read)."""
     fullscale, error = dc_dot_error("dotdc")
     swapped_fullscale, swapped_error = dc_dot_error("dotdc", "vswap")
     chopped_fullscale, chopped_error = dc_dot_error("dotdc", "chopped")
+    faults = swap_faults(load("dotdc_swap"))
+    if faults:
+        print(f"pairs that do not follow the swap: {' '.join(faults)}", flush=True)
     emit({"fullscale_v": fullscale, "error_pct": error, "swapped_fullscale_v": swapped_fullscale,
           "swapped_error_pct": swapped_error, "chopped_fullscale_v": chopped_fullscale,
-          "chopped_error_pct": chopped_error})
+          "chopped_error_pct": chopped_error, "swap_faults": len(faults)})
 
 
 def dotcal():
@@ -192,6 +223,9 @@ def wakeup():
         ready_rise = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release)
 
         # first read up to the swap, if any
+        # The first read is judged against the settled second read, because
+        # with no mismatch both reads of one vector give the same output, and a
+        # first read still creeping at the swap would pass against its own end.
         first_end = end
         first_final = final
         if swapped:
@@ -201,7 +235,7 @@ def wakeup():
             first_end = swap_rise - 1 * NS
             first_final = measure.sample(time, vout, swap_rise - 2 * NS)[0]
         keep = time <= first_end
-        settled = measure.settle_time(time[keep], vout[keep], release, first_final, 0.01 * fullscale)
+        settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
         wake_ns[case] = settled / NS
         margin_ns[case] = (ready_rise - release - settled) / NS
         offset_mv[case] = 1e3 * measure.sample(time, wire_offset, (edge + hold - 2) * NS)[0]
@@ -215,6 +249,7 @@ def wakeup():
             second = {"t_second_read_ns": second_settled / NS,
                       "ready_second_margin_ns": (second_ready - swap_rise - second_settled) / NS,
                       "second_ready_after_swap_ns": (second_ready - swap_rise) / NS,
+                      "second_ready_after_release_ns": (second_ready - release) / NS,
                       "swap_step_pct": 100 * (final - first_final) / fullscale}
             print(f"{case}: swap {(swap_rise - release) / NS:.1f} ns after release, second read settled "
                   f"{second_settled / NS:.1f} ns after it", flush=True)

@@ -195,8 +195,8 @@ def trim_fit(folder):
 
 
 def mismatch_offsets(folder):
-    """Weight and input offsets of every synapse in every mismatch run."""
-    offsets = {"weight_offset": [], "input_offset": []}
+    """Weight and input offsets of every synapse in every mismatch run, and its gain against its run's mean."""
+    offsets = {"weight_offset": [], "input_offset": [], "gain_error": []}
     for seed in MISMATCH_SEEDS:
         rows = {"synapse": [], "x": [], "w": [], "vout": []}
         for k in range(1, equations.INPUTS + 1):
@@ -210,9 +210,11 @@ def mismatch_offsets(folder):
             results = post.synapse_offsets({key: np.array(value, dtype=float) for key, value in rows.items()})
         except MeasureError as error:
             raise ModelError(str(error)) from None
+        mean_gain = np.mean([result["gain_v"] for result in results.values()])
         for result in results.values():
-            for kind in offsets:
+            for kind in ("weight_offset", "input_offset"):
                 offsets[kind].append(result[kind])
+            offsets["gain_error"].append(result["gain_v"] / mean_gain - 1)
     return {kind: np.array(values) for kind, values in offsets.items()}
 
 
@@ -289,6 +291,7 @@ def main():
     full_error = equations.error_pct(model, record_x, record_w)
     sigma_w = float(np.std(offsets["weight_offset"]))
     sigma_x = float(np.std(offsets["input_offset"]))
+    sigma_g = float(np.std(offsets["gain_error"]))
     draws = np.random.default_rng(DRAW_SEED)
     drawn = []
     drawn_dot = []
@@ -296,9 +299,10 @@ def main():
     for _ in range(DRAWS):
         offset = {"input_offsets": draws.normal(0, sigma_x, equations.INPUTS),
                   "weight_offsets": draws.normal(0, sigma_w, equations.INPUTS)}
+        gains = {"gain_errors": draws.normal(0, sigma_g, equations.INPUTS)}
         drawn.append(equations.error_pct(model, record_x, record_w, **offset))
         drawn_dot.append(equations.error_pct(model, x, w, **offset))
-        drawn_chopped.append(equations.error_pct(model, record_x, record_w, chopped=True, **offset))
+        drawn_chopped.append(equations.error_pct(model, record_x, record_w, chopped=True, **offset, **gains))
 
     # noise by block
     frequency, wire_noise, transimpedance, readout_noise = noise_spectra(folder)
@@ -329,6 +333,7 @@ def main():
         "out_min_v": float(readout.vout.min()),
         "weight_offset_sigma_pct": 100 * sigma_w,
         "input_offset_sigma_pct": 100 * sigma_x,
+        "gain_error_sigma_pct": 100 * sigma_g,
         "full_error_draws_median_pct": float(np.median(drawn)),
         "full_error_draws_p90_pct": float(np.percentile(drawn, 90)),
         "full_error_draws_max_pct": float(np.max(drawn)),

@@ -24,8 +24,10 @@ synapse's input and weight swapped, and averages:
 
 Each synapse's offsets dx and dw sit behind the swap, so they keep their sign
 while x and w change theirs. For a bilinear synapse the mean is
-g (x w + dx dw), and the constant dx dw goes into the fit's offset. The bias
-synapse is never swapped.
+g (x w + dx dw), and the constant dx dw goes into the fit's offset. What is
+left is each synapse's own gain (1 + dg_k) against the others', which scales
+its I_k, and the terms of even degree in x and w. The bias synapse is never
+swapped.
 """
 
 import numpy as np
@@ -102,20 +104,21 @@ class Column:
         self.readout = readout
         self.conductances = conductances or [np.zeros((1, 1))] * INPUTS
 
-    def wire_current(self, x, w, trim=0.0, input_offsets=None, weight_offsets=None):
-        """dI for rows of x and w (vectors by synapse), with optional per-synapse offsets."""
+    def wire_current(self, x, w, trim=0.0, input_offsets=None, weight_offsets=None, gain_errors=None):
+        """dI for rows of x and w (vectors by synapse), with optional per-synapse offsets and gain errors."""
         x = np.atleast_2d(x)
         w = np.atleast_2d(w)
         dx = np.zeros(INPUTS) if input_offsets is None else np.asarray(input_offsets)
         dw = np.zeros(INPUTS) if weight_offsets is None else np.asarray(weight_offsets)
+        dg = np.zeros(INPUTS) if gain_errors is None else np.asarray(gain_errors)
         # Each synapse's fits hold the whole array with the others at zero, so
         # the array's conductance is counted once at zero and each synapse
         # adds its own change.
         total = np.polyval(self.trim, trim) - np.polyval(self.trim, 0.0)
         conductance = np.mean([polynomial(wires, 0.0, 0.0) for wires in self.conductances])
         for k, (coefficients, wires) in enumerate(zip(self.synapses, self.conductances)):
-            total = total + polynomial(coefficients, x[:, k] + dx[k], w[:, k] + dw[k])
-            total = total - polynomial(coefficients, 0.0, 0.0)
+            own = polynomial(coefficients, x[:, k] + dx[k], w[:, k] + dw[k]) - polynomial(coefficients, 0.0, 0.0)
+            total = total + (1 + dg[k]) * own
             conductance = conductance + polynomial(wires, x[:, k] + dx[k], w[:, k] + dw[k])
             conductance = conductance - polynomial(wires, 0.0, 0.0)
 

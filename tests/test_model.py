@@ -115,6 +115,15 @@ def test_chopped_read_keeps_even_terms():
     assert equations.error_pct(even, x, w, chopped=True) > 0.5
 
 
+def test_chopped_read_keeps_gain_mismatch():
+    x, w = equations.random_vectors(3, 512)
+    column = ideal_column()
+    small = equations.error_pct(column, x, w, chopped=True, gain_errors=np.linspace(-0.02, 0.02, equations.INPUTS))
+    large = equations.error_pct(column, x, w, chopped=True, gain_errors=np.linspace(-0.04, 0.04, equations.INPUTS))
+    assert small > 0.1
+    assert large == pytest.approx(2 * small, rel=0.05)
+
+
 def test_swapped_synapse_sign_fails():
     x, w = equations.random_vectors(1, 64)
     with pytest.raises(ModelError):

@@ -168,7 +168,8 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
 
 
 def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offsets=(0.0, 0.0), columns=None,
-                 swap_after_ns=270.0, second_ready_ns=60.0, dip=0.3, second_tau_ns=5.0, swapped_cases=(1,)):
+                 swap_after_ns=270.0, second_ready_ns=60.0, dip=0.3, second_tau_ns=5.0, swapped_cases=(1,),
+                 first_shortfall=0.0):
     """Two wake-ups. In each case of swapped_cases, swap rises swap_after_ns after the release, ready
     falls with it and rises again second_ready_ns later, and the output dips and recovers."""
     _, edges = stimulus.wakeup_stimulus()
@@ -193,6 +194,7 @@ def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offse
             ready[swapped & (time < swap_at + second_ready_ns * NS)] = 0.0
             after = rising & swapped
             vout[after] -= dip * np.exp(-(time[after] - swap_at) / (second_tau_ns * NS))
+            vout[rising & ~swapped] *= 1 - first_shortfall
     if swap:
         vout = -vout
     wires = np.full_like(time, 0.6)
@@ -227,9 +229,17 @@ def test_wakeup_early_second_ready_gives_negative_margin(run_dir, capsys):
 
 def test_wakeup_first_read_ends_at_the_swap(run_dir, capsys):
     # the dip after the swap does not count against the first read
-    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, dip=0.3, second_tau_ns=20.0)
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, dip=0.3, second_tau_ns=10.0)
     assert post.main(["post", "wakeup"]) == 0
     assert figures(capsys)["t_wake_trim_low_out_high_ns"] == pytest.approx(30.0 * np.log(100), rel=0.01)
+
+
+def test_wakeup_first_read_short_of_the_second_fails(run_dir):
+    # a first read that ends 2% below the settled second read never settled
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, first_shortfall=0.02)
+    assert post.main(["post", "wakeup"]) == 1
+    wakeup_files(run_dir, taus=[20.0, 30.0], ready_after_ns=250.0, first_shortfall=0.005)
+    assert post.main(["post", "wakeup"]) == 0
 
 
 def test_wakeup_swap_in_the_wrong_mode_fails(run_dir):
@@ -369,6 +379,23 @@ def dotdc_file(run_dir, gain=0.5, bump=0.0, vbn=0.3, count=None, name="dotdc", s
         lines = ["vector vout vswap vbn"] + [f"{index} {outputs[index]:.9g} {swapped[index]:.9g} {vbn}"
                                              for index in range(count)]
     (run_dir / f"{name}.dat").write_text("\n".join(lines) + "\n")
+    if swapped_bump is not None:
+        swap_file(run_dir)
+
+
+def swap_file(run_dir, unswapped_weight=None, swapped_bias=False, dead_input=None, drop=None):
+    """Each pair's input and weight at the array in both reads of the all-maximum vector."""
+    lines = ["synapse x_straight x_swapped w_straight w_swapped"]
+    for k in range(stimulus.INPUTS + 1):
+        if drop == k:
+            continue
+        x, w = (0.04, 0.0) if k == 0 else (0.05, 0.2)
+        x_swapped = -x if (k != 0 or swapped_bias) else x
+        w_swapped = w if (k == 0 or unswapped_weight == k) else -w
+        if dead_input == k:
+            x, x_swapped = 0.001, -0.001
+        lines.append(f"{k} {x} {x_swapped} {w} {w_swapped}")
+    (run_dir / "dotdc_swap.dat").write_text("\n".join(lines) + "\n")
 
 
 def test_dotdc_known_gain(run_dir, capsys):
@@ -405,6 +432,27 @@ def test_dotdc_error_in_either_read(run_dir, capsys):
     assert result["error_pct"] < 1e-6
     assert 1.5 < result["swapped_error_pct"] < 2.0
     assert result["chopped_error_pct"] == pytest.approx(result["swapped_error_pct"] / 2, rel=0.02)
+
+
+def test_dotdc_swap_faults_known_answer(run_dir, capsys):
+    dotdc_file(run_dir, swapped_bump=0.0)
+    assert post.main(["post", "dotdc"]) == 0
+    assert figures(capsys)["swap_faults"] == 0
+    for case in ({"unswapped_weight": 3}, {"swapped_bias": True}, {"dead_input": 5}):
+        swap_file(run_dir, **case)
+        assert post.main(["post", "dotdc"]) == 0
+        assert figures(capsys)["swap_faults"] == 1
+    swap_file(run_dir, unswapped_weight=2, dead_input=7)
+    assert post.main(["post", "dotdc"]) == 0
+    assert figures(capsys)["swap_faults"] == 2
+
+
+def test_dotdc_missing_swap_record_fails(run_dir):
+    dotdc_file(run_dir, swapped_bump=0.0)
+    swap_file(run_dir, drop=4)
+    assert post.main(["post", "dotdc"]) == 1
+    (run_dir / "dotdc_swap.dat").unlink()
+    assert post.main(["post", "dotdc"]) == 1
 
 
 def test_dotdc_negative_gain_fails(run_dir):

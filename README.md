@@ -4,14 +4,15 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ```
  inp1..8, inn1..8 ──► input_mirror ──xp0..8/xn0..8──┐
- (currents)            (diode pairs)                ▼
- wp0..8, wn0..8 ────────────────────────────► synapse_array ──sump/sumn──► readout ──► outp, outn
- (voltages)                                    9 × synapse    ──sumr─────► PMOS CM sources,
-                                               + replica,                  wire trim loop,
-                                               drawn                       rppd Rf, cap_cmim Cf,
-                                                                           two-stage OTA + CMFB
+ (currents)           (swap switches,               ▼
+                       diode pairs)
+ wp1..8, wn1..8 ──► weight_swap ──wsp/wsn──► synapse_array ──sump/sumn──► readout ──► outp, outn
+ wp0, wn0 (trim) ───────────────────────────► 9 × synapse    ──sumr─────► PMOS CM sources,
+ (voltages)                                   + replica,                  wire trim loop,
+                                              drawn                       rppd Rf, cap_cmim Cf,
+                                                                          two-stage OTA + CMFB
  bias_gen (start-up, pd) ──vbn, vbp, vcm, ix0p/ix0n──► all blocks
- rtl/sequencer.sv on vddd: clk, rst_n, wake ──► pd (through sg13g2_buf_1), ready
+ rtl/sequencer.sv on vddd: clk, rst_n, wake, mode ──► pd, swap (each through sg13g2_buf_1), ready
 ```
 
 ## Results
