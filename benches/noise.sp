@@ -71,7 +71,10 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node, because the noise analysis solves its own
+* operating point from zero, and at slow_hot that solve met a singular matrix
+* at a degeneration node of the extracted array and never left gmin stepping.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set started = 1
