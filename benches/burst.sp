@@ -14,8 +14,9 @@ Lavix sixteen bursts through power-down with the sequencer
 * sequencer in Icarus, on vddd, pd through the kit buffer
 * The bench clock reaches only the sequencer's input bridge, so it comes from
 * the source through 50 Ohm. A kit buffer there switched its own nodes at every
-* edge and set half of this run's time steps.
-Vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+* edge and set half of this run's time steps. Edges of 1 ns, centred where
+* 100 ps edges crossed mid-supply, take about 14% off a run.
+Vclk clksrc 0 pulse(0 {vdd} 1.55n 1n 1n 4n 10n)
 Rclk clksrc clk 50
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

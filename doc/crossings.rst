@@ -57,70 +57,76 @@ Results
 
 .. begin of the generated record
 
-The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-21 on commit 754ba84, on the schematic netlists, as ``signoff sim`` labels them, with synapse_array simulated from its extracted layout.
+The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-21 on commit 442d24c, on the schematic netlists, as ``signoff sim`` labels them, with synapse_array simulated from its extracted layout.
 
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
 Bench      Figure                       Limit                           ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ss_hot_low_wcs  ss_hot_low_bcs  ff_hot_high_wcs  Status
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
-wakeup     t_wake_ns                    at most 300 ns                  158.5            159.7           137.2            173.7           204.8           177.3           146.1            met
-wakeup     t_wake_ns                    at most 150 ns                  158.5            159.7           137.2            173.7           204.8           177.3           146.1            missed (stretch)
-powerdown  i_pd_ua                      at most 1 uA                    0.003923         0.1774          0.003917         0.1774          0.02052         0.02052         0.2766           met
-dot        error_pct                    at most 1.5 %FS                 0.454            0.3505          0.5249           0.2979          0.3521          0.4263          0.2309           met
-settle     t_settle_ns                  at most 50 ns                   39.81            29.86           35.88            40.5            42.77           30.98           37.82            met
+wakeup     t_wake_ns                    at most 300 ns                  152              159.2           135.9            173             202.1           179.6           144.7            met
+wakeup     t_wake_ns                    at most 150 ns                  152              159.2           135.9            173             202.1           179.6           144.7            missed (stretch)
+powerdown  i_pd_ua                      at most 1 uA                    0.004247         0.2034          0.004274         0.2034          0.02105         0.02105         0.3124           met
+dot        error_pct                    at most 1.5 %FS                 0.454            0.3503          0.5249           0.298           0.3521          0.4263          0.2307           met
+settle     t_settle_ns                  at most 50 ns                   40.26            40.99           36.85            39.71           42.88           42.56           35.28            met
 dot        fullscale_v (vdd=1.08)       at least 0.5 V                  0.595            0.56            0.5834           0.5749          0.5739          0.5607          0.5749           met
-wakeup     ready_margin_ns              at least 0 ns                   91.61            90.51           112.6            76.51           45.37           72.89           104.2            met
+wakeup     ready_margin_ns              at least 0 ns                   98.13            90.95           114.2            77.19           47.99           70.55           105.6            met
 stab       pm_diff_deg                  at least 60 deg                 73.47            71.81           65.39            80.07           76.48           68.4            80.87            met
-stab       pm_cm_deg                    at least 60 deg                 69.26            65.07           63.02            71.06           70.49           64.74           71.95            met
+stab       pm_cm_deg                    at least 60 deg                 69.27            65.13           63.06            71.09           70.56           64.84           71.93            met
 startup    i_ratio                      at least 0.95                   1                1               1                1               1               1               1                met
-wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  158.5            159.7           126.7            173.7           204.8           177.3           146.1            met
-wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  155.7            124.8           137.2            141.9           107.7           116.4           139.5            met
-stab       pm_wire_deg                  at least 60 deg                 76.09            75.08           73.9             77.14           85.38           78.8            67.62            met
-stab       sum_cm_offset_mv             at least -25 mV, at most 25 mV  4.048            -7.038          4.658            -7.239          -14.91          -9.072          1.233            met
+wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  152              159.2           124.8            173             202.1           179.6           144.7            met
+wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  104.9            119.9           135.9            139.6           110.7           117.5           139.1            met
+dotdc      chopped_error_pct            at most 1.5 %FS                 0.454            0.3503          0.525            0.298           0.3521          0.4262          0.2306           met
+wakeup     ready_second_margin_ns       at least 0 ns                   20.07            30.2            27.99            26.84           26.52           26.47           27.62            met
+stab       pm_wire_deg                  at least 60 deg                 76.49            75.63           74.31            77.54           85.4            79.08           68.3             met
+stab       sum_cm_offset_mv             at least -25 mV, at most 25 mV  4.049            -7.038          4.658            -7.238          -14.9           -9.069          1.233            met
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
 
 The main figures of the block benches, and a few more of the whole-column benches, are these.
 
-============  ====================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
-Bench         Figure                ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ss_hot_low_wcs  ss_hot_low_bcs  ff_hot_high_wcs
-============  ====================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
-bias_op       core_ua               1.222            2.035           1.497            1.657           1.558           1.91            1.687
-bias_op       unit_n_ua             2.109            3.77            2.39             3.282           2.698           3.081           3.505
-bias_op       unit_p_ua             0.7206           1.295           0.8707           1.06            0.9485          1.151           1.107
-bias_op       pn_ratio              0.3417           0.3436          0.3643           0.323           0.3515          0.3737          0.3159
-bias_op       block_ua              28.63            47.8            34.65            39.17           35.69           43.32           41.91
-bias_op       vcm_error_mv          -1.219           -0.2121         -1.488           -0.1781         -1.154          -1.408          -0.2213
-bias_op       ix0_compliance_pct    1.821            2.857           1.815            2.839           1.868           1.867           1.795
-syn_op        unit_n_ua             2.24             4.066           2.522            3.573           2.853           3.233           3.94
-syn_op        iout_full_ua          2.188            2.502           2.626            2.097           2.094           2.509           2.123
-syn_op        tail_min_ua           0.9864           2.765           1.011            2.443           1.93            2.13            2.476
-syn_op        quad_margin_v         0.08931          0.1144          0.1405           0.05921         0.05753         0.1116          0.1749
-syn_op        sink_margin_v         0.148            0.02669         0.09146          0.08774         0.09982         0.04            0.08806
-syn_op        tail_margin_v         0.1242           0.1817          0.1144           0.1962          0.1232          0.1095          0.3985
-syn_op        pair_margin_v         0.2326           0.1467          0.2881           0.08549         0.1618          0.2217          0.1137
-syn_op        pin_max_v             0.5923           0.3924          0.5341           0.452           0.5335          0.474           0.452
-syn_grid      gain_ua               2.201            2.499           2.64             2.097           2.096           2.507           2.123
-syn_grid      lin_err_pct           0.5937           0.285           0.5301           0.1884          0.2099          0.2864          0.1627
-syn_grid      weight_err_pct        0.5096           0.1785          0.5499           0.1818          0.2428          0.2539          0.1536
-syn_grid      input_err_pct         0.307            0.3345          0.19             0.1863          0.1416          0.3063          0.1668
-mirror_step   step_settle_1pct_ns   14.07            19.12           14.28            18.82           18.43           18.88           18.62
-mirror_step   step_settle_05pct_ns  16.88            23.52           17.38            22.82           22.52           23.43           22.62
-readout_wake  wake_after_bias_ns    27.24            0               18.04            3.43            0               0               28.84
-readout_wake  vd_end                0.3363           0.2788          0.2753           0.3406          0.3404          0.2786          0.3416
-readout_wake  cm_end                0.555            0.5567          0.5591           0.5563          0.5598          0.5621          0.6767
-startup       t_bias_ns             104.4            100.7           84.43            126.4           88.16           63.27           144.5
-startup       i_active_ua           37.78            63.59           45.81            52.07           47.46           57.7            55.28
-startup       i_pd_na               0.04173          46.79           0.04171          46.78           1.21            1.21            53.08
-stab          ugf_diff_mhz          48.07            60.74           58.3             51.24           44.94           54.22           57.83
-stab          ugf_cm_mhz            19.49            27.51           27.33            19.64           19.08           26.61           20.09
-stab          ugf_wire_mhz          5.81             7.446           7.566            5.636           3.909           5.724           7.457
-stab          loop_gain_diff_db     38.23            34.04           38.56            34.06           34.01           33.84           36.99
-stab          loop_gain_cm_db       43.35            40.1            43.24            40.18           41.28           40.6            40.86
-stab          loop_gain_wire_db     8.017            7.945           8.063            7.902           6.914           7.586           9.487
-dot           gain_v                0.5963           0.56            0.5847           0.575           0.5741          0.5609          0.5859
-dot           offset_mv             0.1658           0.1744          0.209            0.1496          0.1685          0.205           0.1161
-dot           sum_min_v             0.541            0.5298          0.5413           0.5299          0.5209          0.526           0.6592
-dot           sum_max_v             0.5451           0.5356          0.5456           0.5351          0.5265          0.5326          0.6631
-============  ====================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
+============  ==========================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
+Bench         Figure                      ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ss_hot_low_wcs  ss_hot_low_bcs  ff_hot_high_wcs
+============  ==========================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
+bias_op       core_ua                     1.222            2.035           1.497            1.657           1.558           1.91            1.687
+bias_op       unit_n_ua                   2.109            3.77            2.39             3.282           2.698           3.081           3.505
+bias_op       unit_p_ua                   0.7206           1.295           0.8707           1.06            0.9485          1.151           1.107
+bias_op       pn_ratio                    0.3417           0.3436          0.3643           0.323           0.3515          0.3737          0.3159
+bias_op       block_ua                    28.63            47.8            34.65            39.17           35.69           43.32           41.91
+bias_op       vcm_error_mv                -1.219           -0.2121         -1.488           -0.1781         -1.154          -1.408          -0.2213
+bias_op       ix0_compliance_pct          1.821            2.857           1.815            2.839           1.868           1.867           1.795
+syn_op        unit_n_ua                   2.24             4.066           2.522            3.573           2.853           3.233           3.94
+syn_op        iout_full_ua                2.188            2.502           2.626            2.097           2.094           2.509           2.123
+syn_op        tail_min_ua                 0.9864           2.765           1.01             2.443           1.93            2.13            2.476
+syn_op        quad_margin_v               0.08932          0.1144          0.1405           0.05921         0.05754         0.1116          0.1749
+syn_op        sink_margin_v               0.1479           0.02668         0.09144          0.08773         0.09981         0.03998         0.08805
+syn_op        tail_margin_v               0.1242           0.1817          0.1144           0.1962          0.1232          0.1095          0.3985
+syn_op        pair_margin_v               0.2326           0.1467          0.2881           0.0855          0.1618          0.2217          0.1137
+syn_op        pin_max_v                   0.5971           0.3975          0.5443           0.4551          0.539           0.4847          0.4551
+syn_grid      gain_ua                     2.201            2.499           2.64             2.097           2.096           2.507           2.123
+syn_grid      lin_err_pct                 0.5937           0.2848          0.5302           0.1883          0.2099          0.2867          0.1631
+syn_grid      weight_err_pct              0.5097           0.1785          0.55             0.1818          0.2428          0.2539          0.1629
+syn_grid      input_err_pct               0.307            0.3343          0.1901           0.186           0.1415          0.3061          0.1552
+mirror_step   step_settle_1pct_ns         18.02            24.18           17.98            23.98           23.62           23.77           24.02
+mirror_step   step_settle_05pct_ns        21.62            29.57           21.82            28.98           28.68           29.38           29.02
+readout_wake  wake_after_bias_ns          27.24            0               18.04            3.43            0               0               28.84
+readout_wake  vd_end                      0.3363           0.2788          0.2753           0.3406          0.3404          0.2786          0.3416
+readout_wake  cm_end                      0.555            0.5567          0.5591           0.5563          0.5598          0.5621          0.6767
+startup       t_bias_ns                   104.4            100.7           84.43            126.4           88.16           63.27           144.5
+startup       i_active_ua                 37.78            63.59           45.81            52.07           47.46           57.7            55.28
+startup       i_pd_na                     0.04173          46.79           0.04171          46.78           1.21            1.21            53.08
+stab          ugf_diff_mhz                48.06            60.73           58.29            51.23           44.94           54.21           57.82
+stab          ugf_cm_mhz                  19.45            27.46           27.29            19.6            19.03           26.55           20.03
+stab          ugf_wire_mhz                5.8              7.429           7.545            5.635           3.921           5.724           7.435
+stab          loop_gain_diff_db           38.23            34.05           38.56            34.06           34.01           33.84           36.99
+stab          loop_gain_cm_db             43.35            40.1            43.24            40.18           41.28           40.6            40.86
+stab          loop_gain_wire_db           8.017            7.945           8.063            7.903           6.915           7.586           9.487
+dot           gain_v                      0.5963           0.56            0.5847           0.575           0.5742          0.5609          0.5859
+dot           offset_mv                   0.1658           0.1744          0.209            0.1496          0.1684          0.2049          0.1161
+dot           sum_min_v                   0.541            0.5298          0.5413           0.5299          0.5209          0.526           0.6592
+dot           sum_max_v                   0.5451           0.5356          0.5456           0.5351          0.5265          0.5326          0.6631
+dotdc         swapped_error_pct           0.454            0.3503          0.525            0.298           0.3521          0.4262          0.2306
+dotdc         chopped_fullscale_v         0.595            0.56            0.5834           0.5749          0.5739          0.5607          0.586
+wakeup        t_second_read_ns            39.78            29.82           31.86            33.19           33.32           33.38           32.48
+wakeup        second_ready_after_swap_ns  59.85            60.02           59.85            60.02           59.85           59.85           60.1
+============  ==========================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
 
 .. end of the generated record
 
