@@ -5,11 +5,12 @@ Lavix computes the dot product of eight inputs and eight weights in the analog d
 
 .. code-block:: text
 
-    inp1..8, inn1..8 ──► input_mirror ──xp/xn──► synapse_array ──sump/sumn──► readout ──► outp, outn
-    wp0..8, wn0..8 ─────────────────────────────► (9 synapses, drawn)          (OTA, Rf, Cf, CMFB,
-                                                                                 wire trim loop)
+    inp1..8, inn1..8 ──► input_mirror ──xp/xn────► synapse_array ──sump/sumn──► readout ──► outp, outn
+                         (swap switches, diodes)    (9 synapses, drawn)          (OTA, Rf, Cf, CMFB,
+    wp1..8, wn1..8 ──► weight_swap ──wsp/wsn─────►                                wire trim loop)
+    wp0, wn0 (trim) ─────────────────────────────►
     bias_gen (start-up, pd) ──► every block
-    sequencer on vddd: clk, rst_n, wake ──► pd (through sg13g2_buf_1), ready
+    sequencer on vddd: clk, rst_n, wake, mode ──► pd, swap (each through sg13g2_buf_1), ready
 
 Function
 --------
@@ -31,35 +32,68 @@ Ports and levels
 Port                      Direction  Level
 ========================  =========  ==========================================================================
 vdd, vss                  supply     1.08 to 1.32 V, analog
-inpK, innK (K = 1..8)     input      Ip, In = 10 uA ± 6 uA·xK sourced into the pins, from a source of at least 10 MOhm. The pins sit between 0.34 and 0.59 V. Switch them off in power-down
+inpK, innK (K = 1..8)     input      Ip, In = 10 uA ± 6 uA·xK sourced into the pins, from a source of at least 10 MOhm. The pins sit between 0.34 and 0.60 V. Switch them off in power-down
 wpK, wnK (K = 0..8)       input      0.3 V ± 0.1 V·wK, from at most 10 kOhm. Keep them applied through power-down. K = 0 is the offset trim
 outp, outn                output     Common mode vdd/2, each output within 0.26 to 0.96 V over the corners. Load each with at most 0.5 pF
 pd                        input      1 powers the column down. The sequencer drives it through sg13g2_buf_1
+swap                      input      1 swaps every signal synapse's input and weight pair for the chopped read's second read. The sequencer drives it through sg13g2_buf_1
 vddd                      supply     Logic supply of the sequencer and the pd buffer, equal to vdd. The logic draws about 54 uA at 100 MHz
 clk                       input      100 MHz
 rst_n                     input      Asynchronous reset of the sequencer, active low
 wake                      input      1 requests a burst
-ready                     output     1 once the output has settled
+mode                      input      1 on the edge that releases pd makes the burst a chopped read
+ready                     output     1 once the output has settled; in the chopped mode once for each read
 ========================  =========  ==========================================================================
 
 Operating a burst
 -----------------
 
-Hold wake low and the column stays powered down, drawing under 0.3 uA from vdd at fast_hot. To run a burst:
+Hold wake low and the column stays powered down, drawing 0.31 uA from vdd at fast_hot. To run a burst:
 
 1. Set the weights and the trim. They can stay applied through power-down.
 2. Raise wake. The sequencer releases pd on the next rising clock edge that samples wake high.
 3. Switch your input currents on at that edge. The bias and the inputs come up together.
-4. Read outp − outn once ready rises, 25 clock cycles (250 ns) after the release. The output is within 1% of its final value 128 to 205 ns after the release at the corners (slow_hot is the slowest), so ready has 46 ns of margin at worst.
+4. Read outp − outn once ready rises, 25 clock cycles (250 ns) after the release. The output is within 1% of its final value 105 to 202 ns after the release at the corners (slow_hot is the slowest), so ready has 48 ns of margin at worst.
 5. Change inputs or weights while awake as you need. A step settles to 0.5% within 43 ns.
 6. Lower wake. The sequencer raises pd and drops ready on the next edge. Switch your inputs off.
 
-A new wake restarts the count from zero, and wake falling before ready ends the burst without raising ready. Reset (rst_n low) holds pd high and ready low at once, and its release takes effect after two clock edges.
+A new wake restarts the count from zero, and wake falling before ready ends the burst without raising ready. Reset (rst_n low) holds pd high and ready and swap low at once, and its release takes effect after two clock edges.
+
+Hold mode low for a single read. A single read carries each synapse's offsets, so over mismatch it needs the calibration under "Mismatch and calibration", or the chopped read below.
+
+Chopped read
+------------
+
+Each synapse carries a weight offset and an input offset of a few percent of a full code, set by the mismatch of its own devices. With them a single read of the 16 vectors errs by 0.83 to 2.59% of FS over 8 mismatch samples at each corner, above the limit of 1.5%. You can remove the offsets in two ways: the calibration under "Mismatch and calibration" below, or the chopped read. Use the chopped read when you need the accuracy over mismatch and cannot calibrate every column, or cannot keep the calibrated codes.
+
+A chopped read takes each vector twice. For the second read, switches at the input mirror's pins and at the weight inputs swap every signal synapse's input pair and weight pair, so both signs change and the product stays the same. Each synapse's offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped.
+
+To run a burst in the chopped mode:
+
+1. Hold mode high when you raise wake. The sequencer samples mode on the edge that releases pd and keeps it until wake falls.
+2. Read outp − outn when ready rises, 25 cycles (250 ns) after the release, as in a single read. Ready stays high for three cycles.
+3. Ready falls and swap rises on the next edge, 280 ns after the release. Keep the inputs and weights as they are.
+4. Read again when ready rises the second time, six cycles (60 ns) after the swap and 340 ns after the release. Ready and swap then stay high until wake falls.
+5. Take the mean of the two reads as the dot product.
+
+The first read is the single read, and it is ready at 250 ns in both modes. The second read is within 0.5% of FS 24 to 39 ns after the swap, so its ready has at least 20 ns of margin over the corners, the supply ends and slow transistors at 27 and 55 C. No mode gives a dot product within 1.5% over mismatch by 300 ns after the release, because the chopped read's result comes at 340 ns.
+
+==================  =====  ===============  =============================  ============================================
+Mode                Reads  Result after pd  Error over mismatch (% of FS)  Cost
+==================  =====  ===============  =============================  ============================================
+Single              1      250 ns           0.83 to 2.59%                  none
+Single, calibrated  1      250 ns           0.30 to 0.68%                  a calibration at power-up, 10% of code range
+Chopped             2      340 ns           0.28 to 0.64%                  90 ns more awake time for each vector
+==================  =====  ===============  =============================  ============================================
+
+The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit 6ad9cef with the synapse array extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
+
+The switches draw no current once settled. They raise the pins by about 5 mV, so the pins stay within 0.3 to 0.6 V (0.597 V at slow_cold), and the power-down current at fast_hot by about 35 nA (0.312 uA against 0.277 uA before the switches).
 
 Results
 -------
 
-The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only) and the other blocks from their schematics with estimated wire loads. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit 95aa41f (2026-12-21).
+The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only) and the other blocks, the swap switches among them, from their schematics with estimated wire loads. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit 6ad9cef (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -71,27 +105,31 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - Status
    * - Wake-up to 1% of the final output
      - at most 300 ns
-     - 204.5 ns (slow_hot)
+     - 202.2 ns (slow_hot)
      - met
    * - Wake-up, stretch goal
      - at most 150 ns
-     - 204.5 ns (slow_hot)
+     - 202.2 ns (slow_hot)
      - missed
    * - Wake-up at 1.08 V and at 1.32 V
      - at most 300 ns
-     - 159.7 ns (fast_hot, 1.08 V)
+     - 159.2 ns (fast_hot, 1.08 V)
      - met
    * - Wake-up with slow transistors at 27 and 55 C
      - at most 300 ns
-     - 183.3 ns (55 C)
+     - 178.6 ns (55 C)
      - met
    * - Ready after the output settles
      - at least 0 ns
-     - 45.6 ns (slow_hot)
+     - 47.8 ns (slow_hot)
+     - met
+   * - Chopped mode: second ready after the output settles to 0.5%
+     - at least 0 ns
+     - 20.3 ns (slow_cold)
      - met
    * - Power-down current on vdd, inputs off
      - at most 1 uA
-     - 0.277 uA (fast_hot)
+     - 0.312 uA (fast_hot)
      - met
    * - Active current on vdd
      - at most 600 uA
@@ -101,25 +139,37 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - at most 1.5%
      - 0.45% (slow_cold)
      - met
+   * - The same, chopped read
+     - at most 1.5%
+     - 0.45% (slow_cold)
+     - met
+   * - Swap switches that do not swap
+     - 0
+     - 0
+     - met
+   * - Highest input pin
+     - at most 0.6 V
+     - 0.597 V (slow_cold)
+     - met
    * - Full scale at 1.08 V
      - at least 0.5 V
      - 0.560 V (fast_hot)
      - met
    * - Settling to 0.5% after an input step
      - at most 50 ns
-     - 42.8 ns (slow_hot)
+     - 42.9 ns (slow_hot)
      - met
    * - Offset drift, 0 to 85 C after trim, worst of 30 samples
      - at most 1%
-     - 0.49% (typical)
+     - 0.52% (typical)
      - met
    * - Offset before trim, sigma of 30 samples
      - reported
-     - 1.39%
+     - 1.65%
      - measured
    * - Sixteen bursts through power-down
      - at most 1.5%
-     - 0.091% (typical)
+     - 0.092% (typical)
      - met
    * - Phase margin, differential loop
      - at least 60 deg
@@ -131,7 +181,7 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Phase margin, summing wires' trim loop
      - at least 60 deg
-     - 68.3 deg (typical)
+     - 68.9 deg (typical)
      - met
    * - Summing wires' common mode less vcm, static and after each wake-up
      - −25 to 25 mV
@@ -145,17 +195,21 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - at most 0.1%
      - 0.27% (fast_hot)
      - missed
-   * - Dot-product error with mismatch, 8 samples a corner
+   * - Dot-product error with mismatch, single read, 8 samples a corner
      - at most 1.5%
-     - 1.04 to 5.80%
-     - unmet
-   * - The same after the user's calibration
+     - 0.83 to 2.59%
+     - unmet, out of reach
+   * - The same, chopped read
      - at most 1.5%
-     - 0.27 to 0.65%
+     - 0.28 to 0.64%
+     - met
+   * - The same, single read after the user's calibration
+     - at most 1.5%
+     - 0.30 to 0.68%
      - met
    * - The calibrated codes at 0 and 85 C
      - at most 1.5%
-     - 0.39 to 0.84%
+     - 0.36 to 0.78%
      - met
    * - Model against transistors, 16 residuals
      - at most 0.3%
@@ -171,26 +225,26 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Sequencer flow: setup, hold slack, route violations
      - at least 0 ns, 0
-     - 6.57 ns, 0.152 ns, 0
+     - 6.42 ns, 0.147 ns, 0
      - met
 
-The dot-product error with mismatch is not met, and stays open. The calibration below brings it within the limit, but that is a procedure you run, not a gain and offset fit. The stretch goals for wake-up and noise are not met, though the wake-up stretch goal is met at typical (128 ns) and fast_hot (128 ns).
+A single read with mismatch is not met. After three recorded attempts and the analysis of the design review it is marked out of reach, and it stays open. The chopped read and the calibration below each bring it within the limit. The stretch goals for wake-up and noise are not met, though the wake-up stretch goal is met at typical (131 ns) and fast_hot (129 ns).
 
 Mismatch and calibration
 ------------------------
 
-Each synapse carries a weight offset, which multiplies its input, and an input offset, which multiplies its weight. A gain and offset fit of the column cannot remove them. Over 8 fixed-seed mismatch samples at typical with the array extracted (``make offsets`` on commit 8fe679f), the weight offset has a sigma of 3.4% of a full weight and the input offset 2.1% of a full input. Over 8 samples at each of the four corners the dot-product error of the 16 vectors is then 1.0 to 5.8% of FS against the limit of 1.5%.
+Each synapse carries a weight offset, which multiplies its input, and an input offset, which multiplies its weight. A gain and offset fit of the column cannot remove them. Over 8 fixed-seed mismatch samples at typical with the array extracted (``make offsets`` on commit f29630c), the weight offset has a sigma of 3.6% of a full weight and the input offset 2.2% of a full input. Over 8 samples at each of the four corners a single read of the 16 vectors then errs by 0.83 to 2.59% of FS against the limit of 1.5%. Use the chopped read, or calibrate each column as below.
 
-Calibrate each column once at power-up, with the column as its own meter:
+To calibrate a column for single reads, do this once at power-up, with the column as its own meter:
 
 1. Read the output with every input and weight at +1, and with every input and weight at 0. A synapse's gain g is the difference over 8.
 2. For each synapse K, with every other synapse and the weight of K at 0, read the output at xK = +1 and at xK = −1. The weight offset dwK is the difference over 2g.
 3. For each synapse K, with every other synapse at 0, read the output at wK = +1 and wK = −1, once at xK = +0.7 and once at xK = −0.7. The input offset dxK is the sum of the two differences over 4g.
 4. From then on drive synapse K with the input code xK − dxK and the weight code wK − dwK.
 
-The corrections reach about 8% of a full code, so leave 10% of range beyond ±1 in your input and weight codes. After the calibration the dot-product error is 0.27 to 0.65% of FS over 8 samples at typical and 4 each at the other three corners (``dotcal``). You calibrate once, so the same codes must hold over temperature. Taken at one corner's temperature and applied at 0 and 85 C, they leave 0.39 to 0.84% of FS.
+The corrections reach 9.4% of a full code, so leave 10% of range beyond ±1 in your input and weight codes. After the calibration the dot-product error is 0.30 to 0.68% of FS over 8 samples at typical and 4 each at the other three corners (``dotcal``). You calibrate once, so the same codes must hold over temperature. Taken at one corner's temperature and applied at 0 and 85 C, they leave 0.36 to 0.78% of FS.
 
-The offset of the whole column before trim has a sigma of 1.4% of FS over 30 samples. Trim it once at 27 C with wp0 and wn0, and it drifts at most 0.49% of FS from 0 to 85 C.
+The offset of the whole column before trim has a sigma of 1.65% of FS over 30 samples. Trim it once at 27 C with wp0 and wn0, and it drifts at most 0.52% of FS from 0 to 85 C.
 
 Noise
 -----
@@ -245,17 +299,25 @@ The figures below are from the ``model`` bench in the run of the results above, 
      - 0.51%
      - 0.18%
    * - Weight and input offset, sigma over 4 samples of the array
-     - 3.5%, 2.1%
+     - 3.6%, 2.1%
      - 3.5%, 2.3%
-     - 3.4%, 1.8%
+     - 3.6%, 1.7%
+   * - Synapse gain against the array's mean, sigma over the same samples
+     - 0.18%
+     - 0.18%
+     - 0.19%
    * - Full record with offsets drawn, median and 90th percentile of 200 draws
-     - 3.9%, 4.8%
-     - 4.0%, 4.9%
-     - 3.6%, 4.5%
+     - 3.9%, 5.0%
+     - 4.0%, 5.1%
+     - 3.7%, 4.8%
    * - 16 vectors with offsets drawn, median and 90th percentile
-     - 2.4%, 3.7%
-     - 2.4%, 3.7%
+     - 2.3%, 3.6%
+     - 2.3%, 3.6%
      - 2.2%, 3.5%
+   * - Chopped read of the full record with offsets and gains drawn, median and largest
+     - 0.16%, 0.24%
+     - 0.51%, 0.51%
+     - 0.19%, 0.26%
    * - Output noise by block, rms
      - 0.21%
      - 0.18%
@@ -263,17 +325,27 @@ The figures below are from the ``model`` bench in the run of the results above, 
 
 The gap is small because each term of the model comes from the same transistors that the column uses, at the same corner and wire level. The largest single term that the blocks alone miss is the quads' drain conductance between the summing wires, which the readout's finite gain leaves about 4 mV apart at full scale. It lowers full scale by about 0.6%, and the model carries it.
 
-The full record is 4096 seeded random vectors whose dot products spread over the whole range (magnitudes uniform from a floor drawn for each vector, weight signs agreeing with their inputs' at a rate drawn for each vector). Over it the model's dot-product error is 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run (4 samples of the array), the full record's error has a median of 3.6 to 4.0% of FS over 200 draws, and the 16 vectors' error a median of 2.2 to 2.4%, in line with the 1.0 to 5.8% that the mismatch row measures on transistors. This is the error that the calibration above removes.
+The full record is 4096 seeded random vectors whose dot products spread over the whole range (magnitudes uniform from a floor drawn for each vector, weight signs agreeing with their inputs' at a rate drawn for each vector). Over it the model's dot-product error is 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run (4 samples of the array), the full record's error has a median of 3.7 to 4.0% of FS over 200 draws, and the 16 vectors' error a median of 2.2 to 2.3%, in line with the 0.83 to 2.59% that the mismatch row measures on transistors. This is the error that the calibration or the chopped read removes.
+
+The model's chopped read is the mean of its outputs at (x, w) and (−x, −w) with each synapse's offsets held, and with each synapse's gain error drawn as well. Over the same draws it gives a median of 0.16 to 0.51% of FS, at most 0.51%, close to the model's own error without mismatch. The transistors' chopped read errs by 0.28 to 0.64% over the mismatch samples, more than the model says, because a translinear pair's input offset shrinks towards full input and the weight offset moves with the weight, and those parts do not cancel. The model's offsets are constants.
 
 The sequencer
 -------------
 
-The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cycle by cycle with a reference model through wake, sleep, reset during a count, wake falling before ready and 4000 cycles of fixed-seed random wake and reset, and a reset test drives every input unknown and fails on any unknown output (``seq``, 9413 checks, 0 failures). Through the kit's stock OpenROAD flow (``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5% derate, the worst setup slack is 6.57 ns at slow, the worst hold slack 0.152 ns at fast, and detailed routing leaves no violations. The flow's power report gives 54 uA on vddd at 100 MHz at the typical library, vectorless with the inputs toggling in 10% of cycles.
+The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cycle by cycle with a reference model through wake, sleep, reset during a count, wake falling before ready, the chopped mode with wake falling in each of its phases, mode changing during a burst, and 4000 cycles of fixed-seed random wake, mode and reset. It runs the default sequencer and one with every count at its smallest. A reset test drives every input unknown and fails on any unknown output (``seq``, 12020 checks, 0 failures). Through the kit's stock OpenROAD flow (``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5% derate, the worst setup slack is 6.42 ns at slow, the worst hold slack 0.147 ns at fast, and detailed routing leaves no violations. The flow's power report gives 70 uA on vddd at 100 MHz at the typical library, vectorless with the inputs toggling in 10% of cycles.
+
+=========================  ============================================================
+Sequencer parameter        Value
+=========================  ============================================================
+WAKE_CYCLES                25, release to the first ready
+READ_CYCLES                2, so ready stays high for three cycles before the swap
+SWAP_CYCLES                6, swap to the second ready
+=========================  ============================================================
 
 Plots
 -----
 
-Each plot names the run that made it, ``make plots`` on commit 991f9f6, whose circuit is the one above. Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics. The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
+Each plot names the run that made it, ``make plots`` on commit 6ad9cef, whose circuit is the one above (the uncommitted changes that the plots name were documents, the open items' reasons and a sizing script's import). Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics. The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The dashed wake-ups run in the chopped mode, and their dip 280 ns after the release is the swap, after which the second read settles. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
 
 .. image:: dot_transfer.png
 
@@ -294,8 +366,8 @@ Open items
 
 ``signoff/pending`` lists every open item with its reason, and CI prints it. The rows of the specification that are not met:
 
-* Dot-product error with mismatch, 1.0 to 5.8% of FS against 1.5%, after three recorded attempts. The user's calibration above brings it to 0.27 to 0.65%.
-* Wake-up stretch goal, 205 ns at slow_hot and 159 ns at slow_cold against 150 ns, met at typical and fast_hot.
+* Dot-product error with mismatch in a single read, 0.83 to 2.59% of FS against 1.5%, after three recorded attempts and marked out of reach. The chopped read brings it to 0.28 to 0.64%, and the user's calibration above to 0.30 to 0.68%.
+* Wake-up stretch goal, 202 ns at slow_hot and 152 ns at slow_cold against 150 ns, met at typical and fast_hot.
 * Output noise stretch goal, 0.27% of FS at fast_hot against 0.1%.
 
-Lines of the design's own budgets that are not held, though the rows they serve are met, are listed there too: the bias generator draws 38 uA against 30 uA, and the synapse sinks keep 26 mV of saturation margin at fast_hot against 50 mV. The chopped read, a second mode that would cancel each synapse's offsets without a calibration, is not built yet.
+The chopped read's result comes 340 ns after the release, so no mode gives a dot product within 1.5% over mismatch by 300 ns. Lines of the design's own budgets that are not held, though the rows they serve are met, are listed there too: the bias generator draws 38 uA against 30 uA, and the synapse sinks keep 26 mV of saturation margin at fast_hot against 50 mV.

@@ -303,4 +303,18 @@ The single read therefore stays at the offsets of the three attempts above, and 
 Second read after the swap
 --------------------------
 
-At the swap the weight switches move each weight pair's gates by 0.2 V through the weight source's 10 kOhm, and the input diodes take their new currents, so for a few tens of nanoseconds the product passes through other values before it returns to the same output. At slow_hot the output was within 0.5% of FS 44.5 ns after the swap (``wakeup`` on commit 10b93b6, the second wake-up in the mode), so the sequencer waits six cycles (60 ns) after the swap before it raises ready again. The first read keeps ready for three cycles, and the second read costs 90 ns in all.
+At the swap the weight switches move each weight pair's gates by 0.2 V through the weight source's 10 kOhm, and the input diodes take their new currents, so for a few tens of nanoseconds the product passes through other values before it returns to the same output. With the first NMOS input switches the output at slow_hot was within 0.5% of FS 44.5 ns after the swap (``wakeup`` at slow_hot on the tree of commit 10b93b6 with diodes of twice the area), so the sequencer waits six cycles (60 ns) after the swap before it raises ready again. With the PMOS switches the second read settles in 24 to 39 ns over the corners, the supply ends and slow transistors at 27 and 55 C (slowest at slow_cold), which leaves at least 20.3 ns of margin (``.ci/run`` on commit 6ad9cef), and 20.1 ns at the slowest crossing (``make crossings`` on commit 442d24c). The first read keeps ready for three cycles, and the second read costs 90 ns in all.
+
+The chopped wake-up's first read was first judged against its own value just before the swap. The review of the mode showed that a slow creep that stays under 1% of that value would then pass, so the first read is now judged against the settled second read, which equals the straight read of the same vector to within 0.02% of FS with no mismatch.
+
+Noise bench stuck at slow_hot
+-----------------------------
+
+With the swap switches in the column, the noise bench at slow_hot never finished in the first clean-clone CI run on commit 442d24c: the noise analysis solves its own operating point from zero, met a singular matrix at a degeneration node of the extracted array and stayed in gmin stepping until the 30-minute limit. The same node had solved in the sweep just before. The deck now shunts every node by 1 TOhm, as the DC mismatch benches do, and the run at slow_hot takes about 70 s and gives 0.23% of FS (``noise`` at slow_hot on commit f29630c). The shunt's own noise current is some four orders below the synapses'.
+
+CI with the chopped read
+------------------------
+
+The chopped read doubled the solves of the mismatch bench (``dotdc``, 32 runs), added its nominal runs at four corners and a planted slip that reruns them, so the column's benches grew by about 20 core-minutes. The planted short degeneration resistor used to rerun the model bench at three corners, about 7 minutes a corner two at a time, and it fails the dot-product row just as surely (36 to 42% of FS at the four corners), so it is now aimed at that row, whose bench takes under a minute. The sequenced benches' clock edges went from 100 ps to 1 ns, with their mid-supply crossings where they were. The wake-up figures at typical moved by under 0.4 ns and a wake-up run takes about 14% less. ``.ci/run`` on a clean clone of commit 6ad9cef took 23.9 minutes and 159.4 core-minutes on 8 cores, within the aim of 30 minutes and 160 core-minutes by a thin margin in core time.
+
+A DC table with no flat part around each vector, swept in half steps, was tried for ``dotdc`` as well and took 22% less time, but the table source smooths its corners, so at each vector the inputs and weights were read about 5% short of their values and full scale fell by 10%. The table keeps its flat parts.

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 """Swap switch sizing"""
 
-import os
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmid_tables import MODELS, spiceinit  # noqa: E402
 
 # process, temperature, supply and passives that bound a switch's resistance
 CORNERS = [("ss", 0, 1.08, "wcs"), ("ss", 85, 1.08, "wcs"), ("tt", 27, 1.2, "typ"), ("ff", 85, 1.32, "bcs")]
@@ -54,12 +52,6 @@ def deck(corner, temp, vdd, passives):
     prints += [f"v(pinhigh{width})-v(diodehigh{width})" for width in INPUT_WIDTHS_UM]
     prints += [f"(v(gate{width})-v(weight))/{I_PROBE}" for width in WEIGHT_WIDTHS_UM]
     lines += [".control", "op"] + [f"print {name}" for name in prints] + [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {OSDI / name}" for name in ["psp103.osdi", "r3_cmc.osdi"]]
     return "\n".join(lines) + "\n"
 
 

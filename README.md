@@ -1,6 +1,6 @@
 # Lavix
 
-Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filter accelerator. It takes eight differential input currents and nine differential weight voltages and gives a differential output voltage proportional to their dot product. The ninth weight trims the column's offset. The accelerator powers the column down between bursts, and the column delivers a settled dot product within 300 ns of power-down release. It runs from 1.08 to 1.32 V at 0 to 85 C on sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
+Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filter accelerator. It takes eight differential input currents and nine differential weight voltages and gives a differential output voltage proportional to their dot product. The ninth weight trims the column's offset. The accelerator powers the column down between bursts, and the column delivers a settled dot product within 300 ns of power-down release. In its chopped mode the column reads each vector a second time with every signal synapse's input and weight swapped, and the mean of the two reads cancels each synapse's offsets. It runs from 1.08 to 1.32 V at 0 to 85 C on sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
 
 ```
  inp1..8, inn1..8 ──► input_mirror ──xp0..8/xn0..8──┐
@@ -17,83 +17,95 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 95aa41f (2026-12-21), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only), and the bias generator, the input mirror and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
+The figures below come from `.ci/run` on a clean clone of commit 6ad9cef (2026-12-21), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only), and the bias generator, the input mirror and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 204.5 ns | slow_hot | met |
-| Wake-up, stretch goal | at most 150 ns | 204.5 ns | slow_hot | missed (stretch), met at typical and fast_hot |
-| Wake-up, trim at −1, outputs at vdd | at most 300 ns | 155.7 ns | slow_cold | met |
-| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 159.7 ns | fast_hot | met |
-| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 144.7 ns | slow_hot | met |
-| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 183.3 ns | 55 C | met |
-| Ready after the output settles | at least 0 ns | 45.6 ns | slow_hot | met |
-| Ready after the output settles, 1.08 V | at least 0 ns | 90.5 ns | fast_hot | met |
-| Ready after the output settles, 1.32 V | at least 0 ns | 105.5 ns | slow_hot | met |
-| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 66.8 ns | 55 C | met |
-| Power-down current on vdd, inputs off | at most 1 uA | 0.277 uA | fast_hot | met |
+| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 202.2 ns | slow_hot | met |
+| Wake-up, stretch goal | at most 150 ns | 202.2 ns | slow_hot | missed (stretch), met at typical and fast_hot |
+| Wake-up, trim at −1, outputs at vdd, chopped mode | at most 300 ns | 131.3 ns | typical | met |
+| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 159.2 ns | fast_hot | met |
+| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 142.4 ns | slow_hot | met |
+| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 178.6 ns | 55 C | met |
+| Ready after the output settles | at least 0 ns | 47.8 ns | slow_hot | met |
+| Ready after the output settles, 1.08 V | at least 0 ns | 90.9 ns | fast_hot | met |
+| Ready after the output settles, 1.32 V | at least 0 ns | 107.7 ns | slow_hot | met |
+| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 71.4 ns | 55 C | met |
+| Chopped mode: second ready after the output settles to 0.5% | at least 0 ns | 20.3 ns | slow_cold | met |
+| The same at 1.08 V, at 1.32 V and with slow transistors at 27 and 55 C | at least 0 ns | 21.7 ns | slow_hot, 27 C | met |
+| Power-down current on vdd, inputs off | at most 1 uA | 0.312 uA | fast_hot | met |
 | Active current on vdd | at most 600 uA | 587.1 uA | typical | met |
 | Dot-product error, 16 vectors spanning the range | at most 1.5% | 0.45% | slow_cold | met |
+| The same, chopped read | at most 1.5% | 0.45% | slow_cold | met |
+| Swap switches that do not swap (or the bias synapse that does) | 0 | 0 | | met |
+| Highest input pin | at most 0.6 V | 0.597 V | slow_cold | met |
 | Full scale at 1.08 V | at least 0.5 V | 0.560 V | fast_hot | met |
-| Settling to 0.5% after an input step | at most 50 ns | 42.8 ns | slow_hot | met |
-| Offset drift, 0 to 85 C after trim at 27 C, worst of 30 samples | at most 1% | 0.49% | typical | met |
-| Offset before trim, sigma of 30 samples | reported | 1.39% | typical | measured |
-| Sixteen bursts through power-down | at most 1.5% | 0.091% | typical | met |
+| Settling to 0.5% after an input step | at most 50 ns | 42.9 ns | slow_hot | met |
+| Offset drift, 0 to 85 C after trim at 27 C, worst of 30 samples | at most 1% | 0.52% | typical | met |
+| Offset before trim, sigma of 30 samples | reported | 1.65% | typical | measured |
+| Sixteen bursts through power-down | at most 1.5% | 0.092% | typical | met |
 | Phase margin, differential loop | at least 60 deg | 72.4 deg | fast_hot | met |
 | Phase margin, common-mode loop | at least 60 deg | 66.0 deg | fast_hot | met |
-| Phase margin, summing wires' trim loop | at least 60 deg | 68.3 deg | typical | met |
+| Phase margin, summing wires' trim loop | at least 60 deg | 68.9 deg | typical | met |
 | Summing wires' common mode less vcm | −25 to 25 mV | −14.9 mV | slow_hot | met |
 | The same at the end of each wake-up | −25 to 25 mV | −15.4 mV | slow_hot | met |
 | Bias start-up ratio | at least 0.95 | 1.000 | typical | met |
 | Output noise from .noise, estimate | at most 0.1% | 0.27% | fast_hot | missed (stretch) |
-| Dot-product error with mismatch, 8 samples at each corner | at most 1.5% | 5.80% (1.04 to 5.80%) | slow_cold | **unmet** |
-| The same after the user's calibration, 8 samples at typical | at most 1.5% | 0.52% | typical | met |
-| The same after the user's calibration, 4 samples at each other corner | at most 1.5% | 0.65% | slow_cold | met |
-| Calibrated codes at 0 and 85 C, 8 samples at typical | at most 1.5% | 0.71% | typical | met |
-| Calibrated codes at the other end of the temperature range, 4 samples at each other corner | at most 1.5% | 0.84% | slow_cold | met |
+| Dot-product error with mismatch, single read, 8 samples at each corner | at most 1.5% | 2.59% (0.83 to 2.59%) | slow_cold | **unmet**, out of reach |
+| The same, chopped read, same samples | at most 1.5% | 0.64% (0.28 to 0.64%) | slow_cold | met |
+| The same, single read after the user's calibration, 8 samples at typical | at most 1.5% | 0.49% | typical | met |
+| The same after the user's calibration, 4 samples at each other corner | at most 1.5% | 0.68% | slow_cold | met |
+| Calibrated codes at 0 and 85 C, 8 samples at typical | at most 1.5% | 0.62% | typical | met |
+| Calibrated codes at the other end of the temperature range, 4 samples at each other corner | at most 1.5% | 0.78% | slow_hot | met |
 | Model against transistors, largest difference of the 16 residuals | at most 0.3% | 0.006% | slow_cold | met |
 | Model's error over its full record of 4096 random vectors | at most 1.5% | 0.51% | slow_cold | met |
-| Sequencer testbench and reset test, failures | 0 | 0 (9413 checks) | | met |
-| Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.57 ns | | met |
-| Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.152 ns | | met |
+| Sequencer testbench and reset test, failures | 0 | 0 (12020 checks) | | met |
+| Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.42 ns | | met |
+| Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.147 ns | | met |
 | Sequencer flow, detailed-route violations | 0 | 0 | | met |
-| Synapse array alone, dot-product error (signoff/synapse_array.toml) | at most 1.5% | 0.27% | | met, SIGNOFF PASS |
+| Synapse array alone, dot-product error (signoff/synapse_array.toml) | at most 1.5% | 0.41% | slow_cold | met, SIGNOFF PASS |
 
-The dot-product error with mismatch misses the specification's 1.5% in 26 of 32 samples. It stays open in `signoff/pending` with its best figure after three recorded attempts (design notes, "Synapse offsets under mismatch"). The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
+A single read with mismatch misses the specification's 1.5% in 24 of 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.28 to 0.64% of FS, and the user's calibration of a single read within 0.30 to 0.68%. The chopped read's result comes 340 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
 
-The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with the array extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run, the full record's error has a median of 3.6 to 4.0% of FS over 200 draws, which the user's calibration below removes. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 54 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
+The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with the array extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run, the full record's error has a median of 3.7 to 4.0% of FS over 200 draws, which the user's calibration or the chopped read removes. In the chopped read, with each synapse's gain error drawn as well (sigma 0.18%), the model gives a median of 0.16 to 0.51% and at most 0.51% over the same draws, against 0.28 to 0.64% on transistors. Its offsets are constants, while on transistors they move with x and w, and that part does not cancel. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 70 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
 
 ### Synapse offsets and the offset spread
 
-Each synapse has a weight offset, which multiplies its input, and an input offset, which multiplies its weight. No gain and offset fit of the column removes them, and they set the dot-product error with mismatch. `make offsets` measures both for each of the eight signal synapses over 8 fixed-seed mismatch samples at typical, with the array extracted (run of 2026-12-21 on commit 8fe679f, whose array and input mirror have not changed since). Offsets are in percent of a full weight (0.2 V differential) and of a full input (12 uA differential).
+Each synapse has a weight offset, which multiplies its input, and an input offset, which multiplies its weight. No gain and offset fit of the column removes them, and they set the single read's error with mismatch. `make offsets` measures both for each of the eight signal synapses over 8 fixed-seed mismatch samples at typical, with the array extracted (run of 2026-12-21 on commit f29630c, whose array, input mirror and swap switches are those of the results above). Offsets are in percent of a full weight (0.2 V differential) and of a full input (12 uA differential).
 
 | Synapse | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| Weight offset, sigma of 8 samples | 3.80% | 2.38% | 1.96% | 2.87% | 3.87% | 3.91% | 2.38% | 3.49% |
-| Input offset, sigma of 8 samples | 1.81% | 2.12% | 3.55% | 1.28% | 2.31% | 1.67% | 1.38% | 2.07% |
+| Weight offset, sigma of 8 samples | 4.19% | 2.72% | 2.89% | 1.48% | 3.68% | 4.02% | 4.51% | 3.26% |
+| Input offset, sigma of 8 samples | 1.99% | 1.53% | 2.15% | 3.11% | 2.79% | 2.19% | 1.78% | 2.05% |
 
-Over all 64 synapses of the run the weight offset has a sigma of 3.44% (largest 8.2%) and the input offset 2.10% (largest 6.9%), with means of −0.01% and 0.20%. Eight samples cannot tell a synapse's own mean from zero below about 1.4%, so the spread between the columns above is within what the sample count allows, and no systematic offset along the array was resolved. The sinks, the weight tails and the sink degeneration resistors set the weight offset, and the quad and the input diodes set the input offset (design notes).
+Over all 64 synapses of the run the weight offset has a sigma of 3.56% (largest 9.5%) and the input offset 2.17% (largest 6.7%), with means of 0.35% and 0.37%. Eight samples cannot tell a synapse's own mean from zero below about 1.4%, so the spread between the columns above is within what the sample count allows, and no systematic offset along the array was resolved. The sinks, the weight tails and the sink degeneration resistors set the weight offset, and the quads set most of the input offset (design notes, "Cheaper offsets for the single read"). The swap switches of the chopped read sit in series with the input currents and the weight pins, so their own mismatch adds no offset.
 
-The column's own offset before trim, the sum of all synapses' offsets at zero inputs, has a sigma of 1.39% of FS over 30 samples (offset_spread_pct of the CI run above). The ninth weight, wp0 and wn0, trims it.
+The column's own offset before trim, the sum of all synapses' offsets at zero inputs, has a sigma of 1.65% of FS over 30 samples (offset_spread_pct of the CI run above). The ninth weight, wp0 and wn0, trims it.
 
 ### Calibration that the user must make
 
-A gain and offset fit of the column leaves the mismatch error above. To reach the specification's 1.5% the user measures and takes off each synapse's two offsets once, at power-up, with the column itself as the meter. The `dotcal` bench does exactly this and measures what is left.
+A gain and offset fit of the column leaves the mismatch error above. To reach the specification's 1.5% with single reads, the user measures and takes off each synapse's two offsets once, at power-up, with the column itself as the meter. The `dotcal` bench does exactly this and measures what is left. The chopped read below needs no calibration.
 
 1. Gain: read the output with every input and weight at +1, and with every input and weight at 0. A synapse's gain g is the difference over 8.
 2. Weight offset of synapse k, with every other synapse and the weight of k at 0: read the output at xk = +1 and at xk = −1. The weight offset dw_k is the difference over 2g.
 3. Input offset of synapse k, with every other synapse at 0: read the output at wk = +1 and at wk = −1, once at xk = +0.7 and once at xk = −0.7, and add the two differences. The input offset dx_k is the sum over 4g. The input offset of a translinear pair falls towards full input, so a correction taken at zero input over-corrects there; at 0.7 of full input one correction is right on average over the range.
 4. From then on drive synapse k with the input code xk − dx_k and the weight code wk − dw_k.
 
-The corrections reach 8.2% of a full weight and 6.3% of a full input in the 20 samples of the run (weight_correction_max_pct and input_correction_max_pct of `dotcal`), so the accelerator's weight and input codes need about 10% of range beyond ±1. After the calibration the dot-product error is 0.27 to 0.65% of FS, against 1.04 to 5.80% before it. You calibrate once, so the bench also applies the same codes at 0 and 85 C, and there the error is 0.39 to 0.84% of FS. The calibration is what a user must do, and it is not a gain and offset fit, so the mismatch row stays unmet.
+The corrections reach 9.4% of a full weight and 6.0% of a full input in the 20 samples of the run (weight_correction_max_pct and input_correction_max_pct of `dotcal`), so the accelerator's weight and input codes need about 10% of range beyond ±1. After the calibration the dot-product error is 0.30 to 0.68% of FS, against 0.83 to 2.59% before it. You calibrate once, so the bench also applies the same codes at 0 and 85 C, and there the error is 0.36 to 0.78% of FS. The calibration is what a user must do, and it is not a gain and offset fit, so the single read's mismatch row stays unmet.
+
+### Chopped read
+
+The chopped read cancels each synapse's offsets without a calibration. It reads each vector twice. For the second read, switches between the input pins and the input diodes, and between the weight pins and the array, swap every signal synapse's input pair and weight pair, so x becomes −x and w becomes −w and the product stays. The offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped. Over the 32 mismatch samples the mean of the two reads errs by 0.28 to 0.64% of FS, against 0.83 to 2.59% for the first read alone (`dotdc`, CI run above).
+
+Raise mode with wake. The sequencer raises ready for the first read 250 ns after the release, as in a single read, keeps it for three cycles, then drops it and raises swap. Six cycles later, 340 ns after the release, it raises ready for the second read. The output was within 0.5% of FS 24 to 39 ns after the swap (`wakeup`, the second wake-up in the mode), so the second ready has 20 ns of margin at worst. The cost is 90 ns more awake time for each vector, and no mode gives a dot product within 1.5% over mismatch by 300 ns after the release. The switches draw no current once settled, raise the input pins by about 5 mV (0.597 V at slow_cold against the interface's 0.6 V), and add 35 nA to the power-down current at fast_hot. The datasheet's "Chopped read" is the user guide.
 
 ### Crossings of the operating ranges
 
-The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-21 on commit 754ba84 (the synapse array extracted, the other blocks on the schematic) every row is met at all seven. The slowest wake-up is 204.8 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 45 ns after the output settles. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
+The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-21 on commit 442d24c (the synapse array extracted, the other blocks on the schematic, the chopped read in place) every row is met at all seven. The slowest wake-up is 202.1 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 48 ns after the output settles. The second read of the chopped mode keeps 20.1 ns of margin at ss, 0 C, 1.08 V and wcs passives, and the chopped read's error is at most 0.52% of FS. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
 
 ### Margins below the plan's lines
 
-Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count now exceeds the slowest wake-up (204.5 ns) by 22%, more than the 20% that "Wake-up at the worst corner" asks, so that line now holds. These and the other open items stand in `signoff/pending` with their reasons.
+Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count exceeds the slowest wake-up (202.2 ns) by 24%, more than the 20% that "Wake-up at the worst corner" asks, and the chopped read's six-cycle wait exceeds the slowest second read (39.3 ns) by half. These and the other open items stand in `signoff/pending` with their reasons.
 
 ## How it works
 
@@ -102,6 +114,8 @@ Each synapse is a Gilbert cell. Its weak-inversion NMOS quad splits its tail cur
     Vout = (Rf / Rs_eff) · Σk xk · ΔVwk + offset
 
 The sinks and weight tails of every synapse come from one bias generator, so the common-mode current that the synapses take from the summing wires is known. A tenth copy of a synapse draws it on a wire of its own (sumr), and the readout's PMOS common-mode sources mirror that draw at 4.5 times, so only the differential current reaches the feedback resistors. The replica alone misses the array's draw by a few percent with slow transistors, so a limited trim loop compares the summing wires' mean with vcm and moves the sources by up to 9 uA a wire. It holds the wires within 16 mV of vcm at every corner, and at release it turns the sources on while the wires are still low. The sinks are degenerated by rppd resistors, because the difference of a synapse's two sinks is its weight offset. The readout is a fully differential two-stage Miller OTA with rppd nulling resistors and a continuous-time common-mode feedback.
+
+For the chopped read, PMOS switches with their n-wells on the pins sit between each input pair and its diodes, and NMOS switches between each signal weight pair and the array (`spice/weight_swap.spice`). `tools/size_swap.py` sizes both at the four ends of process, temperature and passives. Every input switch gate is at 0 V in power-down, where the pins are at 0 V too.
 
 The synapse array is drawn (`layout/synapse_array.py`, with the kit's PCells), passes the kit's DRC and LVS, and is simulated extracted in every bench of the column. The other blocks are simulated on the schematic with estimated wire loads.
 
@@ -113,11 +127,12 @@ The synapse array is drawn (`layout/synapse_array.py`, with the kit's PCells), p
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | pd | input | 1 powers the column down; driven by the sequencer through sg13g2_buf_1 on vddd |
-| inp1..inp8, inn1..inn8 | input | 10 ± 6·xK uA sourced into the column, off in power-down; the pins sit between 0.34 and 0.59 V |
+| swap | input | 1 swaps every signal synapse's input and weight for the second read of the chopped mode; driven by the sequencer through sg13g2_buf_1 on vddd |
+| inp1..inp8, inn1..inn8 | input | 10 ± 6·xK uA sourced into the column, off in power-down; the pins sit between 0.34 and 0.60 V |
 | wp0..wp8, wn0..wn8 | input | 0.3 ± 0.1·wK V; wp0, wn0 trim the offset |
 | outp, outn | output | differential, common mode vdd/2; full scale at least 0.5 V at 1.08 V |
 
-The sequencer (rtl/sequencer.sv, ports clk, rst_n, wake, pd, ready) runs on its own supply vddd, equal to vdd, from the 100 MHz bench clock. It releases pd on the clock edge that samples wake high and raises ready WAKE_CYCLES = 25 cycles (250 ns) later.
+The sequencer (rtl/sequencer.sv, inputs clk, rst_n, wake and mode, outputs pd, ready and swap) runs on its own supply vddd, equal to vdd, from the 100 MHz bench clock. It releases pd on the clock edge that samples wake high and raises ready WAKE_CYCLES = 25 cycles (250 ns) later. With mode high on that edge it runs a chopped read: ready stays high for READ_CYCLES + 1 = 3 cycles, falls as swap rises, and rises again SWAP_CYCLES = 6 cycles (60 ns) after the swap, 340 ns after the release. swap falls with ready when wake falls.
 
 ## Setting up and running
 
@@ -133,16 +148,16 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the drawn array's beside the column's), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit 95aa41f with an empty HOME took 28.9 minutes and 151 core-minutes on 8 cores (`time`: real 28m56s, user 149m37s, sys 1m30s), against the aim of 30 minutes and 160 core-minutes, and on commit d360284, which adds only the documents, the plots and the trim loop's columns in the loop-gain bench's data, 29.2 minutes and 156 core-minutes (real 29m13s, user 154m59s, sys 1m34s). Both margins are thin. From the core time, a CI machine with 2 cores would need about 76 to 78 minutes of its 120. The column's benches take 16.5 minutes, and its planted faults 12 minutes more, most of it the model bench at three corners with the short degeneration resistor, two corners at a time.
+`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the drawn array's beside the column's), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit 6ad9cef with an empty HOME took 23.9 minutes and 159.4 core-minutes on 8 cores (`time`: real 23m53s, user 157m50s, sys 1m32s), against the aim of 30 minutes and 160 core-minutes. The core-time margin is thin. From the core time, a CI machine with 2 cores would need about 80 minutes of its 120. The column's benches take 18.8 minutes and its planted faults 4.6 minutes more. The chopped read doubled the mismatch bench's solves, and the planted short degeneration resistor now fails the dot-product row at four corners instead of the model bench at three, which took the faults from 12 to under 5 minutes.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 16 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
-| `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 6 minutes |
+| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 29 minutes on 6 cores (`CROSSINGS_JOBS=6`), most of it the input node's step bench |
+| `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 19 minutes on 6 cores (`OFFSETS_JOBS=6`) |
 | `make layout-png` | `doc/synapse_array.png` from the GDS | seconds |
-| `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 12 minutes (`PLOTS_JOBS=8`) |
+| `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 11 minutes (`PLOTS_JOBS=8`) |
 | `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
 | `make flow` | the sequencer through the stock OpenROAD flow, also run by `make test` through `signoff` | 1.5 minutes on 2 cores |
 
