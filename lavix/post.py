@@ -86,8 +86,7 @@ def dot():
     rows = stimulus.read_csv(stimulus.CASES / "dot_vectors.csv")
     points = dot_points(load("dot"), rows)
     outputs = differential(points)
-    fullscale = outputs[0] - outputs[1]
-    error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+    fullscale, error = fit_error(rows, outputs)
     gain, offset, _ = measure.fit_gain_offset(ideal_dots(rows), outputs)
     outp = measure.column(points, "v(outp)")
     outn = measure.column(points, "v(outn)")
@@ -97,14 +96,9 @@ def dot():
           "sum_max_v": max(node.max() for node in summing), "sum_min_v": min(node.min() for node in summing)})
 
 
-def dc_dot_error(name, column="vout"):
-    """Full scale and dot-product error of one output column of a DC sweep written as NAME.dat.
-
-    The column "chopped" is the mean of the straight and swapped reads.
-    """
+def dc_table(name):
+    """The table of a DC sweep written as NAME.dat, one row a dot vector, with the vectors."""
     table = load(name)
-    if column == "chopped":
-        table["chopped"] = 0.5 * (measure.column(table, "vout") + measure.column(table, "vswap"))
     vbn = measure.column(table, "vbn")
     if vbn.min() < 0.1:
         raise MeasureError(f"{name}: vbn {vbn.min():.3f} V in an operating point: the bias has not started")
@@ -112,9 +106,19 @@ def dc_dot_error(name, column="vout"):
     index = measure.column(table, "vector")
     if not np.array_equal(index, np.arange(len(rows))):
         raise MeasureError(f"{name}: operating points {index.tolist()} do not match the {len(rows)} vectors")
-    outputs = measure.column(table, column)
+    return table, rows
+
+
+def fit_error(rows, outputs):
+    """Full scale and dot-product error of one output for each vector."""
     fullscale = outputs[0] - outputs[1]
     return fullscale, measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+
+
+def dc_dot_error(name):
+    """Full scale and dot-product error of a DC sweep written as NAME.dat."""
+    table, rows = dc_table(name)
+    return fit_error(rows, measure.column(table, "vout"))
 
 
 SWAP_MIN_V = {"x": 0.01, "w": 0.05}
@@ -147,9 +151,12 @@ def swap_faults(table):
 
 def dotdc():
     """Both reads of each vector, each alone and their mean (the chopped read)."""
-    fullscale, error = dc_dot_error("dotdc")
-    swapped_fullscale, swapped_error = dc_dot_error("dotdc", "vswap")
-    chopped_fullscale, chopped_error = dc_dot_error("dotdc", "chopped")
+    table, rows = dc_table("dotdc")
+    straight = measure.column(table, "vout")
+    swapped = measure.column(table, "vswap")
+    fullscale, error = fit_error(rows, straight)
+    swapped_fullscale, swapped_error = fit_error(rows, swapped)
+    chopped_fullscale, chopped_error = fit_error(rows, 0.5 * (straight + swapped))
     faults = swap_faults(load("dotdc_swap"))
     if faults:
         print(f"pairs that do not follow the swap: {' '.join(faults)}", flush=True)
@@ -227,13 +234,11 @@ def wakeup():
         # with no mismatch both reads of one vector give the same output, and a
         # first read still creeping at the swap would pass against its own end.
         first_end = end
-        first_final = final
         if swapped:
             swap_rise = measure.first_crossing(time, swap, level, rising=True, after=release)
             if ready_rise >= swap_rise:
                 raise MeasureError(f"{case}: the first ready did not rise before the swap")
             first_end = swap_rise - 1 * NS
-            first_final = measure.sample(time, vout, swap_rise - 2 * NS)[0]
         keep = time <= first_end
         settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
         wake_ns[case] = settled / NS
@@ -250,7 +255,7 @@ def wakeup():
                       "ready_second_margin_ns": (second_ready - swap_rise - second_settled) / NS,
                       "second_ready_after_swap_ns": (second_ready - swap_rise) / NS,
                       "second_ready_after_release_ns": (second_ready - release) / NS,
-                      "swap_step_pct": 100 * (final - first_final) / fullscale}
+                      "swap_step_pct": 100 * (final - measure.sample(time, vout, swap_rise - 2 * NS)[0]) / fullscale}
             print(f"{case}: swap {(swap_rise - release) / NS:.1f} ns after release, second read settled "
                   f"{second_settled / NS:.1f} ns after it", flush=True)
     emit({**{f"t_wake_{case}_ns": value for case, value in wake_ns.items()},
@@ -278,8 +283,7 @@ def burst():
         if read >= following * NS:
             raise MeasureError(f"burst {index} raised no ready before the next release")
     outputs = measure.sample(time, vout, np.array(reads))
-    fullscale = outputs[0] - outputs[1]
-    error = measure.dot_error_pct(ideal_dots(rows), outputs, fullscale)
+    fullscale, error = fit_error(rows, outputs)
     emit({"fullscale_v": fullscale, "error_pct": error})
 
 

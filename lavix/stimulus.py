@@ -339,8 +339,6 @@ def table_sets(dot_rows):
     return {"cal": (0, calibration), "dot": (first, dot_rows), SWAPPED: (first + len(dot_rows), dot_rows)}
 
 
-
-
 def render():
     """Text of every generated file, by file name."""
     files = {}
