@@ -17,7 +17,7 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6ad9cef (2026-12-21), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only), and the bias generator, the input mirror and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
+The figures below come from `.ci/run` on a clean clone of commit 6ad9cef (2026-12-21), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only), and the bias generator, the input mirror, the weight swap and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
