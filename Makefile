@@ -58,7 +58,7 @@ seq:
 .PHONY: gds layout-png
 gds: build/gds/synapse_array.gds
 
-build/gds/synapse_array.gds: layout/synapse_array.py layout/pcells.py
+build/gds/synapse_array.gds: layout/synapse_array.py layout/draw.py layout/pcells.py
 	$(PYTHON) layout/synapse_array.py
 
 layout-png: build/gds/synapse_array.gds
