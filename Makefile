@@ -54,15 +54,27 @@ seq:
 	iverilog -g2012 -Wall -s sequencer_bench -o build/seq/sequencer_bench.vvp rtl/sequencer.sv $(SEQ_BENCH)
 	vvp -n build/seq/sequencer_bench.vvp
 
-# synapse array layout and its picture
+# drawn blocks and their pictures
 .PHONY: gds layout-png
-gds: build/gds/synapse_array.gds
+DRAWN := synapse_array readout_core input_mirror weight_swap
+gds: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/synapse_array.gds: layout/synapse_array.py layout/draw.py layout/pcells.py
 	$(PYTHON) layout/synapse_array.py
 
-layout-png: build/gds/synapse_array.gds
-	klayout -zz -rd gds=build/gds/synapse_array.gds -rd png=doc/synapse_array.png -r layout/png.py
+build/gds/readout_core.gds: layout/readout.py layout/draw.py layout/pcells.py
+	$(PYTHON) layout/readout.py
+
+build/gds/input_mirror.gds: layout/input_mirror.py layout/draw.py layout/pcells.py
+	$(PYTHON) layout/input_mirror.py
+
+build/gds/weight_swap.gds: layout/weight_swap.py layout/draw.py layout/pcells.py
+	$(PYTHON) layout/weight_swap.py
+
+layout-png: gds
+	for cell in $(DRAWN); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png -r layout/png.py || exit 1; \
+	done
 
 # regenerate the committed vectors and stimuli
 stimulus:
