@@ -45,10 +45,10 @@ XMP0N vdd pd ix0n vss sg13_lv_nmos w=0.5u l=0.13u         ; precharge
 * input pair 1
 XD1P dp1 dp1 s1 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD1N dn1 dn1 s1 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS1A inp1 straight dp1 inp1 sg13_lv_pmos w=64u l=0.13u ng=32 ; pin 0.599 V at 16 uA, ss 0 C wcs
-XS1B inn1 straight dn1 inn1 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS1C inp1 crossed dn1 inp1 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS1D inn1 crossed dp1 inn1 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS1A inp1 straight dp1 inp1 sg13_lv_pmos w=64u l=0.13u ng=8 ; pin 0.599 V at 16 uA, ss 0 C wcs
+XS1B inn1 straight dn1 inn1 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS1C inp1 crossed dn1 inp1 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS1D inn1 crossed dp1 inn1 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR1 s1 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ1P dp1 xp1 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ1N dn1 xn1 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -56,10 +56,10 @@ XJ1N dn1 xn1 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 2
 XD2P dp2 dp2 s2 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD2N dn2 dn2 s2 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS2A inp2 straight dp2 inp2 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS2B inn2 straight dn2 inn2 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS2C inp2 crossed dn2 inp2 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS2D inn2 crossed dp2 inn2 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS2A inp2 straight dp2 inp2 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS2B inn2 straight dn2 inn2 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS2C inp2 crossed dn2 inp2 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS2D inn2 crossed dp2 inn2 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR2 s2 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ2P dp2 xp2 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ2N dn2 xn2 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -67,10 +67,10 @@ XJ2N dn2 xn2 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 3
 XD3P dp3 dp3 s3 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD3N dn3 dn3 s3 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS3A inp3 straight dp3 inp3 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS3B inn3 straight dn3 inn3 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS3C inp3 crossed dn3 inp3 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS3D inn3 crossed dp3 inn3 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS3A inp3 straight dp3 inp3 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS3B inn3 straight dn3 inn3 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS3C inp3 crossed dn3 inp3 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS3D inn3 crossed dp3 inn3 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR3 s3 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ3P dp3 xp3 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ3N dn3 xn3 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -78,10 +78,10 @@ XJ3N dn3 xn3 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 4
 XD4P dp4 dp4 s4 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD4N dn4 dn4 s4 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS4A inp4 straight dp4 inp4 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS4B inn4 straight dn4 inn4 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS4C inp4 crossed dn4 inp4 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS4D inn4 crossed dp4 inn4 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS4A inp4 straight dp4 inp4 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS4B inn4 straight dn4 inn4 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS4C inp4 crossed dn4 inp4 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS4D inn4 crossed dp4 inn4 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR4 s4 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ4P dp4 xp4 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ4N dn4 xn4 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -89,10 +89,10 @@ XJ4N dn4 xn4 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 5
 XD5P dp5 dp5 s5 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD5N dn5 dn5 s5 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS5A inp5 straight dp5 inp5 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS5B inn5 straight dn5 inn5 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS5C inp5 crossed dn5 inp5 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS5D inn5 crossed dp5 inn5 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS5A inp5 straight dp5 inp5 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS5B inn5 straight dn5 inn5 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS5C inp5 crossed dn5 inp5 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS5D inn5 crossed dp5 inn5 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR5 s5 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ5P dp5 xp5 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ5N dn5 xn5 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -100,10 +100,10 @@ XJ5N dn5 xn5 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 6
 XD6P dp6 dp6 s6 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD6N dn6 dn6 s6 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS6A inp6 straight dp6 inp6 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS6B inn6 straight dn6 inn6 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS6C inp6 crossed dn6 inp6 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS6D inn6 crossed dp6 inn6 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS6A inp6 straight dp6 inp6 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS6B inn6 straight dn6 inn6 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS6C inp6 crossed dn6 inp6 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS6D inn6 crossed dp6 inn6 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR6 s6 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ6P dp6 xp6 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ6N dn6 xn6 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -111,10 +111,10 @@ XJ6N dn6 xn6 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 7
 XD7P dp7 dp7 s7 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD7N dn7 dn7 s7 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS7A inp7 straight dp7 inp7 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS7B inn7 straight dn7 inn7 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS7C inp7 crossed dn7 inp7 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS7D inn7 crossed dp7 inn7 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS7A inp7 straight dp7 inp7 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS7B inn7 straight dn7 inn7 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS7C inp7 crossed dn7 inp7 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS7D inn7 crossed dp7 inn7 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR7 s7 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ7P dp7 xp7 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ7N dn7 xn7 vss rppd w=1u l=1u b=0                       ; diode to quad gates
@@ -122,30 +122,12 @@ XJ7N dn7 xn7 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 * input pair 8
 XD8P dp8 dp8 s8 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
 XD8N dn8 dn8 s8 vss sg13_lv_nmos w=80u l=1u ng=8          ; 2x quad width, best fit
-XS8A inp8 straight dp8 inp8 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS8B inn8 straight dn8 inn8 sg13_lv_pmos w=64u l=0.13u ng=32 ; straight
-XS8C inp8 crossed dn8 inp8 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
-XS8D inn8 crossed dp8 inn8 sg13_lv_pmos w=64u l=0.13u ng=32 ; crossed
+XS8A inp8 straight dp8 inp8 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS8B inn8 straight dn8 inn8 sg13_lv_pmos w=64u l=0.13u ng=8 ; straight
+XS8C inp8 crossed dn8 inp8 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
+XS8D inn8 crossed dp8 inn8 sg13_lv_pmos w=64u l=0.13u ng=8 ; crossed
 XR8 s8 vss vss rppd w=1u l=52u b=0                        ; 0.27 V at 20 uA
 XJ8P dp8 xp8 vss rppd w=1u l=1u b=0                       ; diode to quad gates
 XJ8N dn8 xn8 vss rppd w=1u l=1u b=0                       ; diode to quad gates
-
-* wire loads, pin to diode, with the switches' n-wells
-XCWP1 inp1 vss cparasitic c=30f
-XCWN1 inn1 vss cparasitic c=30f
-XCWP2 inp2 vss cparasitic c=30f
-XCWN2 inn2 vss cparasitic c=30f
-XCWP3 inp3 vss cparasitic c=30f
-XCWN3 inn3 vss cparasitic c=30f
-XCWP4 inp4 vss cparasitic c=30f
-XCWN4 inn4 vss cparasitic c=30f
-XCWP5 inp5 vss cparasitic c=30f
-XCWN5 inn5 vss cparasitic c=30f
-XCWP6 inp6 vss cparasitic c=30f
-XCWN6 inn6 vss cparasitic c=30f
-XCWP7 inp7 vss cparasitic c=30f
-XCWN7 inn7 vss cparasitic c=30f
-XCWP8 inp8 vss cparasitic c=30f
-XCWN8 inn8 vss cparasitic c=30f
 
 .ends input_mirror

@@ -68,12 +68,6 @@ XMCTA sa nb scta vss sg13_lv_nmos w=4.8u l=0.5u ng=2 $ gm/ID 14, 20 uA
 XMCTB sb nb sctb vss sg13_lv_nmos w=4.8u l=0.5u ng=2 $ gm/ID 14, 20 uA
 XSCTA scta pdb vss vss sg13_lv_nmos w=0.55u l=0.13u $ switch
 XSCTB sctb pdb vss vss sg13_lv_nmos w=0.55u l=0.13u $ switch
-
-* wire loads
-XCWP gp vss cparasitic c=5f
-XCWN gn vss cparasitic c=5f
-XCWDP drivep vss cparasitic c=10f
-XCWDN driven vss cparasitic c=10f
 .ends ota_core
 
 .subckt ota vdd vss pd inp inn outp outn vbn vbp vcm

@@ -62,11 +62,6 @@ XRK rk vss vss rppd w=1u l=125u b=0                 $ 32.5 kOhm
 XSK sk pd vdd vdd sg13_lv_pmos w=2u l=0.13u         $ switch
 XKP sk vcm sump vss sg13_lv_nmos w=10u l=1u ng=2    $ 20 uA at 0.3 V below vcm
 XKN sk vcm sumn vss sg13_lv_nmos w=10u l=1u ng=2    $ matches XKP
-
-* wire loads
-XCWP sump vss cparasitic c=10f
-XCWN sumn vss cparasitic c=10f
-XCWC sumr vss cparasitic c=5f
 .ends readout_core
 
 .subckt readout vdd vss pd sump sumn outp outn vbn vbp vcm sumr

@@ -62,22 +62,4 @@ XS8B wn8 swapb wsn8 vss sg13_lv_nmos w=4u l=0.13u         ; straight
 XS8C wp8 swap wsn8 vss sg13_lv_nmos w=4u l=0.13u          ; crossed
 XS8D wn8 swap wsp8 vss sg13_lv_nmos w=4u l=0.13u          ; crossed
 
-* wire loads, switch to array
-XCWP1 wsp1 vss cparasitic c=10f
-XCWN1 wsn1 vss cparasitic c=10f
-XCWP2 wsp2 vss cparasitic c=10f
-XCWN2 wsn2 vss cparasitic c=10f
-XCWP3 wsp3 vss cparasitic c=10f
-XCWN3 wsn3 vss cparasitic c=10f
-XCWP4 wsp4 vss cparasitic c=10f
-XCWN4 wsn4 vss cparasitic c=10f
-XCWP5 wsp5 vss cparasitic c=10f
-XCWN5 wsn5 vss cparasitic c=10f
-XCWP6 wsp6 vss cparasitic c=10f
-XCWN6 wsn6 vss cparasitic c=10f
-XCWP7 wsp7 vss cparasitic c=10f
-XCWN7 wsn7 vss cparasitic c=10f
-XCWP8 wsp8 vss cparasitic c=10f
-XCWN8 wsn8 vss cparasitic c=10f
-
 .ends weight_swap

@@ -13,7 +13,7 @@ from gmid_tables import MODELS, spiceinit  # noqa: E402
 # process, temperature, supply and passives that bound a switch's resistance
 CORNERS = [("ss", 0, 1.08, "wcs"), ("ss", 85, 1.08, "wcs"), ("tt", 27, 1.2, "typ"), ("ff", 85, 1.32, "bcs")]
 LENGTH_UM = 0.13
-FINGER_UM = 2
+FINGER_UM = 8
 
 # input side: a pair at full scale into its diodes, which share one source resistor
 INPUT_WIDTHS_UM = [16, 32, 48, 64, 96]
