@@ -135,6 +135,15 @@ offsets: rtl gds
 	@signoff sim sweeps/lavix_sweeps.toml offsets -j $(OFFSETS_JOBS) --out build/sweeps > build/offsets.log 2>&1; \
 	status=$$?; cat build/offsets.log; exit $$status
 
+# the model with offsets and gains drawn from a short mismatch run, outside make test
+MODEL_JOBS ?= 3
+
+.PHONY: model-mismatch
+model-mismatch: rtl gds
+	@mkdir -p build
+	@signoff sim sweeps/lavix_sweeps.toml model_mismatch --corner typical,slow_cold,fast_hot -j $(MODEL_JOBS) \
+	  --out build/sweeps > build/model_mismatch.log 2>&1; status=$$?; cat build/model_mismatch.log; exit $$status
+
 # sequencer through the stock OpenROAD flow
 .PHONY: flow
 flow:

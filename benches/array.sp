@@ -89,16 +89,17 @@ let p = vector(count)
 let started = 1
 
 * sweep the table through the dot vectors
-* Four steps a vector keep each solve close to the last one, which spares
-* the operating point's gmin stepping at every vector.
+* Eight steps a vector keep each solve close to the last one, which spares
+* the operating point's gmin stepping at every vector. Four steps took half as
+* many points but twice the Newton iterations.
 let last = dot_first + dot_count - 1
-dc vidx $&dot_first $&last 0.25
+dc vidx $&dot_first $&last 0.125
 let wire = i(vsump) - i(vsumn)
 let bias = v(vbn)
 let y = vector(count)
 let index = 0
 while index < count
-  let point = 4 * index
+  let point = 8 * index
   if bias[point] < 0.1
     let vbn_v = bias[point]
     echo "array: the bias generator did not start at vector $&index (vbn = $&vbn_v V)"

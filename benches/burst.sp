@@ -12,17 +12,17 @@ Lavix sixteen bursts through power-down with the sequencer
 .include tests/cases/burst_stimulus.inc
 
 * sequencer in Icarus, on vddd, pd through the kit buffer
-* The bench clock reaches only the sequencer's input bridge, so it comes from
-* the source through 50 Ohm. A kit buffer there switched its own nodes at every
-* edge and set half of this run's time steps. Edges of 1 ns, centred where
-* 100 ps edges crossed mid-supply, take about 14% off a run.
-Vclk clksrc 0 pulse(0 {vdd} 1.55n 1n 1n 4n 10n)
-Rclk clksrc clk 50
+* The clock is made in the event domain, because its analog edges were
+* breakpoints that set two thirds of the run's time steps. It rises 2.055 ns
+* after start, every 10 ns, where the analog edges crossed mid-supply.
+Aclock 0 clk_d clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=106.2
++ rise_delay=10p fall_delay=10p)
 Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-Aseqin [clk rst_n wake mode] [clk_d rst_n_d wake_d mode_d] seq_in
+Aseqin [rst_n wake mode] [rst_n_d wake_d mode_d] seq_in
 Aseq [clk_d rst_n_d wake_d mode_d] [pd_d ready_d swap_d] seq_logic
 Aseqout [pd_d ready_d swap_d] [pdin readyr swapin] seq_out
 Xpdbuf pd pdin vddd 0 sg13g2_buf_1
@@ -31,9 +31,8 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 Vmode mode 0 0
 Creadyr readyr 0 5f
 
-* KLU, because the extracted array has some 3000 wiring capacitors
-* A maximum step of half the clock period lets the solver stride between
-* clock edges where nothing moves.
+* KLU, because the extracted blocks hold some 5500 wiring capacitors
+* The outputs are read once settled, so a maximum step of 5 ns serves.
 .option method=gear klu
 .tran 1n {burst_stop} 0 5n
 

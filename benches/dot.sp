@@ -19,7 +19,7 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-* KLU, because the extracted array has some 3000 wiring capacitors, and a
+* KLU, because the extracted blocks hold some 5500 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
 * singular matrix
 .option method=gear reltol=1e-4 klu rshunt=1e12
@@ -29,10 +29,11 @@ set wr_singlescale
 set wr_vecnames
 
 * sweep the table through the dot vectors
-* Four steps a vector keep each solve close to the last one, which spares
-* the operating point's gmin stepping at every vector.
+* Eight steps a vector keep each solve close to the last one, which spares
+* the operating point's gmin stepping at every vector. Four steps took half as
+* many points but twice the Newton iterations.
 let last = dot_first + dot_count - 1
-dc vidx $&dot_first $&last 0.25
+dc vidx $&dot_first $&last 0.125
 let idd = -i(Vdd)
 wrdata dot.dat v(outp) v(outn) v(xcolumn.sump) v(xcolumn.sumn) v(xcolumn.vbn) idd
 .endc

@@ -19,7 +19,7 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-* KLU, because the extracted array has some 3000 wiring capacitors, and a
+* KLU, because the extracted blocks hold some 5500 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
 * singular matrix in a mismatch sample
 .option method=gear reltol=1e-4 klu rshunt=1e12
@@ -28,16 +28,19 @@ Vswapin swapin 0 0
 set started = 1
 
 * sweep the calibration points with no correction
-* Four steps a point keep each solve close to the last one.
+* Eight steps a point keep each solve close to the last one. Four steps took
+* half as many points but twice the Newton iterations.
+let per_vector = 8
+let step = 1 / per_vector
 let last = cal_first + cal_count - 1
-dc vidx $&cal_first $&last 0.25
+dc vidx $&cal_first $&last $&step
 let cal = v(outp) - v(outn)
 if vecmin(v(xcolumn.vbn)) < 0.1
   set started = 0
 end
 
 * gain of one synapse from the all-maximum and null points
-let gain = (cal[0] - cal[4]) / 8
+let gain = (cal[0] - cal[per_vector]) / 8
 
 * each synapse's weight offset at x = -1 and +1, and its input offset at
 * w = -1 and +1, averaged over x = +0.7 and -0.7
@@ -47,9 +50,10 @@ let gain = (cal[0] - cal[4]) / 8
 let dx_max = 0
 let dw_max = 0
 foreach k 1 2 3 4 5 6 7 8
-  let point = 4 * (2 + 6 * ($k - 1))
-  let dw = (cal[point] - cal[point + 4]) / (2 * gain)
-  let dx = (cal[point + 8] - cal[point + 12] + cal[point + 16] - cal[point + 20]) / (4 * gain)
+  let point = per_vector * (2 + 6 * ($k - 1))
+  let dw = (cal[point] - cal[point + per_vector]) / (2 * gain)
+  let low = point + 2 * per_vector
+  let dx = (cal[low] - cal[low + per_vector] + cal[low + 2 * per_vector] - cal[low + 3 * per_vector]) / (4 * gain)
   alter vdw$k dc = $&dw
   alter vdx$k dc = $&dx
   if abs(dx) > dx_max
@@ -66,13 +70,13 @@ set weight_correction = "$&dw_max_pct"
 
 * sweep the dot vectors with both offsets taken off their codes
 let last = dot_first + dot_count - 1
-dc vidx $&dot_first $&last 0.25
+dc vidx $&dot_first $&last $&step
 let vout = v(outp) - v(outn)
 let vbn = v(xcolumn.vbn)
 echo "vector vout vbn" > dotcal.dat
 let index = 0
 while index < dot_count
-  let point = 4 * index
+  let point = per_vector * index
   let out = vout[point]
   let bias = vbn[point]
   echo "$&index $&out $&bias" >> dotcal.dat
@@ -88,13 +92,13 @@ if abs($corner_temp) < 0.5
   shell cp dotcal.dat dotcal_cold.dat
 else
   option temp=0
-  dc vidx $&dot_first $&last 0.25
+  dc vidx $&dot_first $&last $&step
   let vout = v(outp) - v(outn)
   let vbn = v(xcolumn.vbn)
   echo "vector vout vbn" > dotcal_cold.dat
   let index = 0
   while index < dot_count
-    let point = 4 * index
+    let point = per_vector * index
     let out = vout[point]
     let bias = vbn[point]
     echo "$&index $&out $&bias" >> dotcal_cold.dat
@@ -105,13 +109,13 @@ if abs($corner_temp - 85) < 0.5
   shell cp dotcal.dat dotcal_hot.dat
 else
   option temp=85
-  dc vidx $&dot_first $&last 0.25
+  dc vidx $&dot_first $&last $&step
   let vout = v(outp) - v(outn)
   let vbn = v(xcolumn.vbn)
   echo "vector vout vbn" > dotcal_hot.dat
   let index = 0
   while index < dot_count
-    let point = 4 * index
+    let point = per_vector * index
     let out = vout[point]
     let bias = vbn[point]
     echo "$&index $&out $&bias" >> dotcal_hot.dat

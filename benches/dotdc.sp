@@ -19,17 +19,20 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * swap from the table, over the second pass of the vectors
 Eswapin swapin 0 swapv 0 {vdd}
 
-* KLU, because the extracted array has some 3000 wiring capacitors, and a
+* KLU, because the extracted blocks hold some 5500 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
 * singular matrix in a mismatch sample
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 * sweep the table through the dot vectors, straight and then swapped
-* Four steps a vector keep each solve close to the last one, which spares
-* the operating point's gmin stepping at every vector.
+* Eight steps a vector keep each solve close to the last one, which spares
+* the operating point's gmin stepping at every vector. Four steps took half as
+* many points but twice the Newton iterations.
+let per_vector = 8
+let step = 1 / per_vector
 let last = chop_first + chop_count - 1
-dc vidx $&dot_first $&last 0.25
+dc vidx $&dot_first $&last $&step
 let vout = v(outp) - v(outn)
 let vbn = v(xcolumn.vbn)
 
@@ -37,8 +40,8 @@ let vbn = v(xcolumn.vbn)
 echo "vector vout vswap vbn" > dotdc.dat
 let index = 0
 while index < dot_count
-  let point = 4 * index
-  let swapped = 4 * (chop_first - dot_first + index)
+  let point = per_vector * index
+  let swapped = per_vector * (chop_first - dot_first + index)
   let out = vout[point]
   let outswap = vout[swapped]
   let bias = vbn[point]
@@ -64,7 +67,7 @@ end
 echo "pin_max_v = $&pin_max_v"
 
 * write each pair's input and weight at the array, both reads of the first vector
-let swapped = 4 * (chop_first - dot_first)
+let swapped = per_vector * (chop_first - dot_first)
 echo "synapse x_straight x_swapped w_straight w_swapped" > dotdc_swap.dat
 let xd = v(xcolumn.xp0) - v(xcolumn.xn0)
 let wd = v(wp0) - v(wn0)

@@ -72,7 +72,7 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-* KLU, because the extracted array has some 3000 wiring capacitors, and a
+* KLU, because the extracted blocks hold some 5500 wiring capacitors, and a
 * 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
 * singular matrix in a mismatch sample
 .option method=gear reltol=1e-4 klu rshunt=1e12

@@ -37,7 +37,7 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-* KLU, because the extracted array has some 3000 wiring capacitors
+* KLU, because the extracted blocks hold some 5500 wiring capacitors
 .option method=gear reltol=1e-4 klu
 .tran 5n 4u
 

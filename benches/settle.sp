@@ -18,9 +18,11 @@ Xpdbuf pd pdin vddd 0 sg13g2_buf_1
 * straight read
 Vswapin swapin 0 0
 
-* KLU, because the extracted array has some 3000 wiring capacitors
+* KLU, because the extracted blocks hold some 5500 wiring capacitors
+* Steps of at most 1 ns put the settling time within 0.03 ns of steps of 0.2 ns,
+* in under a third of the time.
 .option method=gear reltol=1e-4 klu
-.tran 0.1n {settle_stop} 0 0.2n
+.tran 0.1n {settle_stop} 0 1n
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ Readout loop gain by Tian's method
 .include spice/synapse_array.spice
 .include spice/ota.spice
 .include spice/readout.spice
-* KLU, because the extracted array has some 3000 wiring capacitors
+* KLU, because the extracted blocks hold some 5500 wiring capacitors
 .option method=gear reltol=1e-4 klu
 
 * supplies
@@ -86,11 +86,11 @@ VTR trim sumr dc 0 ac 0
 ITR 0 trim dc 0 ac 0
 
 .control
-save v(drivep) v(driven) i(vpp) i(vpn) v(trim) i(vtr) v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vdd) v(vbn) v(vbp) v(xdut.xa.tail)
+save v(drivep) v(driven) i(vpp) i(vpn) v(trim) i(vtr) v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vdd) v(vbn) v(vbp) v(xdut.xa_tail)
 
 * check that the bias has started and the readout sits at its operating point
 op
-let bias_ok = (v(vbn) gt 0.15) and (v(vbp) lt v(vdd) - 0.3) and (v(xdut.xa.tail) gt 0.05)
+let bias_ok = (v(vbn) gt 0.15) and (v(vbp) lt v(vdd) - 0.3) and (v(xdut.xa_tail) gt 0.05)
 let out_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 let sum_cm_mv = 1000 * ((v(sump) + v(sumn)) / 2 - v(vcm))
 let out_diff_mv = 1000 * (v(outp) - v(outn))

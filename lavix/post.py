@@ -55,7 +55,7 @@ def dot_points(table, rows):
     """Columns of the dot bench's DC sweep at each vector, once the bias has started.
 
     The sweep holds vector i of the table's dot set at idx = first + i, and
-    moves between vectors in quarter steps that are not read.
+    moves between vectors in eighth steps that are not read.
     """
     sweep = measure.column(table, "v-sweep")
     first, _ = stimulus.table_sets(rows)["dot"]

@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -113,8 +114,14 @@ def make_pcells(variants, block):
     env = dict(os.environ)
     env.setdefault("KLAYOUT_PATH", os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
     print(f"{block}: drawing {len(variants)} PCell variants with {python}")
-    subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(spec_path), str(gds_path)],
-                   check=True, env=env)
+
+    # give the PCells a scratch folder of their own
+    # The kit's PCell library writes and deletes fixed file names in the
+    # temporary folder, so two blocks built at once would break each other.
+    with tempfile.TemporaryDirectory(prefix=f"{block}_", dir=BUILD) as scratch:
+        env["TMPDIR"] = scratch
+        subprocess.run([python, str(Path(__file__).with_name("pcells.py")), str(spec_path), str(gds_path)],
+                       check=True, env=env)
     return {cell.name: cell for cell in gdstk.read_gds(str(gds_path)).cells}
 
 
@@ -299,6 +306,9 @@ def draw_unit(cell, unit, y0, tracks):
     if right - left < 0.3:
         middle = (left + right) / 2
         left, right = middle - 0.15, middle + 0.15
+    elif geo["gates"][0][1] - geo["gates"][0][0] < 0.3:
+        # carry the strap past the end contacts of short fingers (Cnt.d)
+        left, right = left - 0.1, right + 0.1
     box(cell, "gatpoly", left, y0 + height + 0.10, right, y0 + height + 0.48)
     box(cell, "metal1", left, y0 + height + 0.20, right, y0 + height + 0.46)
     for g0, g1 in geo["gates"]:

@@ -217,18 +217,6 @@ def plan_slot(slot, cells):
     return plan
 
 
-def widen_strap(cell, unit, y0):
-    """Carry a gate strap 0.1 um past the end contacts of short fingers."""
-    geo = unit.geo
-    if unit.kind == "rppd" or len(geo["gates"]) < 2 or geo["gates"][0][1] - geo["gates"][0][0] >= 0.3:
-        return
-    left = unit.x + geo["gates"][0][0] - geo["x0"] - 0.1
-    right = unit.x + geo["gates"][-1][1] - geo["x0"] + 0.1
-    top = y0 + geo["height"]
-    box(cell, "gatpoly", left, top + 0.10, right, top + 0.48)
-    box(cell, "metal1", left, top + 0.20, right, top + 0.46)
-
-
 def draw_slot(name, plan, height, buses):
     """One slot's cell, its columns running to the buses and to the block's edges."""
     cell = gdstk.Cell(name)
@@ -244,7 +232,6 @@ def draw_slot(name, plan, height, buses):
         y0 = row["y0"]
         for unit in row["units"]:
             draw_unit(cell, unit, y0, row["tracks"])
-            widen_strap(cell, unit, y0)
         for side in ("below", "above"):
             for net, (track_y, _) in row["tracks"][side].items():
                 xs = [unit.x + x for unit in row["units"] for x, pin_side, pin_net in unit.pins

@@ -422,22 +422,6 @@ def draw_cap(cell, unit, y0, tracks):
     upper(cell, "via4", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
 
 
-def widen_gate_contacts(cell, unit, y0):
-    """Poly around each strap contact of gates shorter than 0.3 um.
-
-    draw_unit widens the strap only for a single short gate, so the end
-    contacts of a multi-finger one lack their 0.07 um of GatPoly (Cnt.d).
-    """
-    if unit.kind == "rppd" or len(unit.geo["gates"]) < 2:
-        return
-    for g0, g1 in unit.geo["gates"]:
-        if g1 - g0 >= 0.3:
-            continue
-        centre = unit.x + (g0 + g1) / 2 - unit.geo["x0"]
-        box(cell, "gatpoly", centre - 0.15, y0 + unit.geo["height"] + 0.18, centre + 0.15,
-            y0 + unit.geo["height"] + 0.48)
-
-
 def draw_tracks(cell, units, row, columns, reach):
     metal = "metal4" if row["caps"] else "metal2"
     for side in ("below", "above"):
@@ -496,7 +480,6 @@ def build(split, cells, cell_width, devices=None):
                 draw_cap(cell, unit, row["y0"], row["tracks"])
                 continue
             draw_unit(cell, unit, row["y0"], row["tracks"])
-            widen_gate_contacts(cell, unit, row["y0"])
         draw_tracks(cell, units, row, columns, reach)
         draw_implants(cell, groups, row["y0"])
 

@@ -15,7 +15,7 @@ from model.column import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
-CELLS = ["bias_gen", "input_mirror", "synapse_array", "ota"]
+CELLS = ["bias_gen", "input_mirror", "weight_swap", "synapse_array", "readout_core"]
 
 GRID_STEP = 0.25
 WIRE_OFFSET = 0.005
@@ -49,15 +49,35 @@ def mismatch_header(text, seed):
     return text
 
 
+def without_cells(text):
+    """A schematic file's lines with the subcircuits of the listed cells taken out."""
+    lines, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in CELLS:
+            skipping = True
+        if not skipping:
+            lines.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    if skipping:
+        raise ModelError("a cell's subcircuit has no .ends")
+    return lines
+
+
 def cell_includes(deck):
-    """Deck lines with the cells' own includes dropped and paths made absolute."""
+    """Deck lines with the schematic files inlined less the cells' subcircuits, other paths made absolute.
+
+    The netlist that signoff gives holds the listed cells, so their schematic
+    subcircuits must not come in a second time.
+    """
     lines = []
-    cell_files = {f"spice/{cell}.spice" for cell in CELLS}
     for line in deck.splitlines():
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if match:
             path = os.path.expandvars(match.group(1))
-            if path in cell_files:
+            if path.startswith("spice/"):
+                lines += [f"* {path} less the listed cells"] + without_cells((ROOT / path).read_text())
                 continue
             if not os.path.isabs(path):
                 path = str(ROOT / path)
@@ -233,7 +253,7 @@ def emit(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def main(with_mismatch=False):
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"])
@@ -258,21 +278,6 @@ def main():
     fits = synapse_fits(folder)
     model = equations.Column(fits, trim_fit(folder), readout, conductance_fits(folder, fits))
 
-    # short mismatch run of the synapses, each sample in its own folder
-    # These decks run no .noise, so they take KLU, which is faster on the
-    # extracted array.
-    for seed in MISMATCH_SEEDS:
-        sample = folder / f"mismatch_{seed}"
-        sample.mkdir(exist_ok=True)
-        write_spiceinit(sample)
-        sample_header = sample / "header.spice"
-        sample_header.write_text(mismatch_header(header.read_text(), seed))
-        deck = write_deck(sample, "synapse", BLOCKS / "synapse.sp", sample_header, netlist,
-                          {**grid, "grid_step": 1, "full_record": 0})
-        deck.write_text(deck.read_text().replace("\n.control", "\n.option klu\n\n.control", 1))
-        simulate(sample, deck)
-    offsets = mismatch_offsets(folder)
-
     # dot deck on transistors
     simulate(folder, write_deck(folder, "dot", ROOT / "benches" / "dot.sp", header, netlist, {}))
     rows, transistor = transistor_outputs(folder)
@@ -286,23 +291,9 @@ def main():
     for index, (model_value, transistor_value) in enumerate(zip(model_residuals, transistor_residuals)):
         print(f"vector {index:2d}: model {model_value:+.3f}% transistors {transistor_value:+.3f}% of FS", flush=True)
 
-    # full record and its spread over offset draws
+    # full record
     record_x, record_w = equations.random_vectors(RECORD_SEED, RECORD_COUNT)
     full_error = equations.error_pct(model, record_x, record_w)
-    sigma_w = float(np.std(offsets["weight_offset"]))
-    sigma_x = float(np.std(offsets["input_offset"]))
-    sigma_g = float(np.std(offsets["gain_error"]))
-    draws = np.random.default_rng(DRAW_SEED)
-    drawn = []
-    drawn_dot = []
-    drawn_chopped = []
-    for _ in range(DRAWS):
-        offset = {"input_offsets": draws.normal(0, sigma_x, equations.INPUTS),
-                  "weight_offsets": draws.normal(0, sigma_w, equations.INPUTS)}
-        gains = {"gain_errors": draws.normal(0, sigma_g, equations.INPUTS)}
-        drawn.append(equations.error_pct(model, record_x, record_w, **offset))
-        drawn_dot.append(equations.error_pct(model, x, w, **offset))
-        drawn_chopped.append(equations.error_pct(model, record_x, record_w, chopped=True, **offset, **gains))
 
     # noise by block
     frequency, wire_noise, transimpedance, readout_noise = noise_spectra(folder)
@@ -331,6 +322,47 @@ def main():
         "readout_offset_mv": 1e3 * readout.offset,
         "out_max_v": float(readout.vout.max()),
         "out_min_v": float(readout.vout.min()),
+        "chopped_full_error_pct": equations.error_pct(model, record_x, record_w, chopped=True),
+        "noise_pct": 100 * noise / fullscale,
+        "noise_readout_pct": 100 * readout_only / fullscale,
+    })
+    if with_mismatch:
+        emit(offset_draws(folder, header, netlist, grid, model, x, w, record_x, record_w))
+
+
+def offset_draws(folder, header, netlist, grid, model, x, w, record_x, record_w):
+    """Figures of the model with each synapse's offsets and gain drawn from a short mismatch run."""
+    # short mismatch run of the synapses, each sample in its own folder
+    # These decks run no .noise, so they take KLU, which is faster on the
+    # extracted array.
+    for seed in MISMATCH_SEEDS:
+        sample = folder / f"mismatch_{seed}"
+        sample.mkdir(exist_ok=True)
+        write_spiceinit(sample)
+        sample_header = sample / "header.spice"
+        sample_header.write_text(mismatch_header(header.read_text(), seed))
+        deck = write_deck(sample, "synapse", BLOCKS / "synapse.sp", sample_header, netlist,
+                          {**grid, "grid_step": 1, "full_record": 0})
+        deck.write_text(deck.read_text().replace("\n.control", "\n.option klu\n\n.control", 1))
+        simulate(sample, deck)
+    offsets = mismatch_offsets(folder)
+
+    # errors over offset draws of that spread
+    sigma_w = float(np.std(offsets["weight_offset"]))
+    sigma_x = float(np.std(offsets["input_offset"]))
+    sigma_g = float(np.std(offsets["gain_error"]))
+    draws = np.random.default_rng(DRAW_SEED)
+    drawn = []
+    drawn_dot = []
+    drawn_chopped = []
+    for _ in range(DRAWS):
+        offset = {"input_offsets": draws.normal(0, sigma_x, equations.INPUTS),
+                  "weight_offsets": draws.normal(0, sigma_w, equations.INPUTS)}
+        gains = {"gain_errors": draws.normal(0, sigma_g, equations.INPUTS)}
+        drawn.append(equations.error_pct(model, record_x, record_w, **offset))
+        drawn_dot.append(equations.error_pct(model, x, w, **offset))
+        drawn_chopped.append(equations.error_pct(model, record_x, record_w, chopped=True, **offset, **gains))
+    return {
         "weight_offset_sigma_pct": 100 * sigma_w,
         "input_offset_sigma_pct": 100 * sigma_x,
         "gain_error_sigma_pct": 100 * sigma_g,
@@ -339,18 +371,15 @@ def main():
         "full_error_draws_max_pct": float(np.max(drawn)),
         "dot_error_draws_median_pct": float(np.median(drawn_dot)),
         "dot_error_draws_p90_pct": float(np.percentile(drawn_dot, 90)),
-        "chopped_full_error_pct": equations.error_pct(model, record_x, record_w, chopped=True),
         "chopped_error_draws_median_pct": float(np.median(drawn_chopped)),
         "chopped_error_draws_p90_pct": float(np.percentile(drawn_chopped, 90)),
         "chopped_error_draws_max_pct": float(np.max(drawn_chopped)),
-        "noise_pct": 100 * noise / fullscale,
-        "noise_readout_pct": 100 * readout_only / fullscale,
-    })
+    }
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(with_mismatch="--mismatch" in sys.argv[1:])
     except (ModelError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

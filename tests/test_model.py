@@ -260,3 +260,22 @@ def test_wire_conductance_of_one_synapse_counts_once():
     w[0, 0] = 1.0
     expected = GAIN / (1 + 40e-6 * 200.0)
     assert lossy.wire_current(x, w)[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_cell_subcircuits_are_taken_out_of_a_schematic_file():
+    text = "\n".join([
+        "* two blocks",
+        ".subckt readout_core a b",
+        "R1 a b 1k",
+        ".ends readout_core",
+        ".subckt readout a b",
+        "Xcore a b readout_core",
+        ".ends readout",
+    ])
+    kept = bench.without_cells(text)
+    assert kept == ["* two blocks", ".subckt readout a b", "Xcore a b readout_core", ".ends readout"]
+
+
+def test_a_cell_subcircuit_with_no_end_is_refused():
+    with pytest.raises(ModelError):
+        bench.without_cells(".subckt synapse_array a b\nR1 a b 1k\n")

@@ -31,12 +31,12 @@ XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
 
 .control
-save v(outp) v(outn) v(sump) v(sumn) v(vcm) i(VDDR) v(xdut.xcore.xa.nb) v(xdut.xcore.xa.tail) v(xdut.xcore.xa.gp) v(sumr)
+save v(outp) v(outn) v(sump) v(sumn) v(vcm) i(VDDR) v(xdut.xcore.xa_nb) v(xdut.xcore.xa_tail) v(xdut.xcore.xa_gp) v(sumr)
 tran 0.05n 700n
 let vd = v(outp) - v(outn)
-meas tran nb_v find v(xdut.xcore.xa.nb) at=390n
-meas tran tail_v find v(xdut.xcore.xa.tail) at=390n
-meas tran gp_v find v(xdut.xcore.xa.gp) at=390n
+meas tran nb_v find v(xdut.xcore.xa_nb) at=390n
+meas tran tail_v find v(xdut.xcore.xa_tail) at=390n
+meas tran gp_v find v(xdut.xcore.xa_gp) at=390n
 meas tran pcm_v find v(sumr) at=390n
 meas tran sum_v find v(sump) at=390n
 meas tran sumn_v find v(sumn) at=390n

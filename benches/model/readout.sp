@@ -29,8 +29,15 @@ Xreadout vdd 0 pd sump sumn outp outn vbn vbp vcm sumr readout
 XCLP outp 0 cap_cmim w=18.2u l=18.2u
 XCLN outn 0 cap_cmim w=18.2u l=18.2u
 
-* a copy of one feedback resistor at 0.1 V
-XRF rf 0 0 rppd w=1u l=123u b=0
+* a copy of one feedback resistor at 0.1 V, drawn in six segments
+* Each segment's contact heads add to its body, so the drawn resistor is about
+* 1% above a single device of the same length.
+XRF1 rf rf1 0 rppd w=1u l=20.5u b=0
+XRF2 rf1 rf2 0 rppd w=1u l=20.5u b=0
+XRF3 rf2 rf3 0 rppd w=1u l=20.5u b=0
+XRF4 rf3 rf4 0 rppd w=1u l=20.5u b=0
+XRF5 rf4 rf5 0 rppd w=1u l=20.5u b=0
+XRF6 rf5 0 0 rppd w=1u l=20.5u b=0
 Vrf rf 0 0.1
 
 .option method=gear reltol=1e-4
