@@ -55,7 +55,7 @@ Vswapin swapin 0 0
 
 * KLU, because the extracted blocks hold some 5500 wiring capacitors
 .option method=gear reltol=1e-4 klu
-.tran 0.5n 1u
+.tran 0.5n 1u 0 5n
 
 .control
 save i(Vdd) v(outp) v(outn) v(xcolumn.vbn)

@@ -28,9 +28,9 @@ Vswapin swapin 0 0
 set started = 1
 
 * sweep the calibration points with no correction
-* Eight steps a point keep each solve close to the last one. Four steps took
-* half as many points but twice the Newton iterations.
-let per_vector = 8
+* A calibration point moves one synapse, so four steps a point keep each solve
+* close to the last one. The dot vectors move every synapse and take eight.
+let per_vector = 4
 let step = 1 / per_vector
 let last = cal_first + cal_count - 1
 dc vidx $&cal_first $&last $&step
@@ -69,6 +69,9 @@ set input_correction = "$&dx_max_pct"
 set weight_correction = "$&dw_max_pct"
 
 * sweep the dot vectors with both offsets taken off their codes
+* Four steps a vector took half as many points but twice the Newton iterations.
+let per_vector = 8
+let step = 1 / per_vector
 let last = dot_first + dot_count - 1
 dc vidx $&dot_first $&last $&step
 let vout = v(outp) - v(outn)

@@ -117,14 +117,14 @@ let tmp = vout[4]
 set full = "$&tmp"
 
 * trimmed offset at both ends of the temperature range
-dc temp 0 85 42.5
+dc temp 0 85 85
 let vout = v(outp) - v(outn)
 if vecmin(v(xcolumn.vbn)) < 0.1
   set started = 0
 end
 let tmp = vout[0]
 set off_0 = "$&tmp"
-let tmp = vout[2]
+let tmp = vout[1]
 set off_85 = "$&tmp"
 
 let fs = ($full) - ($off_27)

@@ -23,9 +23,12 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# size the picture to the layout's shape
+# size the picture to the layout's shape, its longer side at the given width
 box = view.cellview(0).layout().top_cell().dbbox()
-height = max(100, int(width * box.height() / box.width()))
+if box.height() > box.width():
+    width, height = max(100, int(width * box.width() / box.height())), width
+else:
+    height = max(100, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
 
 # name the generator in a text chunk after the header

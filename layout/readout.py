@@ -50,8 +50,8 @@ DEVICES = {
     # OTA common-mode sense and CMFB amplifier
     "XRSP": ("rppd", 0.5, 192, 16, "outp", None, "cms"),
     "XRSN": ("rppd", 0.5, 192, 16, "outn", None, "cms"),
-    "XCSP": ("cmim", 4.5, 4.5, 1, "outp", None, "cms"),
-    "XCSN": ("cmim", 4.5, 4.5, 1, "outn", None, "cms"),
+    "XCSP": ("cmim", 6.4, 6.4, 1, "outp", None, "cms"),
+    "XCSN": ("cmim", 6.4, 6.4, 1, "outn", None, "cms"),
     "XMCA": ("nmos", 15, 0.5, 4, "ca", "cms", "sa"),
     "XMCB": ("nmos", 15, 0.5, 4, "cb", "vcm", "sb"),
     "XRCD": ("rppd", 0.5, 58, 4, "sa", None, "sb"),

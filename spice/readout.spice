@@ -43,9 +43,9 @@ XTS tsv pd vdd vdd sg13_lv_pmos w=1u l=0.13u        $ switch, shared by the thre
 XTDS trs trs tsv vdd sg13_lv_pmos w=4u l=1u ng=2    $ wire side diode, 2 uA
 XTDR trr trr tsv vdd sg13_lv_pmos w=4u l=1u ng=2    $ vcm side diode, matches XTDS
 XTM trim trs tsv vdd sg13_lv_pmos w=4u l=1u ng=2    $ copy into the diode node
-XTA trs sump twa vss sg13_lv_nmos w=4u l=1u          $ 1 uA, weak inversion
-XTB trs sumn twa vss sg13_lv_nmos w=4u l=1u          $ matches XTA
-XTR trr vcm tvc vss sg13_lv_nmos w=8u l=1u ng=2      $ XTA and XTB together
+XTA trs sump twa vss sg13_lv_nmos w=4u l=1u ng=2     $ 1 uA, weak inversion
+XTB trs sumn twa vss sg13_lv_nmos w=4u l=1u ng=2     $ matches XTA
+XTR trr vcm tvc vss sg13_lv_nmos w=8u l=1u ng=4      $ XTA and XTB together
 XRTD twa tvc vss rppd w=0.5u l=29u b=0               $ 15 kOhm, loop gain 9 dB for 68 degrees
 XTTA twa vbn rta vss sg13_lv_nmos w=2u l=1u ng=2     $ 2 units
 XRTA rta vss vss rppd w=1u l=125u b=0                $ 32.5 kOhm, a unit's 65 kOhm over 2

@@ -73,7 +73,8 @@ XIM vdd 0 pd inp1 inp2 inp3 inp4 inp5 inp6 inp7 inp8 inn1 inn2 inn3 inn4 inn5 in
 XSA vdd xp0 xp1 xp2 xp3 xp4 xp5 xp6 xp7 xp8 xn0 xn1 xn2 xn3 xn4 xn5 xn6 xn7 xn8
 + wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc wc sump sumn vbn vbp 0 sumr synapse_array
 
-.option method=gear reltol=1e-4
+* KLU, because the extracted blocks hold thousands of wiring capacitors
+.option method=gear reltol=1e-4 klu
 .tran 0.05n 300n
 
 .control

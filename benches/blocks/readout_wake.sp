@@ -1,7 +1,8 @@
 Readout wake-up from outputs at 0 V and at vdd
 .include spice/ota.spice
 .include spice/readout.spice
-.option method=gear reltol=1e-4
+* KLU, because the extracted blocks hold thousands of wiring capacitors
+.option method=gear reltol=1e-4 klu
 .param vinit=0
 .param trelease=100n
 
