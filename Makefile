@@ -85,22 +85,27 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' configurations run beside the column's, whose planted
-# faults leave most cores idle near its end.
+# The drawn blocks' configurations run one after another on one core, beside
+# the column's on the rest. More simulations than cores at once cost a quarter
+# more CPU time a run on this machine.
 MAIN_CONFIG := signoff/lavix.toml
+CORES ?= $(shell nproc)
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: build
-	@mkdir -p build/logs; status=0; jobs=""; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
-	  log=build/logs/$$(basename $$config .toml).log; \
-	  echo "signoff run $$config, in the background into $$log"; \
-	  signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config"; \
-	done; \
-	echo "signoff run $(MAIN_CONFIG)"; \
-	signoff run $(MAIN_CONFIG) || status=1; \
-	for job in $$jobs; do \
-	  config=$${job#*:}; wait $${job%%:*} || status=1; \
-	  echo "signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	echo "signoff run on $(BLOCK_CONFIGS), one core, in the background into build/logs"; \
+	( for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & blocks=$$!; \
+	echo "signoff run -j $$(($(CORES) - 1)) $(MAIN_CONFIG)"; \
+	status=0; signoff run -j $$(($(CORES) - 1)) $(MAIN_CONFIG) || status=1; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; exit $$status
 
 pending:
