@@ -86,10 +86,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' configurations run one after another on one core, beside
-# the column's on the rest. More simulations than cores at once cost a quarter
-# more CPU time a run on this machine.
+# the column's. A simulation takes a quarter more CPU time when every core is
+# busy, so one core is left free.
 MAIN_CONFIG := signoff/lavix.toml
 CORES ?= $(shell nproc)
+MAIN_JOBS ?= $(shell n=$$(($(CORES) - 2)); [ $$n -ge 1 ] && echo $$n || echo 1)
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 signoff: build
@@ -99,8 +100,8 @@ signoff: build
 	    name=$$(basename $$config .toml); \
 	    signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	  done ) & blocks=$$!; \
-	echo "signoff run -j $$(($(CORES) - 1)) $(MAIN_CONFIG)"; \
-	status=0; signoff run -j $$(($(CORES) - 1)) $(MAIN_CONFIG) || status=1; \
+	echo "signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG)"; \
+	status=0; signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) || status=1; \
 	wait $$blocks; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -35,10 +35,11 @@ Xhighp outp holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 Xhighn outn holdhighb vddd vddd sg13_lv_pmos w=4u l=0.13u
 
 * KLU, because the extracted blocks hold some 5500 wiring capacitors
-* Settling times are read between time points, so the step is held to 1 ns,
-* which keeps them within 0.4 ns. Steps of 5 ns moved them by up to 5 ns.
+* Settling times are read between time points, so the step is held to 1.5 ns,
+* which keeps them within 0.9 ns of a run with steps of a few tenths of a
+* nanosecond. Steps of 5 ns moved them by up to 5 ns.
 .option method=gear klu
-.tran 1n {wakeup_stop} 0 1n
+.tran 1n {wakeup_stop} 0 1.5n
 
 .control
 set wr_singlescale
