@@ -351,3 +351,29 @@ def draw_ring(cell, x0, y0, x1, y1, net, columns):
                     via1(cell, x, y)
                     square(cell, "metal2", x, y, PAD_M2)
                     via2(cell, x, y)
+
+
+def draw_implants(cell, groups, y0):
+    """Implant and salicide blocks of resistor groups, pSD of PMOS groups."""
+    for group in groups:
+        if not group:
+            continue
+        kind = group[0].kind
+        x0 = group[0].x
+        x1 = group[-1].x + group[-1].width
+        if kind == "rppd":
+            top = y0 + max(unit.geo["body_top"] for unit in group)
+            box(cell, "psd", x0 - 0.18, y0 - 0.61, x1 + 0.18, top + 0.61)
+            box(cell, "extblock", x0 - 0.2, y0 - 0.61, x1 + 0.2, top + 0.61)
+            box(cell, "salblock", x0 - 0.2, y0, x1 + 0.2, top)
+        elif kind == "pmos":
+            height = max(unit.geo["height"] for unit in group)
+            box(cell, "psd", x0 - 0.18, y0 - 0.3, x1 + 0.18, y0 + height + 0.3)
+
+
+def write_block(top, path):
+    """The block's top cell and every cell under it as one GDS file."""
+    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))

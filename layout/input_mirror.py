@@ -330,10 +330,7 @@ def main():
             via3(top, x, y)
 
     # write the block and its cells
-    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
+    draw.write_block(top, OUTPUT)
     print(f"input_mirror: slot {SLOT_W:.2f} um wide, block {total:.2f} x {height:.2f} um")
     print(f"input_mirror: wrote {OUTPUT.relative_to(ROOT)}")
 

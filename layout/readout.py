@@ -437,24 +437,6 @@ def draw_tracks(cell, units, row, columns, reach):
                 reach(net, track_y)
 
 
-def draw_implants(cell, groups, y0):
-    """Implant and salicide blocks of resistor groups, pSD of PMOS groups."""
-    for group in groups:
-        if not group:
-            continue
-        kind = group[0].kind
-        x0 = group[0].x
-        x1 = group[-1].x + group[-1].width
-        if kind == "rppd":
-            top = y0 + max(unit.geo["body_top"] for unit in group)
-            box(cell, "psd", x0 - 0.18, y0 - 0.61, x1 + 0.18, top + 0.61)
-            box(cell, "extblock", x0 - 0.2, y0 - 0.61, x1 + 0.2, top + 0.61)
-            box(cell, "salblock", x0 - 0.2, y0, x1 + 0.2, top)
-        elif kind == "pmos":
-            height = max(unit.geo["height"] for unit in group)
-            box(cell, "psd", x0 - 0.18, y0 - 0.3, x1 + 0.18, y0 + height + 0.3)
-
-
 def build(split, cells, cell_width, devices=None):
     tokens = dict(ROWS)
     order = [name for _, names in GROUPS for name in names]
@@ -481,7 +463,7 @@ def build(split, cells, cell_width, devices=None):
                 continue
             draw_unit(cell, unit, row["y0"], row["tracks"])
         draw_tracks(cell, units, row, columns, reach)
-        draw_implants(cell, groups, row["y0"])
+        draw.draw_implants(cell, groups, row["y0"])
 
     # tap rings and the n-well
     for net, low, high in plan["rings"]:
@@ -528,10 +510,7 @@ def main():
     print("readout: drawing readout_core")
     cell, plan, columns = build(split, cells, cell_width)
 
-    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
+    draw.write_block(cell, OUTPUT)
     print(f"readout: readout_core {cell_width:.2f} x {plan['height']:.2f} um, "
           f"{len(columns) - len(RAILS)} signal columns")
     print(f"readout: wrote {OUTPUT.relative_to(ROOT)}")

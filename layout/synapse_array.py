@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (PAD_M2, RING_W, apart, assign_pins, box, draw_ring, draw_unit, label,  # noqa: E402,F401
+from draw import (PAD_M2, RING_W, apart, assign_pins, box, draw_implants, draw_ring, draw_unit, label,  # noqa: E402,F401
                   make_pcells, pack_tracks, place_row as place_units, row_intervals, snap, via1, via2, via3)
 import draw  # noqa: E402
 
@@ -231,20 +231,7 @@ def build_cell(name, row_specs, split, cells, cell_width, plan=None, ports=True,
                     reach(net, track_y)
 
         # implants and blocks of resistor groups, well of PMOS groups
-        for group in groups:
-            if not group:
-                continue
-            kind = group[0].kind
-            x0 = group[0].x
-            x1 = group[-1].x + group[-1].width
-            if kind == "rppd":
-                top = y0 + max(unit.geo["body_top"] for unit in group)
-                box(cell, "psd", x0 - 0.18, y0 - 0.61, x1 + 0.18, top + 0.61)
-                box(cell, "extblock", x0 - 0.2, y0 - 0.61, x1 + 0.2, top + 0.61)
-                box(cell, "salblock", x0 - 0.2, y0, x1 + 0.2, top)
-            elif kind == "pmos":
-                height = max(unit.geo["height"] for unit in group)
-                box(cell, "psd", x0 - 0.18, y0 - 0.3, x1 + 0.18, y0 + height + 0.3)
+        draw_implants(cell, groups, y0)
 
     # NMOS ring, PMOS rings and the n-well
     nmos_low, nmos_high = plan["nmos"]
@@ -374,10 +361,7 @@ def main():
         box(top, "metal4", low, y - 0.2, high, y + 0.2)
 
     # write the array and its cells
-    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
+    draw.write_block(top, OUTPUT)
     print(f"synapse_array: synapse {synapse_width:.2f} x {height:.2f} um, "
           f"array {total:.2f} x {height:.2f} um")
     print(f"synapse_array: wrote {OUTPUT.relative_to(ROOT)}")

@@ -195,10 +195,7 @@ def main():
     label(cell, "metal3", "swap", SWAP_X - COLUMN_W / 2, height - 0.6, SWAP_X + COLUMN_W / 2, height)
 
     # write the block
-    library = gdstk.Library("lavix", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUTPUT))
+    draw.write_block(cell, OUTPUT)
     print(f"weight_swap: {WIDTH:.2f} x {height:.2f} um, {len(below)} tracks below and {len(above)} above")
     print(f"weight_swap: wrote {OUTPUT.relative_to(ROOT)}")
 
