@@ -57,27 +57,27 @@ Results
 
 .. begin of the generated record
 
-The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-21 on commit 442d24c, on the schematic netlists, as ``signoff sim`` labels them, with synapse_array simulated from its extracted layout.
+The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-22 on commit 47de969, on the schematic netlists, as ``signoff sim`` labels them, with input_mirror and weight_swap and synapse_array and readout_core simulated from their extracted layout.
 
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
 Bench      Figure                       Limit                           ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ss_hot_low_wcs  ss_hot_low_bcs  ff_hot_high_wcs  Status
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
-wakeup     t_wake_ns                    at most 300 ns                  152              159.2           135.9            173             202.1           179.6           144.7            met
-wakeup     t_wake_ns                    at most 150 ns                  152              159.2           135.9            173             202.1           179.6           144.7            missed (stretch)
-powerdown  i_pd_ua                      at most 1 uA                    0.004247         0.2034          0.004274         0.2034          0.02105         0.02105         0.3124           met
-dot        error_pct                    at most 1.5 %FS                 0.454            0.3503          0.5249           0.298           0.3521          0.4263          0.2307           met
-settle     t_settle_ns                  at most 50 ns                   40.26            40.99           36.85            39.71           42.88           42.56           35.28            met
-dot        fullscale_v (vdd=1.08)       at least 0.5 V                  0.595            0.56            0.5834           0.5749          0.5739          0.5607          0.5749           met
-wakeup     ready_margin_ns              at least 0 ns                   98.13            90.95           114.2            77.19           47.99           70.55           105.6            met
-stab       pm_diff_deg                  at least 60 deg                 73.47            71.81           65.39            80.07           76.48           68.4            80.87            met
-stab       pm_cm_deg                    at least 60 deg                 69.27            65.13           63.06            71.09           70.56           64.84           71.93            met
+wakeup     t_wake_ns                    at most 300 ns                  162.2            153.8           141              170             204.1           176.3           144.4            met
+wakeup     t_wake_ns                    at most 150 ns                  162.2            153.8           141              170             204.1           176.3           144.4            missed (stretch)
+powerdown  i_pd_ua                      at most 1 uA                    0.004414         0.2234          0.00445          0.2234          0.02219         0.02219         0.3323           met
+dot        error_pct                    at most 1.5 %FS                 0.4505           0.3708          0.5184           0.2724          0.3229          0.3643          0.2282           met
+settle     t_settle_ns                  at most 50 ns                   41.6             41.11           41.43            42.6            44.88           43.74           40.2             met
+dot        fullscale_v (vdd=1.08)       at least 0.5 V                  0.6016           0.5687          0.5913           0.5817          0.5808          0.57            0.5817           met
+wakeup     ready_margin_ns              at least 0 ns                   87.44            95.93           108.7            79.73           45.61           73.34           105.4            met
+stab       pm_diff_deg                  at least 60 deg                 71.91            70.16           63.49            78.8            74.83           66.3            79.61            met
+stab       pm_cm_deg                    at least 60 deg                 72.67            69.11           67.19            74.59           74.8            69.72           75.47            met
 startup    i_ratio                      at least 0.95                   1                1               1                1               1               1               1                met
-wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  152              159.2           124.8            173             202.1           179.6           144.7            met
-wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  104.9            119.9           135.9            139.6           110.7           117.5           139.1            met
-dotdc      chopped_error_pct            at most 1.5 %FS                 0.454            0.3503          0.525            0.298           0.3521          0.4262          0.2306           met
-wakeup     ready_second_margin_ns       at least 0 ns                   20.07            30.2            27.99            26.84           26.52           26.47           27.62            met
-stab       pm_wire_deg                  at least 60 deg                 76.49            75.63           74.31            77.54           85.4            79.08           68.3             met
-stab       sum_cm_offset_mv             at least -25 mV, at most 25 mV  4.049            -7.038          4.658            -7.238          -14.9           -9.069          1.233            met
+wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  162.2            153.8           133.1            170             204.1           176.3           129.3            met
+wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  99.32            115.6           141              135.7           119.2           99.83           144.4            met
+dotdc      chopped_error_pct            at most 1.5 %FS                 0.4505           0.3707          0.5184           0.2725          0.323           0.3644          0.2281           met
+wakeup     ready_second_margin_ns       at least 0 ns                   14.15            24.71           24.24            17.81           13.1            22.3            28.07            met
+stab       pm_wire_deg                  at least 60 deg                 73.85            73.81           69.05            76.75           77.4            67.15           67.17            met
+stab       sum_cm_offset_mv             at least -25 mV, at most 25 mV  3.928            -7.68           4.461            -8.164          -17.46          -12.58          0.9241           met
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
 
 The main figures of the block benches, and a few more of the whole-column benches, are these.
@@ -95,37 +95,37 @@ bias_op       ix0_compliance_pct          1.821            2.857           1.815
 syn_op        unit_n_ua                   2.24             4.066           2.522            3.573           2.853           3.233           3.94
 syn_op        iout_full_ua                2.188            2.502           2.626            2.097           2.094           2.509           2.123
 syn_op        tail_min_ua                 0.9864           2.765           1.01             2.443           1.93            2.13            2.476
-syn_op        quad_margin_v               0.08932          0.1144          0.1405           0.05921         0.05754         0.1116          0.1749
+syn_op        quad_margin_v               0.08932          0.1144          0.1405           0.05921         0.05755         0.1116          0.1749
 syn_op        sink_margin_v               0.1479           0.02668         0.09144          0.08773         0.09981         0.03998         0.08805
 syn_op        tail_margin_v               0.1242           0.1817          0.1144           0.1962          0.1232          0.1095          0.3985
 syn_op        pair_margin_v               0.2326           0.1467          0.2881           0.0855          0.1618          0.2217          0.1137
-syn_op        pin_max_v                   0.5971           0.3975          0.5443           0.4551          0.539           0.4847          0.4551
+syn_op        pin_max_v                   0.5971           0.3976          0.5442           0.4551          0.5391          0.4847          0.4551
 syn_grid      gain_ua                     2.201            2.499           2.64             2.097           2.096           2.507           2.123
-syn_grid      lin_err_pct                 0.5937           0.2848          0.5302           0.1883          0.2099          0.2867          0.1631
+syn_grid      lin_err_pct                 0.5939           0.2848          0.5302           0.1883          0.2099          0.2867          0.1631
 syn_grid      weight_err_pct              0.5097           0.1785          0.55             0.1818          0.2428          0.2539          0.1629
-syn_grid      input_err_pct               0.307            0.3343          0.1901           0.186           0.1415          0.3061          0.1552
-mirror_step   step_settle_1pct_ns         18.02            24.18           17.98            23.98           23.62           23.77           24.02
-mirror_step   step_settle_05pct_ns        21.62            29.57           21.82            28.98           28.68           29.38           29.02
-readout_wake  wake_after_bias_ns          27.24            0               18.04            3.43            0               0               28.84
-readout_wake  vd_end                      0.3363           0.2788          0.2753           0.3406          0.3404          0.2786          0.3416
-readout_wake  cm_end                      0.555            0.5567          0.5591           0.5563          0.5598          0.5621          0.6767
+syn_grid      input_err_pct               0.307            0.3343          0.1901           0.1861          0.1415          0.3061          0.1553
+mirror_step   step_settle_1pct_ns         18.62            24.93           18.73            24.57           24.38           24.73           24.48
+mirror_step   step_settle_05pct_ns        22.27            30.38           22.73            29.62           29.52           30.43           29.48
+readout_wake  wake_after_bias_ns          60.26            16.02           30.92            33.43           33.78           20.61           24.93
+readout_wake  vd_end                      0.3399           0.2823          0.279            0.3441          0.344           0.2822          0.345
+readout_wake  cm_end                      0.528            0.5512          0.542            0.5498          0.5445          0.5515          0.6705
 startup       t_bias_ns                   104.4            100.7           84.43            126.4           88.16           63.27           144.5
 startup       i_active_ua                 37.78            63.59           45.81            52.07           47.46           57.7            55.28
 startup       i_pd_na                     0.04173          46.79           0.04171          46.78           1.21            1.21            53.08
-stab          ugf_diff_mhz                48.06            60.73           58.29            51.23           44.94           54.21           57.82
-stab          ugf_cm_mhz                  19.45            27.46           27.29            19.6            19.03           26.55           20.03
-stab          ugf_wire_mhz                5.8              7.429           7.545            5.635           3.921           5.724           7.435
-stab          loop_gain_diff_db           38.23            34.05           38.56            34.06           34.01           33.84           36.99
-stab          loop_gain_cm_db             43.35            40.1            43.24            40.18           41.28           40.6            40.86
-stab          loop_gain_wire_db           8.017            7.945           8.063            7.903           6.915           7.586           9.487
-dot           gain_v                      0.5963           0.56            0.5847           0.575           0.5742          0.5609          0.5859
-dot           offset_mv                   0.1658           0.1744          0.209            0.1496          0.1684          0.2049          0.1161
-dot           sum_min_v                   0.541            0.5298          0.5413           0.5299          0.5209          0.526           0.6592
-dot           sum_max_v                   0.5451           0.5356          0.5456           0.5351          0.5265          0.5326          0.6631
-dotdc         swapped_error_pct           0.454            0.3503          0.525            0.298           0.3521          0.4262          0.2306
-dotdc         chopped_fullscale_v         0.595            0.56            0.5834           0.5749          0.5739          0.5607          0.586
-wakeup        t_second_read_ns            39.78            29.82           31.86            33.19           33.32           33.38           32.48
-wakeup        second_ready_after_swap_ns  59.85            60.02           59.85            60.02           59.85           59.85           60.1
+stab          ugf_diff_mhz                43.62            56.58           53.06            47.04           40.8            49.97           52.59
+stab          ugf_cm_mhz                  17.59            24.83           24.38            17.9            17.16           24.05           18.24
+stab          ugf_wire_mhz                5.347            6.809           7.035            5.157           3.854           5.635           6.785
+stab          loop_gain_diff_db           38.7             35.41           39.1             34.93           34.9            35.46           37.45
+stab          loop_gain_cm_db             42.91            39.54           42.53            39.56           40.32           39.6            40.09
+stab          loop_gain_wire_db           8.323            8.116           8.925            7.879           8.2             9.904           9.469
+dot           gain_v                      0.6029           0.5685          0.5926           0.5817          0.5809          0.57            0.5919
+dot           offset_mv                   0.1683           0.164           0.2099           0.1436          0.1622          0.1914          0.1157
+dot           sum_min_v                   0.541            0.5297          0.5412           0.5293          0.5188          0.5233          0.659
+dot           sum_max_v                   0.5449           0.5345          0.5453           0.5339          0.5237          0.5284          0.6627
+dotdc         swapped_error_pct           0.4505           0.3707          0.5184           0.2725          0.323           0.3644          0.2281
+dotdc         chopped_fullscale_v         0.6016           0.5687          0.5913           0.5817          0.5808          0.57            0.5919
+wakeup        t_second_read_ns            45.14            34.84           35.05            41.75           46.19           36.98           31.59
+wakeup        second_ready_after_swap_ns  59.29            59.55           59.29            59.55           59.28           59.28           59.66
 ============  ==========================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
 
 .. end of the generated record
@@ -133,16 +133,18 @@ wakeup        second_ready_after_swap_ns  59.85            60.02           59.85
 Results and thin margins
 ------------------------
 
-The readings below belong to the run named above, with the synapse array drawn and extracted and the other blocks on the schematic. Every row is met at the seven crossings. The wake-up stretch goal of 150 ns is met only at ss_cold_low_bcs and ff_hot_high_wcs, as it is met only at typical and fast_hot at sign-off.
+The readings below belong to the run named above, with every block but the bias generator drawn and extracted and the bias generator on its schematic. The run started on commit b4e803c, and the record names commit 47de969, which only moved shared steps of the layout scripts into ``layout/draw.py`` and draws the same GDS. Every row is met at the seven crossings. The wake-up stretch goal of 150 ns is met only at ss_cold_low_bcs and ff_hot_high_wcs, as it is met only at typical and fast_hot at sign-off.
 
 The first run of the crossings, on the first column, missed four rows with ss transistors and bcs passives. The weight stage clipped at full weight because the sinks carried too little current against the weight tails (dot-product error 8.4% of full scale, wake-up 317 ns, ready 67 ns early), and the common-mode loop had 59.97 degrees of phase margin. The sinks now carry 10 units against 6 and are degenerated, and the CMFB pair's degeneration went from 25 to 30 kOhm. Slow transistors at 85 C were first run after the drawn array landed, and there the summing wires sat 132 mV below vcm and the wake-up took 383 ns. The trim loop on the summing wires mends it. The design notes give these changes.
 
 The margins that are left thin are these.
 
-- The wake-up takes 205 ns at ss_hot_low_wcs, the same as slow_hot, and ready rises 45 ns after the output settles, 22% of the wake-up against the plan's 20%. The bias's vbn line and the summing wires' recovery after release set the end.
-- The summing wires sit 15 mV below vcm at ss_hot_low_wcs (``stab``), where the replica's quads are closest to triode and the trim loop has its least gain (6.9 dB).
+- The wake-up takes 204 ns at ss_hot_low_wcs, the same as slow_hot, and ready rises 46 ns after the output settles, 22% of the wake-up against the plan's 20%. The bias's vbn line and the summing wires' recovery after release set the end.
+- The summing wires sit 17 mV below vcm at ss_hot_low_wcs (``stab``), where the replica's quads are closest to triode, and the trim loop's gain is 7.9 to 9.9 dB.
+- The chopped mode's second read settles 46 ns after the swap at ss_hot_low_wcs, so its ready keeps 13 ns of margin. The drawn blocks' wiring and devices took 7 ns of the margin that the schematic had (design notes, "Wiring of the drawn readout, input mirror and weight swap").
+- The differential loop keeps 63.5 degrees of phase margin at ss_cold_low_bcs (``stab``).
 - The synapse sinks keep 27 mV of saturation margin at ff_hot_low_bcs (``syn_op``), where their degeneration drops the most, and the quads 58 to 59 mV at ff_hot_low_wcs and ss_hot_low_wcs.
-- The differential loop gain is 34 dB at 1.08 V and 85 C with either process (``stab``), against 37 to 39 dB elsewhere, because the first-stage outputs sit a PMOS gate-source voltage below the low supply.
+- The differential loop gain is 35 dB at 1.08 V and 85 C with either process (``stab``), against 37 to 39 dB elsewhere, because the first-stage outputs sit a PMOS gate-source voltage below the low supply.
 - The start-up bench's bias is within 1% 63 to 145 ns after release (``startup``), slower than the plan's 100 ns line at four of the seven crossings, because the degenerated vbn line has a lower transconductance. The whole-column wake-up rows are met.
 
-The input pins sit between 0.34 and 0.59 V at every crossing (``syn_op``), inside the interface's 0.3 to 0.6 V.
+The input pins reach at most 0.597 V at any crossing (``syn_op``), inside the interface's 0.3 to 0.6 V.

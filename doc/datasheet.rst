@@ -64,7 +64,7 @@ Hold mode low for a single read. A single read carries each synapse's offsets, s
 Chopped read
 ------------
 
-Each synapse carries a weight offset and an input offset of a few percent of a full code, set by the mismatch of its own devices. With them a single read of the 16 vectors errs by 0.83 to 2.59% of FS over 8 mismatch samples at each corner, above the limit of 1.5%. You can remove the offsets in two ways: the calibration under "Mismatch and calibration" below, or the chopped read. Use the chopped read when you need the accuracy over mismatch and cannot calibrate every column, or cannot keep the calibrated codes.
+Each synapse carries a weight offset and an input offset of a few percent of a full code, set by the mismatch of its own devices. With them a single read of the 16 vectors errs by 0.78 to 2.11% of FS over 8 mismatch samples at each corner, above the limit of 1.5%. You can remove the offsets in two ways: the calibration under "Mismatch and calibration" below, or the chopped read. Use the chopped read when you need the accuracy over mismatch and cannot calibrate every column, or cannot keep the calibrated codes.
 
 A chopped read takes each vector twice. For the second read, switches at the input mirror's pins and at the weight inputs swap every signal synapse's input pair and weight pair, so both signs change and the product stays the same. Each synapse's offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped.
 
@@ -76,24 +76,24 @@ To run a burst in the chopped mode:
 4. Read again when ready rises the second time, six cycles (60 ns) after the swap and 340 ns after the release. Ready and swap then stay high until wake falls.
 5. Take the mean of the two reads as the dot product.
 
-The first read is the single read, and it is ready at 250 ns in both modes. The second read is within 0.5% of FS 24 to 39 ns after the swap, so its ready has at least 20 ns of margin over the corners, the supply ends and slow transistors at 27 and 55 C. No mode gives a dot product within 1.5% over mismatch by 300 ns after the release, because the chopped read's result comes at 340 ns.
+The first read is the single read, and it is ready at 250 ns in both modes. The second read is within 0.5% of FS 33 to 46 ns after the swap, so its ready has at least 13 ns of margin over the corners, the supply ends and slow transistors at 27 and 55 C. No mode gives a dot product within 1.5% over mismatch by 300 ns after the release, because the chopped read's result comes at 340 ns.
 
 ==================  =====  ===============  =============================  ============================================
 Mode                Reads  Result after pd  Error over mismatch (% of FS)  Cost
 ==================  =====  ===============  =============================  ============================================
-Single              1      250 ns           0.83 to 2.59%                  none
-Single, calibrated  1      250 ns           0.30 to 0.68%                  a calibration at power-up, 10% of code range
-Chopped             2      340 ns           0.28 to 0.64%                  90 ns more awake time for each vector
+Single              1      250 ns           0.78 to 2.11%                  none
+Single, calibrated  1      250 ns           0.27 to 0.66%                  a calibration at power-up, 10% of code range
+Chopped             2      340 ns           0.27 to 0.63%                  90 ns more awake time for each vector
 ==================  =====  ===============  =============================  ============================================
 
-The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit 6ad9cef with the synapse array extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
+The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit b4e803c with every block but the bias generator extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
 
-The switches draw no current once settled. They raise the pins by about 5 mV, so the pins stay within 0.3 to 0.6 V (0.597 V at slow_cold), and the power-down current at fast_hot by about 35 nA (0.312 uA against 0.277 uA before the switches).
+The switches draw no current once settled. They raise the pins by about 5 mV, so the pins stay within 0.3 to 0.6 V (0.597 V at slow_cold), and the power-down current at fast_hot by about 35 nA (0.312 uA against 0.277 uA before the switches, both before the mirror was drawn).
 
 Results
 -------
 
-The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only) and the other blocks, the swap switches among them, from their schematics with estimated wire loads. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit 6ad9cef (2026-12-21).
+The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit b4e803c (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -105,35 +105,35 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - Status
    * - Wake-up to 1% of the final output
      - at most 300 ns
-     - 202.2 ns (slow_hot)
+     - 204.1 ns (slow_hot)
      - met
    * - Wake-up, stretch goal
      - at most 150 ns
-     - 202.2 ns (slow_hot)
+     - 204.1 ns (slow_hot)
      - missed
    * - Wake-up at 1.08 V and at 1.32 V
      - at most 300 ns
-     - 159.2 ns (fast_hot, 1.08 V)
+     - 153.9 ns (fast_hot, 1.08 V)
      - met
    * - Wake-up with slow transistors at 27 and 55 C
      - at most 300 ns
-     - 178.6 ns (55 C)
+     - 185.1 ns (55 C)
      - met
    * - Ready after the output settles
      - at least 0 ns
-     - 47.8 ns (slow_hot)
+     - 45.6 ns (slow_hot)
      - met
    * - Chopped mode: second ready after the output settles to 0.5%
      - at least 0 ns
-     - 20.3 ns (slow_cold)
+     - 13.1 ns (slow_hot)
      - met
    * - Power-down current on vdd, inputs off
      - at most 1 uA
-     - 0.312 uA (fast_hot)
+     - 0.332 uA (fast_hot)
      - met
    * - Active current on vdd
      - at most 600 uA
-     - 587.1 uA (typical)
+     - 584.4 uA (typical)
      - met
    * - Dot-product error, 16 vectors, gain and offset fit
      - at most 1.5%
@@ -153,39 +153,39 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Full scale at 1.08 V
      - at least 0.5 V
-     - 0.560 V (fast_hot)
+     - 0.569 V (fast_hot)
      - met
    * - Settling to 0.5% after an input step
      - at most 50 ns
-     - 42.9 ns (slow_hot)
+     - 44.9 ns (slow_hot)
      - met
    * - Offset drift, 0 to 85 C after trim, worst of 30 samples
      - at most 1%
-     - 0.52% (typical)
+     - 0.65% (typical)
      - met
    * - Offset before trim, sigma of 30 samples
      - reported
-     - 1.65%
+     - 1.46%
      - measured
    * - Sixteen bursts through power-down
      - at most 1.5%
-     - 0.092% (typical)
+     - 0.093% (typical)
      - met
    * - Phase margin, differential loop
      - at least 60 deg
-     - 72.4 deg (fast_hot)
+     - 70.7 deg (fast_hot)
      - met
    * - Phase margin, common-mode loop
      - at least 60 deg
-     - 66.0 deg (fast_hot)
+     - 70.0 deg (fast_hot)
      - met
    * - Phase margin, summing wires' trim loop
      - at least 60 deg
-     - 68.9 deg (typical)
+     - 67.7 deg (typical)
      - met
    * - Summing wires' common mode less vcm, static and after each wake-up
      - −25 to 25 mV
-     - −15.4 mV (slow_hot)
+     - −18.0 mV (slow_hot)
      - met
    * - Bias start-up ratio
      - at least 0.95
@@ -197,19 +197,19 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - missed
    * - Dot-product error with mismatch, single read, 8 samples a corner
      - at most 1.5%
-     - 0.83 to 2.59%
+     - 0.78 to 2.11%
      - unmet, out of reach
    * - The same, chopped read
      - at most 1.5%
-     - 0.28 to 0.64%
+     - 0.27 to 0.63%
      - met
    * - The same, single read after the user's calibration
      - at most 1.5%
-     - 0.30 to 0.68%
+     - 0.27 to 0.66%
      - met
    * - The calibrated codes at 0 and 85 C
      - at most 1.5%
-     - 0.36 to 0.78%
+     - 0.35 to 0.76%
      - met
    * - Model against transistors, 16 residuals
      - at most 0.3%
@@ -217,7 +217,7 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Model's full record of 4096 vectors
      - at most 1.5%
-     - 0.51% (slow_cold)
+     - 0.50% (slow_cold)
      - met
    * - Sequencer testbench and reset test
      - 0 failures
@@ -242,9 +242,9 @@ To calibrate a column for single reads, do this once at power-up, with the colum
 3. For each synapse K, with every other synapse at 0, read the output at wK = +1 and wK = −1, once at xK = +0.7 and once at xK = −0.7. The input offset dxK is the sum of the two differences over 4g.
 4. From then on drive synapse K with the input code xK − dxK and the weight code wK − dwK.
 
-The corrections reach 9.4% of a full code, so leave 10% of range beyond ±1 in your input and weight codes. After the calibration the dot-product error is 0.30 to 0.68% of FS over 8 samples at typical and 4 each at the other three corners (``dotcal``). You calibrate once, so the same codes must hold over temperature. Taken at one corner's temperature and applied at 0 and 85 C, they leave 0.36 to 0.78% of FS.
+The corrections reach 7.4% of a full code, so leave 10% of range beyond ±1 in your input and weight codes. After the calibration the dot-product error is 0.27 to 0.66% of FS over 8 samples at typical and 4 each at the other three corners (``dotcal``). You calibrate once, so the same codes must hold over temperature. Taken at one corner's temperature and applied at 0 and 85 C, they leave 0.35 to 0.76% of FS.
 
-The offset of the whole column before trim has a sigma of 1.65% of FS over 30 samples. Trim it once at 27 C with wp0 and wn0, and it drifts at most 0.52% of FS from 0 to 85 C.
+The offset of the whole column before trim has a sigma of 1.46% of FS over 30 samples. Trim it once at 27 C with wp0 and wn0, and it drifts at most 0.65% of FS from 0 to 85 C.
 
 Noise
 -----
@@ -254,9 +254,9 @@ ngspice's .noise of the whole column at full scale gives 0.21 to 0.27% of FS rms
 The model
 ---------
 
-The Python model in ``model/`` reads the column's equation with the errors that its blocks show. Each synapse is a fitted polynomial in xK and wK (the translinear input's error, the weight stage's compression and the quad tails' share), with a second polynomial for its drain conductance between the summing wires. The bias synapse is a polynomial in its trim, and the readout a table of its output and of its wires' differential voltage against the wire current, which holds Rf, the loop's finite gain, the output limits and the offset. The ``model`` bench runs the blocks at each corner through the sign-off's netlists (bias generator, input mirror and the extracted array for the synapses, bias generator and readout for the transimpedance), fits the model, runs the dot bench's DC sweep on transistors, and compares the residuals of the 16 vectors after the same gain and offset fit.
+The Python model in ``model/`` reads the column's equation with the errors that its blocks show. Each synapse is a fitted polynomial in xK and wK (the translinear input's error, the weight stage's compression and the quad tails' share), with a second polynomial for its drain conductance between the summing wires. The bias synapse is a polynomial in its trim, and the readout a table of its output and of its wires' differential voltage against the wire current, which holds Rf, the loop's finite gain, the output limits and the offset. The ``model`` bench runs the blocks at each corner through the sign-off's netlists (bias generator, input mirror and the extracted array for the synapses, bias generator and the extracted readout for the transimpedance), fits the model, runs the dot bench's DC sweep on transistors, and compares the residuals of the 16 vectors after the same gain and offset fit.
 
-The figures below are from the ``model`` bench in the run of the results above, with the synapse block's array extracted.
+The figures below are from the ``model`` bench in the run of the results above, with every block but the bias generator extracted. The rows with offsets and gains drawn come from ``make model-mismatch`` on the same commit, which runs the model bench with a short mismatch run of the synapses added.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,7 @@ SWAP_CYCLES                6, swap to the second ready
 Plots
 -----
 
-Each plot names the run that made it, ``make plots`` on commit 6ad9cef, whose circuit is the one above (the uncommitted changes that the plots name were documents, the open items' reasons and a sizing script's import). Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics. The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The dashed wake-ups run in the chopped mode, and their dip 280 ns after the release is the swap, after which the second read settles. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
+Each plot names the run that made it, ``make plots`` on commit 6ad9cef, before the readout, the input mirror and the weight swap were drawn. Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics with estimated wire loads, and the plots have not been redrawn with the drawn blocks. The results table above gives the drawn column's figures, which differ from the plotted ones by at most a few nanoseconds and a few degrees (design notes, "Wiring of the drawn readout, input mirror and weight swap"). The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The dashed wake-ups run in the chopped mode, and their dip 280 ns after the release is the swap, after which the second read settles. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
 
 .. image:: dot_transfer.png
 
@@ -359,15 +359,51 @@ Each plot names the run that made it, ``make plots`` on commit 6ad9cef, whose ci
 
 .. image:: offset_drift.png
 
+Layout
+------
+
+Every block but the bias generator is drawn with the kit's PCells and passes the kit's DRC and LVS in a configuration of its own (``signoff/synapse_array.toml``, ``signoff/readout.toml``, ``signoff/input_mirror.toml`` and ``signoff/weight_swap.toml``), and every bench of the column simulates it from its C-only extraction. The input mirror sits below the synapse array and the weight swap above it, both at the array's pitch, so each input pair and each weight pair faces its synapse. The pictures are from ``make layout-png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row on the block alone
+     - Worst, from the run above
+   * - Synapse array
+     - 345.8 x 98.1
+     - dot-product error, at most 1.5%
+     - 0.41% (slow_cold)
+   * - Readout (readout_core, with the OTA)
+     - 49.9 x 305.1
+     - settling to 0.5% of full scale, at most 50 ns
+     - 48.4 ns (slow_cold)
+   * - Input mirror
+     - 345.8 x 151.3
+     - highest input pin at 16 uA, at most 0.6 V
+     - 0.599 V (slow_cold)
+   * - Weight swap
+     - 345.8 x 13.2
+     - switch on-resistance, at most 2 kOhm
+     - 1.28 kOhm (slow_cold)
+
 .. image:: synapse_array.png
+
+.. image:: input_mirror.png
+
+.. image:: weight_swap.png
+
+.. image:: readout_core.png
+   :height: 600px
 
 Open items
 ----------
 
 ``signoff/pending`` lists every open item with its reason, and CI prints it. The rows of the specification that are not met:
 
-* Dot-product error with mismatch in a single read, 0.83 to 2.59% of FS against 1.5%, after three recorded attempts and marked out of reach. The chopped read brings it to 0.28 to 0.64%, and the user's calibration above to 0.30 to 0.68%.
-* Wake-up stretch goal, 202 ns at slow_hot and 152 ns at slow_cold against 150 ns, met at typical and fast_hot.
+* Dot-product error with mismatch in a single read, 0.78 to 2.11% of FS against 1.5%, after three recorded attempts and marked out of reach. The chopped read brings it to 0.27 to 0.63%, and the user's calibration above to 0.27 to 0.66%.
+* Wake-up stretch goal, 204 ns at slow_hot and 162 ns at slow_cold against 150 ns, met at typical and fast_hot.
 * Output noise stretch goal, 0.27% of FS at fast_hot against 0.1%.
 
 The chopped read's result comes 340 ns after the release, so no mode gives a dot product within 1.5% over mismatch by 300 ns. Lines of the design's own budgets that are not held, though the rows they serve are met, are listed there too: the bias generator draws 38 uA against 30 uA, and the synapse sinks keep 26 mV of saturation margin at fast_hot against 50 mV.

@@ -318,3 +318,81 @@ CI with the chopped read
 The chopped read doubled the solves of the mismatch bench (``dotdc``, 32 runs), added its nominal runs at four corners and a planted slip that reruns them, so the column's benches grew by about 20 core-minutes. The planted short degeneration resistor used to rerun the model bench at three corners, about 7 minutes a corner two at a time, and it fails the dot-product row just as surely (36 to 42% of FS at the four corners), so it is now aimed at that row, whose bench takes under a minute. The sequenced benches' clock edges went from 100 ps to 1 ns, with their mid-supply crossings where they were. The wake-up figures at typical moved by under 0.4 ns and a wake-up run takes about 14% less. ``.ci/run`` on a clean clone of commit 6ad9cef took 23.9 minutes and 159.4 core-minutes on 8 cores, within the aim of 30 minutes and 160 core-minutes by a thin margin in core time.
 
 A DC table with no flat part around each vector, swept in half steps, was tried for ``dotdc`` as well and took 22% less time, but the table source smooths its corners, so at each vector the inputs and weights were read about 5% short of their values and full scale fell by 10%. The table keeps its flat parts.
+
+Wiring of the drawn readout, input mirror and weight swap
+---------------------------------------------------------
+
+Until they were drawn, the readout, the input mirror and the weight swap carried estimated wire loads. The extraction puts the following on the same nodes (every wiring capacitor on the node in the netlist that ``signoff`` extracts, coupling counted in full, commit bad9ecc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Estimated
+     - Extracted
+   * - Summing wires at the readout (sump, sumn)
+     - 10 fF
+     - 63 and 64 fF
+   * - Replica wire at the readout (sumr)
+     - 5 fF
+     - 66 fF
+   * - OTA first-stage outputs (gp, gn)
+     - 5 fF
+     - 28 and 30 fF
+   * - Output stage drains (drivep, driven)
+     - 10 fF
+     - 23 fF
+   * - Common-mode sense node (cms)
+     - none
+     - 24 fF
+   * - Outputs (outp, outn)
+     - none
+     - 13 and 20 fF
+   * - Input pins (inp, inn)
+     - 30 fF
+     - 30 to 36 fF
+   * - Input diode nodes (dp, dn)
+     - none
+     - 56 to 58 fF
+   * - Swap gate lines (straight, crossed)
+     - none
+     - 138 and 146 fF
+   * - Weight swap outputs (wsp, wsn)
+     - 10 fF
+     - 3.4 fF
+
+The readout holds 1058 fF of wiring in all, the mirror 1591 fF and the weight swap 192 fF. The summing wires and the diode nodes carry the most against the estimates, because their Metal3 columns run the height of their blocks.
+
+Most rows moved by little between ``.ci/run`` on commit 6ad9cef (only the array drawn) and on commit b4e803c (every block but the bias generator drawn). The readout's common-mode phase margin fell from 66.0 to 61.9 degrees at fast_hot (``stab`` on commit bad9ecc). Taking the capacitors on cms out of the extracted netlist alone gave 66.7 degrees back, while taking them off the first-stage outputs, the CMFB loads' gates or the outputs moved the margin by under 1.6 degrees. The wiring on cms divides the sense capacitors' feedforward against the CMFB pair's gate, so the sense capacitors went from 30 to 61 fF, and the margin is now 70.0 degrees at fast_hot. The wake-up at slow_hot went from 202.2 to 204.1 ns and the settling from 42.9 to 44.9 ns.
+
+The second read of the chopped mode moved the most. At slow_hot it settles 46.2 ns after the swap, against at most 39.3 ns at any corner before, so its ready keeps 13.1 ns of margin. Taking the wiring capacitors out of the extracted netlist gives back 2.3 ns for the readout's, 0.7 ns for the weight swap's and 0.2 ns for the mirror's, and the wake-up bench's 1.5 ns steps read it about 0.9 ns late (``wakeup`` at slow_hot on commit b4e803c). The rest comes with the drawn devices themselves, their extracted junctions and the switches' wider fingers. The sequencer's six-cycle wait was kept, because a seventh cycle would add 10 ns to the chopped read's latency, which is already open.
+
+Input swap switches in 2 um fingers
+-----------------------------------
+
+The first drawn input mirror kept the schematic's 32 fingers of 2 um for each input swap switch. The extraction gives every finger its own transistor, so the mirror alone held 1215 transistors, and the dot-product run at typical took about twice as long as with the mirror on its schematic. The switches are now 64 um in 8 fingers of 8 um, which cuts the mirror to 447 transistors. ``tools/size_swap.py`` puts the pin at 0.5991 V at slow_cold with 8 um fingers against 0.5990 V with 2 um fingers, while 16 um fingers give 0.5998 V, because wide fingers of this length conduct less per micron. The drawn mirror alone gives 0.59906 V at slow_cold (``signoff run signoff/input_mirror.toml``).
+
+Contact heads of segmented resistors
+------------------------------------
+
+Each rppd segment adds its two contact heads, about 35 Ohm each at 1 um width. The input mirror's source resistors drawn in four segments put the pin at 0.6036 V at slow_cold against the 0.6 V limit, so they are drawn in one piece, which sets the mirror's height. The readout's feedback resistors are six segments each and come out about 1% above the schematic's single device, so full scale rises by the same ratio. Both halves are drawn alike, so the pair stays matched. The model bench measured Rf on a single schematic device and then found the transimpedance above Rf, which its loop-gain figure cannot take, so it now measures a copy in six segments as the layout draws it.
+
+PCell builds at once
+--------------------
+
+Two planted faults that rebuild the GDS ran at the same time in the column's first run with every block drawn, and one build failed. The kit's PCell library writes and deletes fixed file names in the system's temporary folder while it loads, so the two builds removed each other's files. Each PCell build now runs with a temporary folder of its own under ``build/layout``, and ``make -j4 gds`` builds the four blocks at once.
+
+Drawn blocks and the time of a run
+----------------------------------
+
+With the readout, the input mirror and the weight swap extracted, the column holds about 1500 transistors, 360 rppd segments and 5600 wiring capacitors, against about 950 transistors with only the array drawn, and every run took 1.6 to 1.7 times as long (``dot`` at typical, 119 against 71 s of CPU for its two runs). These changes took most of that back without moving a figure by more than the stated amounts:
+
+- The sequencer's clock is made by an event-domain oscillator (``d_osc``) instead of a pulse source through the input bridge. The analog edges were breakpoints that set two thirds of a wake-up run's time points (3516 against 1257 at typical). With no edges to force them, steps of up to 5 ns moved the settling times by up to 5 ns, because the post reads them between time points. The wake-up bench is held to steps of 1.5 ns, which keeps every figure within 0.9 ns of the run with the clock's edges (second read 37.95 against 37.08 ns at typical), and takes about 40% of that run's CPU time.
+- The DC sweeps move between dot vectors in eighth steps instead of quarter steps. A quarter step took about 24 Newton iterations a point and an eighth step about 7, so the sweep takes half the time with twice the points, and the outputs at the vectors agree within 1 uV (``dotdc`` at typical). Sixteenth steps took longer again. A calibration point moves one synapse only and keeps quarter steps.
+- The settling bench's largest step went from 0.2 to 1 ns, which moves the settling time at typical by 0.03 ns and takes a third of the time. The active-current bench's went to 5 ns, with the same figures.
+- The drift bench solves its trimmed offset at 0 and 85 C only, not at 42.5 C as well.
+- The model bench's short mismatch run (four samples of the eight synapses at each of three corners) feeds only reported figures, the spread of the synapses' offsets and gains and the model's errors with them drawn. It now runs in ``make model-mismatch``.
+- The planted short degeneration resistor failed the dot-product row in 104 to 306 s a corner, because the faulty column converges slowly in the sweep. It now fails the drawn array's own row (``signoff/synapse_array.toml``) at 27 to 39% of FS in about 86 s a corner.
+- On this machine a simulation takes about a quarter more CPU time when every core is busy. ``make signoff`` runs the column's configuration on all cores but two and the four block configurations one after another on one core.
+
+``.ci/run`` on a clean clone of commit b4e803c took 26.0 minutes and 155.7 core-minutes on 8 cores (``time``: real 26m3s, user 154m2s, sys 1m41s), against 30 minutes and 160 core-minutes. Before the last two changes the same run took 23.6 minutes and 163.1 core-minutes.

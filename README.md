@@ -17,55 +17,58 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6ad9cef (2026-12-21), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array is simulated from its extracted layout (C-only), and the bias generator, the input mirror, the weight swap and the readout from their schematics with estimated wire loads. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
+The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-12-22), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 202.2 ns | slow_hot | met |
-| Wake-up, stretch goal | at most 150 ns | 202.2 ns | slow_hot | missed (stretch), met at typical and fast_hot |
-| Wake-up, trim at −1, outputs at vdd, chopped mode | at most 300 ns | 131.3 ns | typical | met |
-| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 159.2 ns | fast_hot | met |
-| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 142.4 ns | slow_hot | met |
-| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 178.6 ns | 55 C | met |
-| Ready after the output settles | at least 0 ns | 47.8 ns | slow_hot | met |
-| Ready after the output settles, 1.08 V | at least 0 ns | 90.9 ns | fast_hot | met |
-| Ready after the output settles, 1.32 V | at least 0 ns | 107.7 ns | slow_hot | met |
-| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 71.4 ns | 55 C | met |
-| Chopped mode: second ready after the output settles to 0.5% | at least 0 ns | 20.3 ns | slow_cold | met |
-| The same at 1.08 V, at 1.32 V and with slow transistors at 27 and 55 C | at least 0 ns | 21.7 ns | slow_hot, 27 C | met |
-| Power-down current on vdd, inputs off | at most 1 uA | 0.312 uA | fast_hot | met |
-| Active current on vdd | at most 600 uA | 587.1 uA | typical | met |
+| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 204.1 ns | slow_hot | met |
+| Wake-up, stretch goal | at most 150 ns | 204.1 ns | slow_hot | missed (stretch), met at typical and fast_hot |
+| Wake-up, trim at −1, outputs at vdd, chopped mode | at most 300 ns | 136.9 ns | typical | met |
+| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 153.9 ns | fast_hot | met |
+| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 148.2 ns | slow_hot | met |
+| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 185.1 ns | 55 C | met |
+| Ready after the output settles | at least 0 ns | 45.6 ns | slow_hot | met |
+| Ready after the output settles, 1.08 V | at least 0 ns | 95.9 ns | fast_hot | met |
+| Ready after the output settles, 1.32 V | at least 0 ns | 101.5 ns | slow_hot | met |
+| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 64.6 ns | 55 C | met |
+| Chopped mode: second ready after the output settles to 0.5% | at least 0 ns | 13.1 ns | slow_hot | met |
+| The same at 1.08 V, at 1.32 V and with slow transistors at 27 and 55 C | at least 0 ns | 13.6 ns | slow_hot, 55 C | met |
+| Power-down current on vdd, inputs off | at most 1 uA | 0.332 uA | fast_hot | met |
+| Active current on vdd | at most 600 uA | 584.4 uA | typical | met |
 | Dot-product error, 16 vectors spanning the range | at most 1.5% | 0.45% | slow_cold | met |
 | The same, chopped read | at most 1.5% | 0.45% | slow_cold | met |
 | Swap switches that do not swap (or the bias synapse that does) | 0 | 0 | | met |
 | Highest input pin | at most 0.6 V | 0.597 V | slow_cold | met |
-| Full scale at 1.08 V | at least 0.5 V | 0.560 V | fast_hot | met |
-| Settling to 0.5% after an input step | at most 50 ns | 42.9 ns | slow_hot | met |
-| Offset drift, 0 to 85 C after trim at 27 C, worst of 30 samples | at most 1% | 0.52% | typical | met |
-| Offset before trim, sigma of 30 samples | reported | 1.65% | typical | measured |
-| Sixteen bursts through power-down | at most 1.5% | 0.092% | typical | met |
-| Phase margin, differential loop | at least 60 deg | 72.4 deg | fast_hot | met |
-| Phase margin, common-mode loop | at least 60 deg | 66.0 deg | fast_hot | met |
-| Phase margin, summing wires' trim loop | at least 60 deg | 68.9 deg | typical | met |
-| Summing wires' common mode less vcm | −25 to 25 mV | −14.9 mV | slow_hot | met |
-| The same at the end of each wake-up | −25 to 25 mV | −15.4 mV | slow_hot | met |
+| Full scale at 1.08 V | at least 0.5 V | 0.569 V | fast_hot | met |
+| Settling to 0.5% after an input step | at most 50 ns | 44.9 ns | slow_hot | met |
+| Offset drift, 0 to 85 C after trim at 27 C, worst of 30 samples | at most 1% | 0.65% | typical | met |
+| Offset before trim, sigma of 30 samples | reported | 1.46% | typical | measured |
+| Sixteen bursts through power-down | at most 1.5% | 0.093% | typical | met |
+| Phase margin, differential loop | at least 60 deg | 70.7 deg | fast_hot | met |
+| Phase margin, common-mode loop | at least 60 deg | 70.0 deg | fast_hot | met |
+| Phase margin, summing wires' trim loop | at least 60 deg | 67.7 deg | typical | met |
+| Summing wires' common mode less vcm | −25 to 25 mV | −17.5 mV | slow_hot | met |
+| The same at the end of each wake-up | −25 to 25 mV | −18.0 mV | slow_hot | met |
 | Bias start-up ratio | at least 0.95 | 1.000 | typical | met |
 | Output noise from .noise, estimate | at most 0.1% | 0.27% | fast_hot | missed (stretch) |
-| Dot-product error with mismatch, single read, 8 samples at each corner | at most 1.5% | 2.59% (0.83 to 2.59%) | slow_cold | **unmet**, out of reach |
-| The same, chopped read, same samples | at most 1.5% | 0.64% (0.28 to 0.64%) | slow_cold | met |
-| The same, single read after the user's calibration, 8 samples at typical | at most 1.5% | 0.49% | typical | met |
-| The same after the user's calibration, 4 samples at each other corner | at most 1.5% | 0.68% | slow_cold | met |
-| Calibrated codes at 0 and 85 C, 8 samples at typical | at most 1.5% | 0.62% | typical | met |
-| Calibrated codes at the other end of the temperature range, 4 samples at each other corner | at most 1.5% | 0.78% | slow_hot | met |
+| Dot-product error with mismatch, single read, 8 samples at each corner | at most 1.5% | 2.11% (0.78 to 2.11%) | slow_cold | **unmet**, out of reach |
+| The same, chopped read, same samples | at most 1.5% | 0.63% (0.27 to 0.63%) | slow_cold | met |
+| The same, single read after the user's calibration, 8 samples at typical | at most 1.5% | 0.48% | typical | met |
+| The same after the user's calibration, 4 samples at each other corner | at most 1.5% | 0.66% | slow_cold | met |
+| Calibrated codes at 0 and 85 C, 8 samples at typical | at most 1.5% | 0.61% | typical | met |
+| Calibrated codes at the other end of the temperature range, 4 samples at each other corner | at most 1.5% | 0.76% | slow_cold | met |
 | Model against transistors, largest difference of the 16 residuals | at most 0.3% | 0.006% | slow_cold | met |
-| Model's error over its full record of 4096 random vectors | at most 1.5% | 0.51% | slow_cold | met |
+| Model's error over its full record of 4096 random vectors | at most 1.5% | 0.50% | slow_cold | met |
 | Sequencer testbench and reset test, failures | 0 | 0 (12020 checks) | | met |
 | Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.42 ns | | met |
 | Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.147 ns | | met |
 | Sequencer flow, detailed-route violations | 0 | 0 | | met |
 | Synapse array alone, dot-product error (signoff/synapse_array.toml) | at most 1.5% | 0.41% | slow_cold | met, SIGNOFF PASS |
+| Readout alone, settling to 0.5% of full scale (signoff/readout.toml) | at most 50 ns | 48.4 ns | slow_cold | met, SIGNOFF PASS |
+| Input mirror alone, highest pin at 16 uA (signoff/input_mirror.toml) | at most 0.6 V | 0.599 V | slow_cold | met, SIGNOFF PASS |
+| Weight swap alone, switch on-resistance (signoff/weight_swap.toml) | at most 2 kOhm | 1.28 kOhm | slow_cold | met, SIGNOFF PASS |
 
-A single read with mismatch misses the specification's 1.5% in 24 of 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.28 to 0.64% of FS, and the user's calibration of a single read within 0.30 to 0.68%. The chopped read's result comes 340 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
+A single read with mismatch misses the specification's 1.5% in 14 of its 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.27 to 0.63% of FS, and the user's calibration of a single read within 0.27 to 0.66%. The chopped read's result comes 340 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
 
 The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with the array extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run, the full record's error has a median of 3.7 to 4.0% of FS over 200 draws, which the user's calibration or the chopped read removes. In the chopped read, with each synapse's gain error drawn as well (sigma 0.18%), the model gives a median of 0.16 to 0.51% and at most 0.51% over the same draws, against 0.28 to 0.64% on transistors. Its offsets are constants, while on transistors they move with x and w, and that part does not cancel. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 70 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
 
@@ -101,11 +104,11 @@ Raise mode with wake. The sequencer raises ready for the first read 250 ns after
 
 ### Crossings of the operating ranges
 
-The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-21 on commit 442d24c (the synapse array extracted, the other blocks on the schematic, the chopped read in place) every row is met at all seven. The slowest wake-up is 202.1 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 48 ns after the output settles. The second read of the chopped mode keeps 20.1 ns of margin at ss, 0 C, 1.08 V and wcs passives, and the chopped read's error is at most 0.52% of FS. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
+The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-22 on the circuit of commit b4e803c (every block but the bias generator drawn and extracted, 15 minutes on 7 cores) every row is met at all seven. The slowest wake-up is 204.1 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 46 ns after the output settles. The second read of the chopped mode keeps 13.1 ns of margin at the same crossing, and the chopped read's error is at most 0.52% of FS. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
 
 ### Margins below the plan's lines
 
-Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count exceeds the slowest wake-up (202.2 ns) by 24%, more than the 20% that "Wake-up at the worst corner" asks, and the chopped read's six-cycle wait exceeds the slowest second read (39.3 ns) by half. These and the other open items stand in `signoff/pending` with their reasons.
+Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count exceeds the slowest wake-up (204.1 ns) by 22%, more than the 20% that "Wake-up at the worst corner" asks, and the chopped read's six-cycle wait exceeds the slowest second read (46.4 ns at slow_hot) by 29%. These and the other open items stand in `signoff/pending` with their reasons.
 
 ## How it works
 
@@ -117,9 +120,24 @@ The sinks and weight tails of every synapse come from one bias generator, so the
 
 For the chopped read, PMOS switches with their n-wells on the pins sit between each input pair and its diodes, and NMOS switches between each signal weight pair and the array (`spice/weight_swap.spice`). `tools/size_swap.py` sizes both at the four ends of process, temperature and passives. Every input switch gate is at 0 V in power-down, where the pins are at 0 V too.
 
-The synapse array is drawn (`layout/synapse_array.py`, with the kit's PCells), passes the kit's DRC and LVS, and is simulated extracted in every bench of the column. The other blocks are simulated on the schematic with estimated wire loads.
+Every block but the bias generator is drawn with the kit's PCells by a short gdstk script in `layout/`, on the primitives of `layout/draw.py`. Each drawn block passes the kit's DRC and LVS in a configuration of its own, with one row on the block alone and a planted layout fault that LVS must refuse, and every bench of the column simulates it from its C-only extraction. The bias generator is simulated on its schematic.
+
+| Block | Script | Cell | Size (um) | Row on the block alone |
+|---|---|---|---|---|
+| Synapse array | `layout/synapse_array.py` | `synapse_array` | 345.8 x 98.1 | dot-product error (`signoff/synapse_array.toml`) |
+| Readout, with the OTA flat inside | `layout/readout.py` | `readout_core` | 49.9 x 305.1 | settling to 0.5% of full scale (`signoff/readout.toml`) |
+| Input mirror | `layout/input_mirror.py` | `input_mirror` | 345.8 x 151.3 | highest input pin at 16 uA (`signoff/input_mirror.toml`) |
+| Weight swap | `layout/weight_swap.py` | `weight_swap` | 345.8 x 13.2 | switch on-resistance (`signoff/weight_swap.toml`) |
+
+The input mirror and the weight swap are drawn at the array's pitch, so each pair faces its synapse: the mirror's xp/xn pins lie under the array's input columns and the weight swap's wsp/wsn pins over its weight columns. The readout keeps the output stage's drains and the wire trim's output on ports of their own (`readout_core`), because the loop-gain bench breaks both loops there. The `readout` wrapper joins them.
 
 ![Synapse array layout](doc/synapse_array.png)
+
+![Input mirror layout](doc/input_mirror.png)
+
+![Weight swap layout](doc/weight_swap.png)
+
+<img src="doc/readout_core.png" alt="Readout layout" height="600">
 
 ## Ports
 
@@ -148,15 +166,16 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the synapse array's GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the drawn array's beside the column's), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit 6ad9cef with an empty HOME took 23.9 minutes and 159.4 core-minutes on 8 cores (`time`: real 23m53s, user 157m50s, sys 1m32s), against the aim of 30 minutes and 160 core-minutes. The core-time margin is thin. From the core time, a CI machine with 2 cores would need about 80 minutes of its 120. The column's benches take 18.8 minutes and its planted faults 4.6 minutes more. The chopped read doubled the mismatch bench's solves, and the planted short degeneration resistor now fails the dot-product row at four corners instead of the model bench at three, which took the faults from 12 to under 5 minutes.
+`make test` builds the sizing tables, the sequencer and the four drawn blocks' GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the four drawn blocks' one after another on one core, beside the column's on all cores but two), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit b4e803c with an empty HOME took 26.0 minutes and 155.7 core-minutes on 8 cores (`time`: real 26m3s, user 154m2s, sys 1m41s), against the aim of 30 minutes and 160 core-minutes. From the core time, a CI machine with 2 cores would need about 78 minutes of its 120. The drawn blocks made every column run about 1.6 times as long, and the design notes ("Drawn blocks and the time of a run") record what took that back: the sequencer's clock in the event domain, eighth steps in the DC sweeps, shorter steps where none were needed, the model's mismatch draws moved to `make model-mismatch`, and the planted short degeneration resistor aimed at the array's own row.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 29 minutes on 6 cores (`CROSSINGS_JOBS=6`), most of it the input node's step bench |
+| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 15 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
 | `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 19 minutes on 6 cores (`OFFSETS_JOBS=6`) |
-| `make layout-png` | `doc/synapse_array.png` from the GDS | seconds |
+| `make layout-png` | a picture of each drawn block in `doc/` from its GDS | seconds |
+| `make model-mismatch` | the model with each synapse's offsets and gain drawn from a short mismatch run at typical, slow_cold and fast_hot | 7 minutes on 3 cores |
 | `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 11 minutes (`PLOTS_JOBS=8`) |
 | `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
 | `make flow` | the sequencer through the stock OpenROAD flow, also run by `make test` through `signoff` | 1.5 minutes on 2 cores |
@@ -166,7 +185,7 @@ Longer runs are make targets outside `make test`, and their results are recorded
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block, with the reason for each size beside the device |
-| `layout/` | The synapse array's gdstk script, its PCell helper and the picture script |
+| `layout/` | The drawn blocks' gdstk scripts, their shared primitives, the PCell helper and the picture script |
 | `rtl/` | The sequencer in SystemVerilog |
 | `model/` | The Python model of the column and its bench |
 | `flow/` | The sequencer's OpenROAD flow script, its configuration and constraints |
