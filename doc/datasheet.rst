@@ -53,7 +53,7 @@ Hold wake low and the column stays powered down, drawing 0.31 uA from vdd at fas
 1. Set the weights and the trim. They can stay applied through power-down.
 2. Raise wake. The sequencer releases pd on the next rising clock edge that samples wake high.
 3. Switch your input currents on at that edge. The bias and the inputs come up together.
-4. Read outp − outn once ready rises, 25 clock cycles (250 ns) after the release. The output is within 1% of its final value 105 to 202 ns after the release at the corners (slow_hot is the slowest), so ready has 48 ns of margin at worst.
+4. Read outp − outn once ready rises, 25 clock cycles (250 ns) after the release. The output is within 1% of its final value 99 to 204 ns after the release at the corners (slow_hot is the slowest), so ready has 46 ns of margin at worst.
 5. Change inputs or weights while awake as you need. A step settles to 0.5% within 43 ns.
 6. Lower wake. The sequencer raises pd and drops ready on the next edge. Switch your inputs off.
 
@@ -256,7 +256,7 @@ The model
 
 The Python model in ``model/`` reads the column's equation with the errors that its blocks show. Each synapse is a fitted polynomial in xK and wK (the translinear input's error, the weight stage's compression and the quad tails' share), with a second polynomial for its drain conductance between the summing wires. The bias synapse is a polynomial in its trim, and the readout a table of its output and of its wires' differential voltage against the wire current, which holds Rf, the loop's finite gain, the output limits and the offset. The ``model`` bench runs the blocks at each corner through the sign-off's netlists (bias generator, input mirror and the extracted array for the synapses, bias generator and the extracted readout for the transimpedance), fits the model, runs the dot bench's DC sweep on transistors, and compares the residuals of the 16 vectors after the same gain and offset fit.
 
-The figures below are from the ``model`` bench in the run of the results above, with every block but the bias generator extracted. The rows with offsets and gains drawn come from ``make model-mismatch`` on the same commit, which runs the model bench with a short mismatch run of the synapses added.
+The figures below are from ``make model-mismatch`` on the circuit of commit b4e803c, with every block but the bias generator extracted. It runs the ``model`` bench of the results above with a short mismatch run of the synapses added, and its other figures equal that bench's.
 
 .. list-table::
    :header-rows: 1
@@ -274,50 +274,50 @@ The figures below are from the ``model`` bench in the run of the results above, 
      - 50.1 kOhm
      - 54.1 kOhm
      - 48.0 kOhm
-   * - Rf (one feedback resistor)
-     - 31.7 kOhm
-     - 34.7 kOhm
-     - 28.8 kOhm
+   * - Rf (one feedback resistor, six drawn segments)
+     - 32.0 kOhm
+     - 35.0 kOhm
+     - 29.2 kOhm
    * - Transimpedance and loop gain at DC
-     - 31.45 kOhm, 145
-     - 34.45 kOhm, 146
-     - 28.62 kOhm, 138
+     - 31.82 kOhm, 155
+     - 34.82 kOhm, 154
+     - 28.96 kOhm, 148
    * - Full scale, model and transistors
-     - 0.5947, 0.5947 V
-     - 0.5948, 0.5950 V
-     - 0.5714, 0.5714 V
+     - 0.6018, 0.6018 V
+     - 0.6014, 0.6016 V
+     - 0.5785, 0.5785 V
    * - Dot-product error of the 16 vectors, model and transistors
-     - 0.302, 0.302%
-     - 0.455, 0.454%
-     - 0.345, 0.344%
+     - 0.298, 0.298%
+     - 0.451, 0.450%
+     - 0.343, 0.342%
    * - Largest difference of the residuals (gap)
-     - 0.0005%
+     - 0.0006%
      - 0.006%
      - 0.001%
    * - Error over the full record
      - 0.15%
-     - 0.51%
-     - 0.18%
+     - 0.50%
+     - 0.17%
    * - Weight and input offset, sigma over 4 samples of the array
-     - 3.6%, 2.1%
-     - 3.5%, 2.3%
-     - 3.6%, 1.7%
+     - 3.7%, 2.1%
+     - 3.6%, 2.3%
+     - 3.7%, 1.8%
    * - Synapse gain against the array's mean, sigma over the same samples
-     - 0.18%
-     - 0.18%
      - 0.19%
+     - 0.21%
+     - 0.17%
    * - Full record with offsets drawn, median and 90th percentile of 200 draws
-     - 3.9%, 5.0%
      - 4.0%, 5.1%
-     - 3.7%, 4.8%
+     - 4.1%, 5.2%
+     - 3.8%, 4.9%
    * - 16 vectors with offsets drawn, median and 90th percentile
-     - 2.3%, 3.6%
-     - 2.3%, 3.6%
-     - 2.2%, 3.5%
+     - 2.3%, 3.7%
+     - 2.4%, 3.7%
+     - 2.2%, 3.6%
    * - Chopped read of the full record with offsets and gains drawn, median and largest
-     - 0.16%, 0.24%
-     - 0.51%, 0.51%
-     - 0.19%, 0.26%
+     - 0.17%, 0.25%
+     - 0.50%, 0.51%
+     - 0.18%, 0.24%
    * - Output noise by block, rms
      - 0.21%
      - 0.18%
@@ -325,9 +325,9 @@ The figures below are from the ``model`` bench in the run of the results above, 
 
 The gap is small because each term of the model comes from the same transistors that the column uses, at the same corner and wire level. The largest single term that the blocks alone miss is the quads' drain conductance between the summing wires, which the readout's finite gain leaves about 4 mV apart at full scale. It lowers full scale by about 0.6%, and the model carries it.
 
-The full record is 4096 seeded random vectors whose dot products spread over the whole range (magnitudes uniform from a floor drawn for each vector, weight signs agreeing with their inputs' at a rate drawn for each vector). Over it the model's dot-product error is 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run (4 samples of the array), the full record's error has a median of 3.7 to 4.0% of FS over 200 draws, and the 16 vectors' error a median of 2.2 to 2.3%, in line with the 0.83 to 2.59% that the mismatch row measures on transistors. This is the error that the calibration or the chopped read removes.
+The full record is 4096 seeded random vectors whose dot products spread over the whole range (magnitudes uniform from a floor drawn for each vector, weight signs agreeing with their inputs' at a rate drawn for each vector). Over it the model's dot-product error is 0.15 to 0.50% of FS. With each synapse's offsets drawn from the spread of a short mismatch run (4 samples of the array), the full record's error has a median of 3.8 to 4.1% of FS over 200 draws, and the 16 vectors' error a median of 2.2 to 2.4%, in line with the 0.78 to 2.11% that the mismatch row measures on transistors. This is the error that the calibration or the chopped read removes.
 
-The model's chopped read is the mean of its outputs at (x, w) and (−x, −w) with each synapse's offsets held, and with each synapse's gain error drawn as well. Over the same draws it gives a median of 0.16 to 0.51% of FS, at most 0.51%, close to the model's own error without mismatch. The transistors' chopped read errs by 0.28 to 0.64% over the mismatch samples, more than the model says, because a translinear pair's input offset shrinks towards full input and the weight offset moves with the weight, and those parts do not cancel. The model's offsets are constants.
+The model's chopped read is the mean of its outputs at (x, w) and (−x, −w) with each synapse's offsets held, and with each synapse's gain error drawn as well. Over the same draws it gives a median of 0.17 to 0.50% of FS, at most 0.51%, close to the model's own error without mismatch. The transistors' chopped read errs by 0.27 to 0.63% over the mismatch samples, more than the model says, because a translinear pair's input offset shrinks towards full input and the weight offset moves with the weight, and those parts do not cancel. The model's offsets are constants.
 
 The sequencer
 -------------

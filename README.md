@@ -70,7 +70,7 @@ The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-1
 
 A single read with mismatch misses the specification's 1.5% in 14 of its 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.27 to 0.63% of FS, and the user's calibration of a single read within 0.27 to 0.66%. The chopped read's result comes 340 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
 
-The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with the array extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.51% of FS. With each synapse's offsets drawn from the spread of a short mismatch run, the full record's error has a median of 3.7 to 4.0% of FS over 200 draws, which the user's calibration or the chopped read removes. In the chopped read, with each synapse's gain error drawn as well (sigma 0.18%), the model gives a median of 0.16 to 0.51% and at most 0.51% over the same draws, against 0.28 to 0.64% on transistors. Its offsets are constants, while on transistors they move with x and w, and that part does not cancel. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 70 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
+The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with every block but the bias generator extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.50% of FS. `make model-mismatch` adds a short mismatch run of the synapses (on the circuit of commit b4e803c): with each synapse's offsets drawn from its spread, the full record's error has a median of 3.8 to 4.1% of FS over 200 draws, which the user's calibration or the chopped read removes. In the chopped read, with each synapse's gain error drawn as well (sigma 0.17 to 0.21%), the model gives a median of 0.17 to 0.50% and at most 0.51% over the same draws, against 0.27 to 0.63% on transistors. Its offsets are constants, while on transistors they move with x and w, and that part does not cancel. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 70 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
 
 ### Synapse offsets and the offset spread
 
@@ -83,7 +83,7 @@ Each synapse has a weight offset, which multiplies its input, and an input offse
 
 Over all 64 synapses of the run the weight offset has a sigma of 3.56% (largest 9.5%) and the input offset 2.17% (largest 6.7%), with means of 0.35% and 0.37%. Eight samples cannot tell a synapse's own mean from zero below about 1.4%, so the spread between the columns above is within what the sample count allows, and no systematic offset along the array was resolved. The sinks, the weight tails and the sink degeneration resistors set the weight offset, and the quads set most of the input offset (design notes, "Cheaper offsets for the single read"). The swap switches of the chopped read sit in series with the input currents and the weight pins, so their own mismatch adds no offset.
 
-The column's own offset before trim, the sum of all synapses' offsets at zero inputs, has a sigma of 1.65% of FS over 30 samples (offset_spread_pct of the CI run above). The ninth weight, wp0 and wn0, trims it.
+The column's own offset before trim, the sum of all synapses' offsets at zero inputs, has a sigma of 1.46% of FS over 30 samples (offset_spread_pct of the CI run above). The ninth weight, wp0 and wn0, trims it.
 
 ### Calibration that the user must make
 
@@ -94,13 +94,13 @@ A gain and offset fit of the column leaves the mismatch error above. To reach th
 3. Input offset of synapse k, with every other synapse at 0: read the output at wk = +1 and at wk = −1, once at xk = +0.7 and once at xk = −0.7, and add the two differences. The input offset dx_k is the sum over 4g. The input offset of a translinear pair falls towards full input, so a correction taken at zero input over-corrects there; at 0.7 of full input one correction is right on average over the range.
 4. From then on drive synapse k with the input code xk − dx_k and the weight code wk − dw_k.
 
-The corrections reach 9.4% of a full weight and 6.0% of a full input in the 20 samples of the run (weight_correction_max_pct and input_correction_max_pct of `dotcal`), so the accelerator's weight and input codes need about 10% of range beyond ±1. After the calibration the dot-product error is 0.30 to 0.68% of FS, against 0.83 to 2.59% before it. You calibrate once, so the bench also applies the same codes at 0 and 85 C, and there the error is 0.36 to 0.78% of FS. The calibration is what a user must do, and it is not a gain and offset fit, so the single read's mismatch row stays unmet.
+The corrections reach 7.4% of a full weight and 6.5% of a full input in the 20 samples of the run (weight_correction_max_pct and input_correction_max_pct of `dotcal`), so the accelerator's weight and input codes need about 10% of range beyond ±1. After the calibration the dot-product error is 0.27 to 0.66% of FS, against 0.78 to 2.11% before it. You calibrate once, so the bench also applies the same codes at 0 and 85 C, and there the error is 0.35 to 0.76% of FS. The calibration is what a user must do, and it is not a gain and offset fit, so the single read's mismatch row stays unmet.
 
 ### Chopped read
 
-The chopped read cancels each synapse's offsets without a calibration. It reads each vector twice. For the second read, switches between the input pins and the input diodes, and between the weight pins and the array, swap every signal synapse's input pair and weight pair, so x becomes −x and w becomes −w and the product stays. The offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped. Over the 32 mismatch samples the mean of the two reads errs by 0.28 to 0.64% of FS, against 0.83 to 2.59% for the first read alone (`dotdc`, CI run above).
+The chopped read cancels each synapse's offsets without a calibration. It reads each vector twice. For the second read, switches between the input pins and the input diodes, and between the weight pins and the array, swap every signal synapse's input pair and weight pair, so x becomes −x and w becomes −w and the product stays. The offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped. Over the 32 mismatch samples the mean of the two reads errs by 0.27 to 0.63% of FS, against 0.78 to 2.11% for the first read alone (`dotdc`, CI run above).
 
-Raise mode with wake. The sequencer raises ready for the first read 250 ns after the release, as in a single read, keeps it for three cycles, then drops it and raises swap. Six cycles later, 340 ns after the release, it raises ready for the second read. The output was within 0.5% of FS 24 to 39 ns after the swap (`wakeup`, the second wake-up in the mode), so the second ready has 20 ns of margin at worst. The cost is 90 ns more awake time for each vector, and no mode gives a dot product within 1.5% over mismatch by 300 ns after the release. The switches draw no current once settled, raise the input pins by about 5 mV (0.597 V at slow_cold against the interface's 0.6 V), and add 35 nA to the power-down current at fast_hot. The datasheet's "Chopped read" is the user guide.
+Raise mode with wake. The sequencer raises ready for the first read 250 ns after the release, as in a single read, keeps it for three cycles, then drops it and raises swap. Six cycles later, 340 ns after the release, it raises ready for the second read. The output was within 0.5% of FS 33 to 46 ns after the swap (`wakeup`, the second wake-up in the mode), so the second ready has 13 ns of margin at worst. The cost is 90 ns more awake time for each vector, and no mode gives a dot product within 1.5% over mismatch by 300 ns after the release. The switches draw no current once settled, raise the input pins by about 5 mV (0.597 V at slow_cold against the interface's 0.6 V), and add 35 nA to the power-down current at fast_hot. The datasheet's "Chopped read" is the user guide.
 
 ### Crossings of the operating ranges
 
@@ -175,7 +175,7 @@ Longer runs are make targets outside `make test`, and their results are recorded
 | `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 15 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
 | `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 19 minutes on 6 cores (`OFFSETS_JOBS=6`) |
 | `make layout-png` | a picture of each drawn block in `doc/` from its GDS | seconds |
-| `make model-mismatch` | the model with each synapse's offsets and gain drawn from a short mismatch run at typical, slow_cold and fast_hot | 7 minutes on 3 cores |
+| `make model-mismatch` | the model with each synapse's offsets and gain drawn from a short mismatch run at typical, slow_cold and fast_hot | 24 minutes on one core (`MODEL_JOBS=1`) beside other runs |
 | `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 11 minutes (`PLOTS_JOBS=8`) |
 | `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
 | `make flow` | the sequencer through the stock OpenROAD flow, also run by `make test` through `signoff` | 1.5 minutes on 2 cores |
