@@ -6,10 +6,10 @@ Lavix computes the dot product of eight inputs and eight weights in the analog d
 .. code-block:: text
 
     inp1..8, inn1..8 ──► input_mirror ──xp/xn────► synapse_array ──sump/sumn──► readout ──► outp, outn
-                         (swap switches, diodes)    (9 synapses, drawn)          (OTA, Rf, Cf, CMFB,
+                         (swap switches, diodes)    (9 synapses)                 (OTA, Rf, Cf, CMFB,
     wp1..8, wn1..8 ──► weight_swap ──wsp/wsn─────►                                wire trim loop)
     wp0, wn0 (trim) ─────────────────────────────►
-    bias_gen (start-up, pd) ──► every block
+    bias_gen (start-up, pd) ──► every block, the only block on its schematic
     sequencer on vddd: clk, rst_n, wake, mode ──► pd, swap (each through sg13g2_buf_1), ready
 
 Function

@@ -8,10 +8,11 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
                        diode pairs)
  wp1..8, wn1..8 ──► weight_swap ──wsp/wsn──► synapse_array ──sump/sumn──► readout ──► outp, outn
  wp0, wn0 (trim) ───────────────────────────► 9 × synapse    ──sumr─────► PMOS CM sources,
- (voltages)                                   + replica,                  wire trim loop,
-                                              drawn                       rppd Rf, cap_cmim Cf,
+ (voltages)                                   + replica                   wire trim loop,
+                                                                          rppd Rf, cap_cmim Cf,
                                                                           two-stage OTA + CMFB
  bias_gen (start-up, pd) ──vbn, vbp, vcm, ix0p/ix0n──► all blocks
+ (every block but bias_gen is drawn and simulated extracted)
  rtl/sequencer.sv on vddd: clk, rst_n, wake, mode ──► pd, swap (each through sg13g2_buf_1), ready
 ```
 
