@@ -167,7 +167,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the four drawn blocks' GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the four drawn blocks' one after another on one core, beside the column's on all cores but two), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit b4e803c with an empty HOME took 26.0 minutes and 155.7 core-minutes on 8 cores (`time`: real 26m3s, user 154m2s, sys 1m41s), against the aim of 30 minutes and 160 core-minutes. From the core time, a CI machine with 2 cores would need about 78 minutes of its 120. The drawn blocks made every column run about 1.6 times as long, and the design notes ("Drawn blocks and the time of a run") record what took that back: the sequencer's clock in the event domain, eighth steps in the DC sweeps, shorter steps where none were needed, the model's mismatch draws moved to `make model-mismatch`, and the planted short degeneration resistor aimed at the array's own row.
+`make test` builds the sizing tables, the sequencer and the four drawn blocks' GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the four drawn blocks' one after another on one core, beside the column's on all cores but two), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit b4e803c with an empty HOME took 26.0 minutes and 155.7 core-minutes on 8 cores (`time`: real 26m3s, user 154m2s, sys 1m41s), against the aim of 30 minutes and 160 core-minutes. A second run on a clean clone of commit aba3bfa, whose circuit and GDS are the same, took 27.8 minutes and 166.4 core-minutes (real 27m48s, user 164m34s, sys 1m48s), while `make model-mismatch` ran beside it on one core for its first 8 minutes. On this machine the CPU time of a run grows when the cores are shared, so the core-time budget is held only with the machine to itself, and the margin is within the spread between runs. `signoff/pending` lists it. From the core time, a CI machine with 2 cores would need about 78 to 83 minutes of its 120. The drawn blocks made every column run about 1.6 times as long, and the design notes ("Drawn blocks and the time of a run") record what took that back: the sequencer's clock in the event domain, eighth steps in the DC sweeps, shorter steps where none were needed, the model's mismatch draws moved to `make model-mismatch`, and the planted short degeneration resistor aimed at the array's own row.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
