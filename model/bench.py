@@ -15,7 +15,6 @@ from model.column import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model"
-CELLS = ["bias_gen", "input_mirror", "weight_swap", "synapse_array", "readout_core"]
 
 GRID_STEP = 0.25
 WIRE_OFFSET = 0.005
@@ -49,12 +48,12 @@ def mismatch_header(text, seed):
     return text
 
 
-def without_cells(text):
-    """A schematic file's lines with the subcircuits of the listed cells taken out."""
+def without_cells(text, cells):
+    """A schematic file's lines with the subcircuits of the given cells taken out."""
     lines, skipping = [], False
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in CELLS:
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in cells:
             skipping = True
         if not skipping:
             lines.append(line)
@@ -65,10 +64,10 @@ def without_cells(text):
     return lines
 
 
-def cell_includes(deck):
+def cell_includes(deck, cells):
     """Deck lines with the schematic files inlined less the cells' subcircuits, other paths made absolute.
 
-    The netlist that signoff gives holds the listed cells, so their schematic
+    The netlist that signoff gives holds the cells, so their schematic
     subcircuits must not come in a second time.
     """
     lines = []
@@ -77,7 +76,7 @@ def cell_includes(deck):
         if match:
             path = os.path.expandvars(match.group(1))
             if path.startswith("spice/"):
-                lines += [f"* {path} less the listed cells"] + without_cells((ROOT / path).read_text())
+                lines += [f"* {path} less the netlist's cells"] + without_cells((ROOT / path).read_text(), cells)
                 continue
             if not os.path.isabs(path):
                 path = str(ROOT / path)
@@ -88,7 +87,8 @@ def cell_includes(deck):
 
 def write_deck(folder, name, source, header, netlist, parameters):
     """A runnable copy of a deck: title, corner header, cells, parameters, body."""
-    lines = cell_includes(source.read_text())
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M))
+    lines = cell_includes(source.read_text(), cells)
     params = [f".param {key} = {value:.9g}" for key, value in parameters.items()]
     params += [f".csparam {key} = {value:.9g}" for key, value in parameters.items()]
     (folder / f"{name}_params.inc").write_text("\n".join(params) + "\n")

@@ -272,10 +272,10 @@ def test_cell_subcircuits_are_taken_out_of_a_schematic_file():
         "Xcore a b readout_core",
         ".ends readout",
     ])
-    kept = bench.without_cells(text)
+    kept = bench.without_cells(text, {"readout_core", "synapse_array"})
     assert kept == ["* two blocks", ".subckt readout a b", "Xcore a b readout_core", ".ends readout"]
 
 
 def test_a_cell_subcircuit_with_no_end_is_refused():
     with pytest.raises(ModelError):
-        bench.without_cells(".subckt synapse_array a b\nR1 a b 1k\n")
+        bench.without_cells(".subckt synapse_array a b\nR1 a b 1k\n", {"synapse_array"})
