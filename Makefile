@@ -1,6 +1,7 @@
 # Lavix build and tests
 
 PYTHON ?= python3
+comma := ,
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -132,23 +133,36 @@ crossings: rtl gds
 	  --printout build/crossings/printout.log --figures crossings/figures.txt \
 	  --benches "$(CROSSINGS_BENCHES)" --corners $(CROSSINGS_CORNERS) --doc doc/crossings.rst
 
-# per-synapse offsets over fixed-seed mismatch samples, outside make test
+# benches of sweeps/lavix_sweeps.toml, outside make test
+# Each bench runs in a folder of its own and leaves its printout in build/BENCH.log.
+SWEEPS := sweeps/lavix_sweeps.toml
+
+define sweep
+	@mkdir -p build/sweeps
+	@signoff sim $(SWEEPS) $(1) $(2) --out build/sweeps/$(1) > build/$(1).log 2>&1; \
+	status=$$?; cat build/$(1).log; exit $$status
+endef
+
+# per-synapse offsets over fixed-seed mismatch samples
 OFFSETS_JOBS ?= 8
 
 .PHONY: offsets
 offsets: rtl gds
-	@mkdir -p build
-	@signoff sim sweeps/lavix_sweeps.toml offsets -j $(OFFSETS_JOBS) --out build/sweeps > build/offsets.log 2>&1; \
-	status=$$?; cat build/offsets.log; exit $$status
+	$(call sweep,offsets,-j $(OFFSETS_JOBS))
 
-# the model with offsets and gains drawn from a short mismatch run, outside make test
+# the model with offsets and gains drawn from a short mismatch run
 MODEL_JOBS ?= 3
 
 .PHONY: model-mismatch
 model-mismatch: rtl gds
-	@mkdir -p build
-	@signoff sim sweeps/lavix_sweeps.toml model_mismatch --corner typical,slow_cold,fast_hot -j $(MODEL_JOBS) \
-	  --out build/sweeps > build/model_mismatch.log 2>&1; status=$$?; cat build/model_mismatch.log; exit $$status
+	$(call sweep,model_mismatch,--corner typical$(comma)slow_cold$(comma)fast_hot -j $(MODEL_JOBS))
+
+# wake-up after a long power-down over mismatch at slow_hot
+WAKEUP_MISMATCH_JOBS ?= 7
+
+.PHONY: wakeup-mismatch
+wakeup-mismatch: rtl gds
+	$(call sweep,wakeup_mismatch,-j $(WAKEUP_MISMATCH_JOBS))
 
 # sequencer through the stock OpenROAD flow
 .PHONY: flow

@@ -11,29 +11,16 @@ Lavix sixteen bursts through power-down with the sequencer
 .include benches/fixture.inc
 .include tests/cases/burst_stimulus.inc
 
-* sequencer in Icarus, on vddd, pd through the kit buffer
-* The clock is made in the event domain, because its analog edges were
-* breakpoints that set two thirds of the run's time steps. It rises 2.055 ns
-* after start, every 10 ns, where the analog edges crossed mid-supply.
-Aclock 0 clk_d clock
-.model clock d_osc(cntl_array=[-1 1] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=106.2
-+ rise_delay=10p fall_delay=10p)
-Vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-.model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-Aseqin [rst_n wake mode] [rst_n_d wake_d mode_d] seq_in
-Aseq [clk_d rst_n_d wake_d mode_d] [pd_d ready_d swap_d] seq_logic
-Aseqout [pd_d ready_d swap_d] [pdin readyr swapin] seq_out
-Xpdbuf pd pdin vddd 0 sg13g2_buf_1
+.include benches/sequencer.inc
 
 * single reads
 Vmode mode 0 0
-Creadyr readyr 0 5f
 
-* KLU, because the extracted blocks hold some 5500 wiring capacitors
+* KLU, because the extracted blocks hold some 5500 wiring capacitors, and a
+* 1 TOhm shunt on every node, because the PSP noise nodes can leave KLU with a
+* singular matrix in the power-down operating point
 * The outputs are read once settled, so a maximum step of 5 ns serves.
-.option method=gear klu
+.option method=gear klu rshunt=1e12
 .tran 1n {burst_stop} 0 5n
 
 .control

@@ -199,6 +199,20 @@ def release_times(time, pd, edges, level):
     return [measure.first_crossing(time, pd, level, rising=False, after=(edge - 5) * NS) for edge in edges]
 
 
+def wire_offset(table):
+    """Mean of the summing wires less vcm."""
+    wires = (measure.column(table, "v(xcolumn.sump)") + measure.column(table, "v(xcolumn.sumn)")) / 2
+    return wires - measure.column(table, "v(xcolumn.vcm)")
+
+
+def hold_ends(time, vout, edge):
+    """Output at the end of the vector's hold and at the end of the null input after it."""
+    hold = stimulus.WAKE_HOLD
+    final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
+    null = measure.sample(time, vout, (edge + hold + stimulus.WAKE_NULL_HOLD - 2) * NS)[0]
+    return final, null
+
+
 def wakeup():
     """Both wake-ups' first reads, and the second read of the one in the chopped mode."""
     table = load("wakeup")
@@ -210,8 +224,7 @@ def wakeup():
     _, edges = stimulus.wakeup_stimulus()
     level = 0.5 * pd.max()
     hold = stimulus.WAKE_HOLD
-    wires = (measure.column(table, "v(xcolumn.sump)") + measure.column(table, "v(xcolumn.sumn)")) / 2
-    wire_offset = wires - measure.column(table, "v(xcolumn.vcm)")
+    offset = wire_offset(table)
     wake_ns = {}
     margin_ns = {}
     offset_mv = {}
@@ -224,8 +237,7 @@ def wakeup():
         if swapped != (index == 1):
             raise MeasureError(f"{case}: swap {'rose' if swapped else 'never rose'} in the "
                                f"{'chopped' if index == 1 else 'single'} mode")
-        final = measure.sample(time, vout, (edge + hold - 2) * NS)[0]
-        null = measure.sample(time, vout, (edge + hold + stimulus.WAKE_NULL_HOLD - 2) * NS)[0]
+        final, null = hold_ends(time, vout, edge)
         fullscale = final - null
         ready_rise = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release)
 
@@ -243,7 +255,7 @@ def wakeup():
         settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
         wake_ns[case] = settled / NS
         margin_ns[case] = (ready_rise - release - settled) / NS
-        offset_mv[case] = 1e3 * measure.sample(time, wire_offset, (edge + hold - 2) * NS)[0]
+        offset_mv[case] = 1e3 * measure.sample(time, offset, (edge + hold - 2) * NS)[0]
         print(f"{case}: full scale {fullscale:.4f} V, ready after {(ready_rise - release) / NS:.1f} ns", flush=True)
 
         # second read from the swap to the end of the hold, to 0.5%
@@ -264,6 +276,37 @@ def wakeup():
           **{f"sum_offset_{case}_mv": value for case, value in offset_mv.items()},
           "sum_offset_mv": max(offset_mv.values(), key=abs),
           **second})
+
+
+def wakeup_mismatch():
+    """A single read after a long power-down, judged against the run's own final value.
+
+    The margin is taken to 1% of full scale, and to 1% of the final value as
+    well, which is the wider band where the final value exceeds full scale.
+    """
+    table = load("wakeup_mismatch")
+    time = measure.column(table, "time")
+    vout = differential(table)
+    pd = measure.column(table, "v(pd)")
+    ready = measure.column(table, "v(readyr)")
+    _, edges = stimulus.wakeup_mismatch_stimulus()
+    edge = edges[0]
+    release = release_times(time, pd, edges, 0.5 * pd.max())[0]
+    final, null = hold_ends(time, vout, edge)
+
+    # the vector's product is negative full scale
+    fullscale = null - final
+    keep = time <= (edge + stimulus.WAKE_HOLD - 1) * NS
+    settled = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * fullscale)
+    settled_final = measure.settle_time(time[keep], vout[keep], release, final, 0.01 * abs(final))
+    ready_after = measure.first_crossing(time, ready, 0.5 * ready.max(), rising=True, after=release) - release
+    offset = measure.sample(time, wire_offset(table), (edge + stimulus.WAKE_HOLD - 2) * NS)[0]
+    print(f"full scale {fullscale:.4f} V, final {final / fullscale:.4f} of it, "
+          f"ready after {ready_after / NS:.1f} ns", flush=True)
+    emit({"fullscale_v": fullscale, "final_fs": final / fullscale,
+          "t_wake_ns": settled / NS, "ready_margin_ns": (ready_after - settled) / NS,
+          "t_wake_final_ns": settled_final / NS, "ready_margin_final_ns": (ready_after - settled_final) / NS,
+          "sum_offset_mv": 1e3 * offset})
 
 
 def burst():
@@ -332,8 +375,8 @@ def offsets():
     emit(figures)
 
 
-BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "burst": burst, "offsets": offsets, "dotdc": dotdc,
-           "dotcal": dotcal}
+BENCHES = {"dot": dot, "settle": settle, "wakeup": wakeup, "wakeup_mismatch": wakeup_mismatch, "burst": burst,
+           "offsets": offsets, "dotdc": dotdc, "dotcal": dotcal}
 
 
 def main(argv):

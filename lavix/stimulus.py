@@ -223,6 +223,17 @@ def burst_stimulus(rows):
     return lines, releases
 
 
+def wake_sources(name, note, bursts):
+    """Wake and pin sources for sequenced wake-ups, the stop time and the release edges."""
+    wake, xs, ws, trims, releases, stop = sequenced(bursts, WAKE_SLEEP)
+    lines = header(name, [note])
+    lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
+    lines += pin_sources(xs, ws, trims)
+    lines.append(f".param wakeup_stop = {stop + 20:g}n")
+    lines.append("* pd release edges, ns: " + " ".join(f"{edge:g}" for edge in releases))
+    return lines, releases
+
+
 def wakeup_stimulus():
     """Two wake-ups at full scale: trim at +1 with the outputs held at 0 V in
     power-down, then trim at -1 with them held at vdd and the sequencer in the
@@ -233,11 +244,8 @@ def wakeup_stimulus():
     awake = WAKE_HOLD + WAKE_NULL_HOLD
     bursts = [(ones, ones, 1.0, awake, [(WAKE_HOLD, zeros, ones)]),
               (ones, ones, -1.0, awake, [(WAKE_HOLD, zeros, ones)])]
-    wake, xs, ws, trims, releases, stop = sequenced(bursts, WAKE_SLEEP)
-    lines = header("wakeup", ["two wake-ups at full scale, trim +1 then -1, null input "
-                              + f"{WAKE_HOLD:g} ns after each release, the second in the chopped mode"])
-    lines.append(f"Vwake wake 0 {wake.logic_pwl()}")
-    lines += pin_sources(xs, ws, trims)
+    lines, releases = wake_sources("wakeup", "two wake-ups at full scale, trim +1 then -1, null input "
+                                   + f"{WAKE_HOLD:g} ns after each release, the second in the chopped mode", bursts)
 
     # chopped mode from the sleep before the second burst
     mode = Waves(0.0)
@@ -253,10 +261,17 @@ def wakeup_stimulus():
     hold_high.step(releases[1] - 1.0, 0.0, 0.1)
     lines.append(f"Vholdlow holdlow 0 {hold_low.logic_pwl()}")
     lines.append(f"Vholdhigh holdhighb 0 {hold_high.logic_pwl(inverted=True)}")
-    lines.append(f".param wakeup_stop = {stop + 20:g}n")
-    lines.append("* pd release edges, ns: " + " ".join(f"{edge:g}" for edge in releases))
     return lines, releases
 
+
+def wakeup_mismatch_stimulus():
+    """One single-read wake-up with every input at -1, every weight at +1 and
+    the trim at -1, the slowest case over mismatch, then the null input so that
+    the same run gives full scale."""
+    ones = np.ones(INPUTS)
+    bursts = [(-ones, ones, -1.0, WAKE_HOLD + WAKE_NULL_HOLD, [(WAKE_HOLD, np.zeros(INPUTS), ones)])]
+    return wake_sources("wakeup_mismatch", "one wake-up, inputs -1, weights +1, trim -1, null input "
+                        + f"{WAKE_HOLD:g} ns after the release", bursts)
 
 
 def control_vectors(rows):
@@ -350,6 +365,7 @@ def render():
         "settle": settle_stimulus()[0],
         "burst": burst_stimulus(burst_rows)[0],
         "wakeup": wakeup_stimulus()[0],
+        "wakeup_mismatch": wakeup_mismatch_stimulus()[0],
     }
     for name, lines in stimuli.items():
         files[f"{name}_stimulus.inc"] = "\n".join(lines) + "\n"

@@ -318,6 +318,74 @@ def test_wakeup_short_or_garbled_record_fails(run_dir):
     assert post.main(["post", "wakeup"]) == 1
 
 
+def mismatch_wake_file(run_dir, tau_ns, ready_after_ns, final=-0.62, null=-0.06, swap=False, columns=None,
+                       wire_offset=0.0):
+    """One wake-up from 0 V to final, then the null input."""
+    _, edges = stimulus.wakeup_mismatch_stimulus()
+    edge = edges[0]
+    awake_ns = stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD
+    time = np.arange(0, edge + awake_ns + 20, 0.1) * NS
+    awake = (time >= (edge + 0.2) * NS) & (time < (edge + awake_ns) * NS)
+    pd = np.where(awake, 0.0, 1.08)
+    ready = np.where(awake & (time >= (edge + 0.2 + ready_after_ns) * NS), 1.08, 0.0)
+    vout = held(time, [edge + 0.2], [final], tau_ns=tau_ns)
+    vout[time >= (edge + stimulus.WAKE_HOLD) * NS] = null
+    if swap:
+        vout = -vout
+    wires = np.full_like(time, 0.54 + wire_offset)
+    data = {"time": time, "v(outp)": 0.54 + vout / 2, "v(outn)": 0.54 - vout / 2, "v(pd)": pd,
+            "v(readyr)": ready, "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
+            "v(xcolumn.vcm)": np.full_like(time, 0.54)}
+    if columns is not None:
+        data = {name: data[name] for name in columns}
+    write(run_dir / "wakeup_mismatch.dat", data)
+
+
+def test_wakeup_mismatch_known_answer(run_dir, capsys):
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=280.0, wire_offset=-0.03)
+    assert post.main(["post", "wakeup_mismatch"]) == 0
+    result = figures(capsys)
+    settled = 40.0 * np.log(0.62 / (0.01 * 0.56))
+    settled_final = 40.0 * np.log(100)
+    assert result["fullscale_v"] == pytest.approx(0.56, rel=1e-3)
+    assert result["final_fs"] == pytest.approx(-0.62 / 0.56, rel=1e-3)
+    assert result["t_wake_ns"] == pytest.approx(settled, rel=0.01)
+    assert result["ready_margin_ns"] == pytest.approx(280.0 - settled, rel=0.01)
+    assert result["t_wake_final_ns"] == pytest.approx(settled_final, rel=0.01)
+    assert result["ready_margin_final_ns"] == pytest.approx(280.0 - settled_final, rel=0.01)
+    assert result["sum_offset_mv"] == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_wakeup_mismatch_early_ready_gives_negative_margin(run_dir, capsys):
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=150.0)
+    assert post.main(["post", "wakeup_mismatch"]) == 0
+    result = figures(capsys)
+    assert result["ready_margin_ns"] == pytest.approx(150.0 - 40.0 * np.log(0.62 / 0.0056), rel=0.01)
+    assert result["ready_margin_ns"] < 0
+
+
+def test_wakeup_mismatch_swapped_outputs_or_no_ready_fail(run_dir):
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=280.0, swap=True)
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=stimulus.WAKE_HOLD + stimulus.WAKE_NULL_HOLD)
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+
+
+def test_wakeup_mismatch_short_garbled_or_missing_record_fails(run_dir):
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=280.0)
+    path = run_dir / "wakeup_mismatch.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) - 1500]) + "\n")
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+    path.write_text("\n".join(lines).replace("0.54", "0.5x4", 1) + "\n")
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+    mismatch_wake_file(run_dir, tau_ns=40.0, ready_after_ns=280.0,
+                       columns=["time", "v(outp)", "v(outn)", "v(pd)", "v(readyr)"])
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+    path.unlink()
+    assert post.main(["post", "wakeup_mismatch"]) == 1
+
+
 def burst_files(run_dir, gain=0.5, ready_after_ns=250.0, skip=None):
     rows = stimulus.read_csv(stimulus.CASES / "burst_vectors.csv")
     _, edges = stimulus.burst_stimulus(rows)
