@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 25,
+    parameter int WAKE_CYCLES = 28,
     parameter int READ_CYCLES = 2,
     parameter int SWAP_CYCLES = 6
 ) (

@@ -3,7 +3,7 @@
 
 module sequencer_bench;
 
-  localparam int DefaultCycles = 25;
+  localparam int DefaultCycles = 28;
   localparam int DefaultRead = 2;
   localparam int DefaultSwap = 6;
   localparam int ShortestCycles = 1;
