@@ -158,7 +158,7 @@ model-mismatch: rtl gds
 	$(call sweep,model_mismatch,--corner typical$(comma)slow_cold$(comma)fast_hot -j $(MODEL_JOBS))
 
 # wake-up after a long power-down over mismatch at slow_hot
-WAKEUP_MISMATCH_JOBS ?= 7
+WAKEUP_MISMATCH_JOBS ?= 8
 
 .PHONY: wakeup-mismatch
 wakeup-mismatch: rtl gds

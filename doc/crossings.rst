@@ -57,25 +57,25 @@ Results
 
 .. begin of the generated record
 
-The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-22 on commit 47de969, on the schematic netlists, as ``signoff sim`` labels them, with input_mirror and weight_swap and synapse_array and readout_core simulated from their extracted layout.
+The two tables below are written by tools/crossings_table.py from build/crossings/spec/values.csv and the printout of ``signoff sim``. Their figures come from the run of 2026-12-22 on commit 8e779f4, on the schematic netlists, as ``signoff sim`` labels them, with input_mirror and weight_swap and synapse_array and readout_core simulated from their extracted layout.
 
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
 Bench      Figure                       Limit                           ss_cold_low_wcs  ff_hot_low_bcs  ss_cold_low_bcs  ff_hot_low_wcs  ss_hot_low_wcs  ss_hot_low_bcs  ff_hot_high_wcs  Status
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
-wakeup     t_wake_ns                    at most 300 ns                  162.2            153.8           141              170             204.1           176.3           144.4            met
-wakeup     t_wake_ns                    at most 150 ns                  162.2            153.8           141              170             204.1           176.3           144.4            missed (stretch)
+wakeup     t_wake_ns                    at most 300 ns                  171.6            156.3           143.7            175.9           216.5           187.1           146.1            met
+wakeup     t_wake_ns                    at most 150 ns                  171.6            156.3           143.7            175.9           216.5           187.1           146.1            missed (stretch)
 powerdown  i_pd_ua                      at most 1 uA                    0.004414         0.2234          0.00445          0.2234          0.02219         0.02219         0.3323           met
 dot        error_pct                    at most 1.5 %FS                 0.4505           0.3708          0.5184           0.2724          0.3229          0.3643          0.2282           met
 settle     t_settle_ns                  at most 50 ns                   41.6             41.11           41.43            42.6            44.88           43.74           40.2             met
 dot        fullscale_v (vdd=1.08)       at least 0.5 V                  0.6016           0.5687          0.5913           0.5817          0.5808          0.57            0.5817           met
-wakeup     ready_margin_ns              at least 0 ns                   87.44            95.93           108.7            79.73           45.61           73.34           105.4            met
+wakeup     ready_margin_ns              at least 0 ns                   108.1            123.5           136              103.8           63.12           92.58           133.8            met
 stab       pm_diff_deg                  at least 60 deg                 71.91            70.16           63.49            78.8            74.83           66.3            79.61            met
 stab       pm_cm_deg                    at least 60 deg                 72.67            69.11           67.19            74.59           74.8            69.72           75.47            met
 startup    i_ratio                      at least 0.95                   1                1               1                1               1               1               1                met
-wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  162.2            153.8           133.1            170             204.1           176.3           129.3            met
-wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  99.32            115.6           141              135.7           119.2           99.83           144.4            met
+wakeup     t_wake_trim_high_out_low_ns  at most 300 ns                  171.6            156.3           138.1            175.9           216.5           187.1           144              met
+wakeup     t_wake_trim_low_out_high_ns  at most 300 ns                  99.63            121.9           143.7            140             119.7           100             146.1            met
 dotdc      chopped_error_pct            at most 1.5 %FS                 0.4505           0.3707          0.5184           0.2725          0.323           0.3644          0.2281           met
-wakeup     ready_second_margin_ns       at least 0 ns                   14.15            24.71           24.24            17.81           13.1            22.3            28.07            met
+wakeup     ready_second_margin_ns       at least 0 ns                   13.62            24.39           23.99            16.78           12.11           22.1            28.24            met
 stab       pm_wire_deg                  at least 60 deg                 73.85            73.81           69.05            76.75           77.4            67.15           67.17            met
 stab       sum_cm_offset_mv             at least -25 mV, at most 25 mV  3.928            -7.68           4.461            -8.164          -17.46          -12.58          0.9241           met
 =========  ===========================  ==============================  ===============  ==============  ===============  ==============  ==============  ==============  ===============  ================
@@ -124,7 +124,7 @@ dot           sum_min_v                   0.541            0.5297          0.541
 dot           sum_max_v                   0.5449           0.5345          0.5453           0.5339          0.5237          0.5284          0.6627
 dotdc         swapped_error_pct           0.4505           0.3707          0.5184           0.2725          0.323           0.3644          0.2281
 dotdc         chopped_fullscale_v         0.6016           0.5687          0.5913           0.5817          0.5808          0.57            0.5919
-wakeup        t_second_read_ns            45.14            34.84           35.05            41.75           46.19           36.98           31.59
+wakeup        t_second_read_ns            45.67            35.16           35.3             42.77           47.18           37.18           31.43
 wakeup        second_ready_after_swap_ns  59.29            59.55           59.29            59.55           59.28           59.28           59.66
 ============  ==========================  ===============  ==============  ===============  ==============  ==============  ==============  ===============
 
@@ -133,15 +133,15 @@ wakeup        second_ready_after_swap_ns  59.29            59.55           59.29
 Results and thin margins
 ------------------------
 
-The readings below belong to the run named above, with every block but the bias generator drawn and extracted and the bias generator on its schematic. The run started on commit b4e803c, and the record names commit 47de969, which only moved shared steps of the layout scripts into ``layout/draw.py`` and draws the same GDS. Every row is met at the seven crossings. The wake-up stretch goal of 150 ns is met only at ss_cold_low_bcs and ff_hot_high_wcs, as it is met only at typical and fast_hot at sign-off.
+The readings below belong to the run named above, with every block but the bias generator drawn and extracted and the bias generator on its schematic. The wake-up bench starts from the power-down operating point, and the sequencer raises ready 28 cycles after the release. Every row is met at the seven crossings. The wake-up stretch goal of 150 ns is met only at ss_cold_low_bcs and ff_hot_high_wcs, as it is met only at typical and fast_hot at sign-off.
 
 The first run of the crossings, on the first column, missed four rows with ss transistors and bcs passives. The weight stage clipped at full weight because the sinks carried too little current against the weight tails (dot-product error 8.4% of full scale, wake-up 317 ns, ready 67 ns early), and the common-mode loop had 59.97 degrees of phase margin. The sinks now carry 10 units against 6 and are degenerated, and the CMFB pair's degeneration went from 25 to 30 kOhm. Slow transistors at 85 C were first run after the drawn array landed, and there the summing wires sat 132 mV below vcm and the wake-up took 383 ns. The trim loop on the summing wires mends it. The design notes give these changes.
 
 The margins that are left thin are these.
 
-- The wake-up takes 204 ns at ss_hot_low_wcs, the same as slow_hot, and ready rises 46 ns after the output settles, 22% of the wake-up against the plan's 20%. The bias's vbn line and the summing wires' recovery after release set the end.
+- The wake-up takes 217 ns at ss_hot_low_wcs, the same as slow_hot, and ready rises 63 ns after the output settles, 29% of the wake-up against the plan's 20%. The bias's vbn line and the summing wires' recovery after release set the end. Over mismatch at slow_hot the wake-up takes up to 258 ns and ready keeps 22 ns (README, "Wake-up after a long power-down").
 - The summing wires sit 17 mV below vcm at ss_hot_low_wcs (``stab``), where the replica's quads are closest to triode, and the trim loop's gain is 7.9 to 9.9 dB.
-- The chopped mode's second read settles 46 ns after the swap at ss_hot_low_wcs, so its ready keeps 13 ns of margin. The drawn blocks' wiring and devices took 7 ns of the margin that the schematic had (design notes, "Wiring of the drawn readout, input mirror and weight swap").
+- The chopped mode's second read settles 47 ns after the swap at ss_hot_low_wcs, so its ready keeps 12 ns of margin. The drawn blocks' wiring and devices took 7 ns of the margin that the schematic had (design notes, "Wiring of the drawn readout, input mirror and weight swap"), and the swap 30 ns later in the 28-cycle sequence about 1 ns more.
 - The differential loop keeps 63.5 degrees of phase margin at ss_cold_low_bcs (``stab``).
 - The synapse sinks keep 27 mV of saturation margin at ff_hot_low_bcs (``syn_op``), where their degeneration drops the most, and the quads 58 to 59 mV at ff_hot_low_wcs and ss_hot_low_wcs.
 - The differential loop gain is 35 dB at 1.08 V and 85 C with either process (``stab``), against 37 to 39 dB elsewhere, because the first-stage outputs sit a PMOS gate-source voltage below the low supply.

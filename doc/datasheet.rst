@@ -53,7 +53,7 @@ Hold wake low and the column stays powered down, drawing 0.31 uA from vdd at fas
 1. Set the weights and the trim. They can stay applied through power-down.
 2. Raise wake. The sequencer releases pd on the next rising clock edge that samples wake high.
 3. Switch your input currents on at that edge. The bias and the inputs come up together.
-4. Read outp − outn once ready rises, 25 clock cycles (250 ns) after the release. The output is within 1% of its final value 99 to 204 ns after the release at the corners (slow_hot is the slowest), so ready has 46 ns of margin at worst.
+4. Read outp − outn once ready rises, 28 clock cycles (280 ns) after the release. The output is within 1% of its final value 100 to 217 ns after the release at the corners (slow_hot is the slowest), so ready has 63 ns of margin at worst. After a long power-down at slow_hot, over 32 mismatch samples, the output settles within 197 to 258 ns, and ready keeps 22 ns of margin at worst.
 5. Change inputs or weights while awake as you need. A step settles to 0.5% within 43 ns.
 6. Lower wake. The sequencer raises pd and drops ready on the next edge. Switch your inputs off.
 
@@ -71,19 +71,19 @@ A chopped read takes each vector twice. For the second read, switches at the inp
 To run a burst in the chopped mode:
 
 1. Hold mode high when you raise wake. The sequencer samples mode on the edge that releases pd and keeps it until wake falls.
-2. Read outp − outn when ready rises, 25 cycles (250 ns) after the release, as in a single read. Ready stays high for three cycles.
-3. Ready falls and swap rises on the next edge, 280 ns after the release. Keep the inputs and weights as they are.
-4. Read again when ready rises the second time, six cycles (60 ns) after the swap and 340 ns after the release. Ready and swap then stay high until wake falls.
+2. Read outp − outn when ready rises, 28 cycles (280 ns) after the release, as in a single read. Ready stays high for three cycles.
+3. Ready falls and swap rises on the next edge, 310 ns after the release. Keep the inputs and weights as they are.
+4. Read again when ready rises the second time, six cycles (60 ns) after the swap and 370 ns after the release. Ready and swap then stay high until wake falls.
 5. Take the mean of the two reads as the dot product.
 
-The first read is the single read, and it is ready at 250 ns in both modes. The second read is within 0.5% of FS 33 to 46 ns after the swap, so its ready has at least 13 ns of margin over the corners, the supply ends and slow transistors at 27 and 55 C. No mode gives a dot product within 1.5% over mismatch by 300 ns after the release, because the chopped read's result comes at 340 ns.
+The first read is the single read, and it is ready at 280 ns in both modes. The second read is within 0.5% of FS 33 to 47 ns after the swap, so its ready has at least 12 ns of margin over the corners, the supply ends and slow transistors at 27 and 55 C. No mode gives a dot product within 1.5% over mismatch by 300 ns after the release, because the chopped read's result comes at 370 ns.
 
 ==================  =====  ===============  =============================  ============================================
 Mode                Reads  Result after pd  Error over mismatch (% of FS)  Cost
 ==================  =====  ===============  =============================  ============================================
-Single              1      250 ns           0.78 to 2.11%                  none
-Single, calibrated  1      250 ns           0.27 to 0.66%                  a calibration at power-up, 10% of code range
-Chopped             2      340 ns           0.27 to 0.63%                  90 ns more awake time for each vector
+Single              1      280 ns           0.78 to 2.11%                  none
+Single, calibrated  1      280 ns           0.27 to 0.66%                  a calibration at power-up, 10% of code range
+Chopped             2      370 ns           0.27 to 0.63%                  90 ns more awake time for each vector
 ==================  =====  ===============  =============================  ============================================
 
 The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit b4e803c with every block but the bias generator extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
@@ -105,27 +105,27 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - Status
    * - Wake-up to 1% of the final output
      - at most 300 ns
-     - 204.1 ns (slow_hot)
+     - 216.5 ns (slow_hot)
      - met
    * - Wake-up, stretch goal
      - at most 150 ns
-     - 204.1 ns (slow_hot)
+     - 216.5 ns (slow_hot)
      - missed
    * - Wake-up at 1.08 V and at 1.32 V
      - at most 300 ns
-     - 153.9 ns (fast_hot, 1.08 V)
+     - 156.3 ns (fast_hot, 1.08 V)
      - met
    * - Wake-up with slow transistors at 27 and 55 C
      - at most 300 ns
-     - 185.1 ns (55 C)
+     - 197.4 ns (55 C)
      - met
    * - Ready after the output settles
      - at least 0 ns
-     - 45.6 ns (slow_hot)
+     - 63.1 ns (slow_hot)
      - met
    * - Chopped mode: second ready after the output settles to 0.5%
      - at least 0 ns
-     - 13.1 ns (slow_hot)
+     - 12.1 ns (slow_hot)
      - met
    * - Power-down current on vdd, inputs off
      - at most 1 uA
@@ -185,7 +185,7 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Summing wires' common mode less vcm, static and after each wake-up
      - −25 to 25 mV
-     - −18.0 mV (slow_hot)
+     - −18.6 mV (slow_hot)
      - met
    * - Bias start-up ratio
      - at least 0.95
@@ -228,7 +228,9 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - 6.42 ns, 0.147 ns, 0
      - met
 
-A single read with mismatch is not met. After three recorded attempts and the analysis of the design review it is marked out of reach, and it stays open. The chopped read and the calibration below each bring it within the limit. The stretch goals for wake-up and noise are not met, though the wake-up stretch goal is met at typical (131 ns) and fast_hot (129 ns).
+A single read with mismatch is not met. After three recorded attempts and the analysis of the design review it is marked out of reach, and it stays open. The chopped read and the calibration below each bring it within the limit. The stretch goals for wake-up and noise are not met, though the wake-up stretch goal is met at typical (138 ns) and fast_hot (127 ns).
+
+Every sequenced bench starts from the power-down operating point, the state of a column that has been powered down for long. ``make wakeup-mismatch`` wakes the column from there once in each of 32 fixed-seed mismatch samples at slow_hot, with every input at −1, every weight at +1 and the trim at −1. The output settles to 1% of FS of its final value 197 to 258 ns after the release, and ready keeps 21.6 to 82.4 ns of margin, 12.3 ns at the mean less three standard deviations (run on commit 8e779f4, every block but the bias generator extracted).
 
 Mismatch and calibration
 ------------------------
@@ -337,7 +339,7 @@ The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cyc
 =========================  ============================================================
 Sequencer parameter        Value
 =========================  ============================================================
-WAKE_CYCLES                25, release to the first ready
+WAKE_CYCLES                28, release to the first ready
 READ_CYCLES                2, so ready stays high for three cycles before the swap
 SWAP_CYCLES                6, swap to the second ready
 =========================  ============================================================
@@ -345,7 +347,7 @@ SWAP_CYCLES                6, swap to the second ready
 Plots
 -----
 
-Each plot names the run that made it, ``make plots`` on commit 6ad9cef, before the readout, the input mirror and the weight swap were drawn. Every curve is from transistors, with the synapse array extracted and the other blocks on their schematics with estimated wire loads, and the plots have not been redrawn with the drawn blocks. The results table above gives the drawn column's figures, which differ from the plotted ones by at most a few nanoseconds and a few degrees (design notes, "Wiring of the drawn readout, input mirror and weight swap"). The dot-product and wake-up plots show the four corners, the offset and drift plot the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The dashed wake-ups run in the chopped mode, and their dip 280 ns after the release is the swap, after which the second read settles. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
+Each plot names the run that made it. The dot-product and wake-up plots come from ``python3 tools/plots.py run --only wakeup dot`` on commit 8e779f4, with every block but the bias generator extracted, and show the four corners. The settling, loop-gain, noise and offset plots come from ``make plots`` on commit 6ad9cef, before the readout, the input mirror and the weight swap were drawn, with the synapse array extracted and the other blocks on their schematics with estimated wire loads, and have not been redrawn with the drawn blocks. The results table above gives the drawn column's figures, which differ from those plotted by at most a few nanoseconds and a few degrees (design notes, "Wiring of the drawn readout, input mirror and weight swap"). The offset and drift plot shows the 30 samples at typical, and the settling, loop-gain and noise plots are at typical. The dashed wake-ups run in the chopped mode, and their dip 310 ns after the release is the swap, after which the second read settles. The loop-gain plot carries the summing wires' trim loop beside the readout's two loops.
 
 .. image:: dot_transfer.png
 
@@ -403,7 +405,7 @@ Open items
 ``signoff/pending`` lists every open item with its reason, and CI prints it. The rows of the specification that are not met:
 
 * Dot-product error with mismatch in a single read, 0.78 to 2.11% of FS against 1.5%, after three recorded attempts and marked out of reach. The chopped read brings it to 0.27 to 0.63%, and the user's calibration above to 0.27 to 0.66%.
-* Wake-up stretch goal, 204 ns at slow_hot and 162 ns at slow_cold against 150 ns, met at typical and fast_hot.
+* Wake-up stretch goal, 217 ns at slow_hot and 172 ns at slow_cold against 150 ns, met at typical and fast_hot.
 * Output noise stretch goal, 0.27% of FS at fast_hot against 0.1%.
 
-The chopped read's result comes 340 ns after the release, so no mode gives a dot product within 1.5% over mismatch by 300 ns. Lines of the design's own budgets that are not held, though the rows they serve are met, are listed there too: the bias generator draws 38 uA against 30 uA, and the synapse sinks keep 26 mV of saturation margin at fast_hot against 50 mV.
+The chopped read's result comes 370 ns after the release, so no mode gives a dot product within 1.5% over mismatch by 300 ns. Lines of the design's own budgets that are not held, though the rows they serve are met, are listed there too: the bias generator draws 38 uA against 30 uA, and the synapse sinks keep 26 mV of saturation margin at fast_hot against 50 mV.

@@ -396,3 +396,12 @@ With the readout, the input mirror and the weight swap extracted, the column hol
 - On this machine a simulation takes about a quarter more CPU time when every core is busy. ``make signoff`` runs the column's configuration on all cores but two and the four block configurations one after another on one core.
 
 ``.ci/run`` on a clean clone of commit b4e803c took 26.0 minutes and 155.7 core-minutes on 8 cores (``time``: real 26m3s, user 154m2s, sys 1m41s), against 30 minutes and 160 core-minutes. Before the last two changes the same run took 23.6 minutes and 163.1 core-minutes.
+
+Ready before the output after a long power-down
+-----------------------------------------------
+
+The co-simulated sequencer's outputs are low at the operating point, so the wake-up and burst benches started with the column awake, and the sequencer's reset powered it down only about 230 ns before the first release. No wake-up ran with mismatch. The sequenced benches now hold pd high through the operating point with an event-domain OR on the sequencer's pd output, which releases it 10 ns into the run, once the sequencer's reset has raised pd. Started from the power-down operating point, the first wake-up at slow_hot took 216.5 ns against 204.1 ns, and ready rose 33.1 ns after the output settled against 45.6 ns (``wakeup`` at slow_hot on commit 0400665). One slow_cold mismatch sample met a singular matrix in the power-down operating point, so these benches shunt every node by 1 TOhm, as the DC benches do.
+
+``make wakeup-mismatch`` wakes the column from that state in 32 fixed-seed mismatch samples at slow_hot, with every input at −1, every weight at +1 and the trim at −1, and holds ready against the output's settling to 1% of FS of the same sample's final value. With 25 cycles 3 of the 32 samples raised ready early, the worst by 8.4 ns, and the margin had a mean of 30 ns and a standard deviation of 15.9 ns (on commit 0400665). After a long power-down the wake-up ends on the summing wires' common-mode recovery. Over mismatch the trim loop leaves the wires from 47 mV below to 5 mV above vcm, and the samples whose wires sit lowest settle last, up to 258 ns after the release.
+
+The sequencer now counts 28 cycles (280 ns). The same samples keep 21.6 to 82.4 ns of margin, 12.3 ns at the mean less three standard deviations (on commit 8e779f4), and ready still comes 20 ns inside the 300 ns of the wake-up row. Eight samples each at typical, slow_cold and fast_hot keep at least 106.6 ns (``signoff sim sweeps/lavix_sweeps.toml wakeup_mismatch`` with ``--samples 8`` at those corners, commit 8e779f4). A faster recovery of the wires was not tried, because the count holds the row. The chopped read's first ready, swap and second ready move by 30 ns, to 280, 310 and 370 ns, and its second read at slow_hot settles 47.2 ns after the swap against 46.2 ns, which leaves 12.1 ns of margin.

@@ -196,9 +196,9 @@ The last column names the bench or run that shows each finding closed, or the op
      - The sizing script solves the whole pair at full scale over its shared source resistor with each corner's passives. The switches are PMOS of 64 um in 32 fingers with their n-wells on the pins, which keeps the pins at 0.6 V at slow_cold (design notes, "Input swap switches at the diodes' level"). ``dotdc`` prints the highest pin over both reads.
      - tools/size_swap.py (run by the tests), ``dotdc`` (pin_max_v) at every corner
    * - 36
-     - No mode gives a dot product that is both settled and within 1.5% over mismatch 300 ns after release. Only the chopped read meets 1.5% over mismatch, and its second ready comes 340 ns after release (250 + 30 + 60 ns). Even with no read window and the 20% wake margin, the schedule needs about 310 ns.
+     - No mode gives a dot product that is both settled and within 1.5% over mismatch 300 ns after release. Only the chopped read meets 1.5% over mismatch, and its second ready came 340 ns after release (250 + 30 + 60 ns). Even with no read window and the 20% wake margin, the schedule needs about 310 ns.
      - Serious
-     - The specification's wake-up row is held by the first read, which the chopped mode gives at 250 ns as the single mode does. The chopped read's 340 ns is stated in the README and the datasheet, and ``wakeup`` prints release to the second ready. It is listed in ``signoff/pending`` (chopped_read_latency).
+     - The specification's wake-up row is held by the first read, which the chopped mode gives at 280 ns as the single mode does. The chopped read's 370 ns is stated in the README and the datasheet, and ``wakeup`` prints release to the second ready. It is listed in ``signoff/pending`` (chopped_read_latency).
      - ``wakeup`` (second_ready_after_release_ns), signoff/pending
    * - 37
      - The chopped wake-up's first read was judged against its own value 2 ns before the swap, so the out-high wake-up could no longer fail by a slow creep that stays under 1% of its own end, the shape of the summing wires' old fault at slow_hot. The out-high direction now runs only in the mode.
@@ -230,3 +230,8 @@ The last column names the bench or run that shows each finding closed, or the op
      - Minor
      - The README and the datasheet describe the mode, its ports and its timing. The plan is not the project's to change.
      - README, doc/datasheet.rst
+   * - 43
+     - After a long power-down at slow_hot, 3 of 32 mismatch samples raised ready up to 8.4 ns before the output settled. Benches started awake, without mismatch.
+     - Minor
+     - Ready after 28 cycles. Benches start powered down.
+     - ``make wakeup-mismatch``, ``wakeup``

@@ -22,18 +22,18 @@ The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-1
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 204.1 ns | slow_hot | met |
-| Wake-up, stretch goal | at most 150 ns | 204.1 ns | slow_hot | missed (stretch), met at typical and fast_hot |
-| Wake-up, trim at −1, outputs at vdd, chopped mode | at most 300 ns | 136.9 ns | typical | met |
-| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 153.9 ns | fast_hot | met |
-| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 148.2 ns | slow_hot | met |
-| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 185.1 ns | 55 C | met |
-| Ready after the output settles | at least 0 ns | 45.6 ns | slow_hot | met |
-| Ready after the output settles, 1.08 V | at least 0 ns | 95.9 ns | fast_hot | met |
-| Ready after the output settles, 1.32 V | at least 0 ns | 101.5 ns | slow_hot | met |
-| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 64.6 ns | 55 C | met |
-| Chopped mode: second ready after the output settles to 0.5% | at least 0 ns | 13.1 ns | slow_hot | met |
-| The same at 1.08 V, at 1.32 V and with slow transistors at 27 and 55 C | at least 0 ns | 13.6 ns | slow_hot, 55 C | met |
+| Wake-up to 1% of the final output, trim at +1, outputs at 0 V | at most 300 ns | 216.5 ns | slow_hot | met |
+| Wake-up, stretch goal | at most 150 ns | 216.5 ns | slow_hot | missed (stretch), met at typical and fast_hot |
+| Wake-up, trim at −1, outputs at vdd, chopped mode | at most 300 ns | 138.1 ns | typical | met |
+| Wake-up at 1.08 V (typical, fast_hot) | at most 300 ns | 156.3 ns | fast_hot | met |
+| Wake-up at 1.32 V (typical, slow_cold, slow_hot) | at most 300 ns | 151.4 ns | slow_hot | met |
+| Wake-up with slow transistors at 1.08 V, 27 and 55 C | at most 300 ns | 197.4 ns | 55 C | met |
+| Ready after the output settles | at least 0 ns | 63.1 ns | slow_hot | met |
+| Ready after the output settles, 1.08 V | at least 0 ns | 123.5 ns | fast_hot | met |
+| Ready after the output settles, 1.32 V | at least 0 ns | 128.4 ns | slow_hot | met |
+| Ready after the output settles, slow transistors at 27 and 55 C | at least 0 ns | 82.3 ns | 55 C | met |
+| Chopped mode: second ready after the output settles to 0.5% | at least 0 ns | 12.1 ns | slow_hot | met |
+| The same at 1.08 V, at 1.32 V and with slow transistors at 27 and 55 C | at least 0 ns | 12.7 ns | slow_hot, 55 C | met |
 | Power-down current on vdd, inputs off | at most 1 uA | 0.332 uA | fast_hot | met |
 | Active current on vdd | at most 600 uA | 584.4 uA | typical | met |
 | Dot-product error, 16 vectors spanning the range | at most 1.5% | 0.45% | slow_cold | met |
@@ -49,7 +49,7 @@ The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-1
 | Phase margin, common-mode loop | at least 60 deg | 70.0 deg | fast_hot | met |
 | Phase margin, summing wires' trim loop | at least 60 deg | 67.7 deg | typical | met |
 | Summing wires' common mode less vcm | −25 to 25 mV | −17.5 mV | slow_hot | met |
-| The same at the end of each wake-up | −25 to 25 mV | −18.0 mV | slow_hot | met |
+| The same at the end of each wake-up | −25 to 25 mV | −18.6 mV | slow_hot | met |
 | Bias start-up ratio | at least 0.95 | 1.000 | typical | met |
 | Output noise from .noise, estimate | at most 0.1% | 0.27% | fast_hot | missed (stretch) |
 | Dot-product error with mismatch, single read, 8 samples at each corner | at most 1.5% | 2.11% (0.78 to 2.11%) | slow_cold | **unmet**, out of reach |
@@ -69,7 +69,7 @@ The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-1
 | Input mirror alone, highest pin at 16 uA (signoff/input_mirror.toml) | at most 0.6 V | 0.599 V | slow_cold | met, SIGNOFF PASS |
 | Weight swap alone, switch on-resistance (signoff/weight_swap.toml) | at most 2 kOhm | 1.28 kOhm | slow_cold | met, SIGNOFF PASS |
 
-A single read with mismatch misses the specification's 1.5% in 14 of its 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.27 to 0.63% of FS, and the user's calibration of a single read within 0.27 to 0.66%. The chopped read's result comes 340 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
+A single read with mismatch misses the specification's 1.5% in 14 of its 32 samples. After three recorded attempts (design notes, "Synapse offsets under mismatch") and the analysis in the design review (rows 32 to 34), the row carries `out_of_reach` with those records and stays printed as unmet in `signoff/pending`. The chopped read holds the same 32 samples within 0.27 to 0.63% of FS, and the user's calibration of a single read within 0.27 to 0.66%. The chopped read's result comes 370 ns after release, so no mode gives a dot product within 1.5% over mismatch by 300 ns; that is listed in `signoff/pending` too. The rest of the open items, with their reasons, are in `signoff/pending`, which CI prints. Earlier runs on the schematic of every block were made before the summing wires' trim loop and are not repeated here.
 
 The model (`model/`) takes its parameters from block runs at typical, slow_cold and fast_hot, with every block but the bias generator extracted, and predicts the transistors' residuals of the 16 dot vectors within 0.006% of FS. Over its full record of 4096 random vectors it gives 0.15 to 0.50% of FS. `make model-mismatch` adds a short mismatch run of the synapses (on the circuit of commit b4e803c): with each synapse's offsets drawn from its spread, the full record's error has a median of 3.8 to 4.1% of FS over 200 draws, which the user's calibration or the chopped read removes. In the chopped read, with each synapse's gain error drawn as well (sigma 0.17 to 0.21%), the model gives a median of 0.17 to 0.50% and at most 0.51% over the same draws, against 0.27 to 0.63% on transistors. Its offsets are constants, while on transistors they move with x and w, and that part does not cancel. The model's noise by block is 0.18 to 0.25% of FS rms against 0.21 to 0.27% from the column's own .noise. The sequencer's logic draws 70 uA from vddd at 100 MHz (the flow's power report at the typical library, vectorless).
 
@@ -101,15 +101,25 @@ The corrections reach 7.4% of a full weight and 6.5% of a full input in the 20 s
 
 The chopped read cancels each synapse's offsets without a calibration. It reads each vector twice. For the second read, switches between the input pins and the input diodes, and between the weight pins and the array, swap every signal synapse's input pair and weight pair, so x becomes −x and w becomes −w and the product stays. The offsets arise behind the switches and keep their sign, so they cancel in the mean of the two reads. The bias synapse and the trim are never swapped. Over the 32 mismatch samples the mean of the two reads errs by 0.27 to 0.63% of FS, against 0.78 to 2.11% for the first read alone (`dotdc`, CI run above).
 
-Raise mode with wake. The sequencer raises ready for the first read 250 ns after the release, as in a single read, keeps it for three cycles, then drops it and raises swap. Six cycles later, 340 ns after the release, it raises ready for the second read. The output was within 0.5% of FS 33 to 46 ns after the swap (`wakeup`, the second wake-up in the mode), so the second ready has 13 ns of margin at worst. The cost is 90 ns more awake time for each vector, and no mode gives a dot product within 1.5% over mismatch by 300 ns after the release. The switches draw no current once settled, raise the input pins by about 5 mV (0.597 V at slow_cold against the interface's 0.6 V), and add 35 nA to the power-down current at fast_hot. The datasheet's "Chopped read" is the user guide.
+Raise mode with wake. The sequencer raises ready for the first read 280 ns after the release, as in a single read, keeps it for three cycles, then drops it and raises swap. Six cycles later, 370 ns after the release, it raises ready for the second read. The output was within 0.5% of FS 33 to 47 ns after the swap (`wakeup`, the second wake-up in the mode), so the second ready has 12 ns of margin at worst. The cost is 90 ns more awake time for each vector, and no mode gives a dot product within 1.5% over mismatch by 300 ns after the release. The switches draw no current once settled, raise the input pins by about 5 mV (0.597 V at slow_cold against the interface's 0.6 V), and add 35 nA to the power-down current at fast_hot. The datasheet's "Chopped read" is the user guide.
+
+### Wake-up after a long power-down
+
+The results above start every sequenced bench from the power-down operating point, the state of a column that has been powered down for long. The wake-up then ends on the summing wires' common-mode recovery. Over mismatch the wire trim loop leaves the wires from 47 mV below to 5 mV above vcm at slow_hot, beyond the ±25 mV that the summing rows hold without mismatch (listed in `signoff/pending`), and the samples whose wires sit lowest settle last. `make wakeup-mismatch` wakes the column once in each of 32 fixed-seed mismatch samples at slow_hot, with every input at −1, every weight at +1 and the trim at −1 (output near −1.12 FS), and judges ready against the output's settling to 1% of FS of the same sample's final value. In the run on commit 8e779f4 (every block but the bias generator extracted) the output settles 197 to 258 ns after the release, and ready, 280 ns after it, keeps 21.6 to 82.4 ns of margin. The margin has a mean of 60 ns and a standard deviation of 15.9 ns, so the mean less three standard deviations is 12.3 ns.
+
+| Row (sweeps/lavix_sweeps.toml) | Limit | Worst | Status |
+|---|---|---|---|
+| Ready after the output settles, each of 32 samples | at least 0 ns | 21.6 ns | met |
+| Wake-up to 1% of FS of the final value, same samples | at most 300 ns | 258.1 ns | met |
+| Ready's margin, mean less three standard deviations | reported | 12.3 ns | measured |
 
 ### Crossings of the operating ranges
 
-The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-22 on the circuit of commit b4e803c (every block but the bias generator drawn and extracted, 15 minutes on 7 cores) every row is met at all seven. The slowest wake-up is 204.1 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 46 ns after the output settles. The second read of the chopped mode keeps 13.1 ns of margin at the same crossing, and the chopped read's error is at most 0.52% of FS. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
+The four sign-off corners move process, supply, temperature and passives together. `make crossings` runs each block's shortest bench and the whole-column benches once at seven crossings outside CI: ss at 0 C and 1.08 V with wcs and with bcs passives, ss at 85 C and 1.08 V with wcs and with bcs passives, ff at 85 C and 1.08 V with bcs and with wcs passives, and ff at 85 C and 1.32 V with wcs passives. In the run of 2026-12-22 on commit 8e779f4 (every block but the bias generator drawn and extracted, 6 minutes on 7 cores) every row is met at all seven. The slowest wake-up is 216.5 ns at ss, 85 C, 1.08 V and wcs passives, the same as slow_hot, where ready rises 63 ns after the output settles. The second read of the chopped mode keeps 12.1 ns of margin at the same crossing, and the chopped read's error is at most 0.52% of FS. `doc/crossings.rst` holds the record with the block benches' main figures and the thin margins.
 
 ### Margins below the plan's lines
 
-Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count exceeds the slowest wake-up (204.1 ns) by 22%, more than the 20% that "Wake-up at the worst corner" asks, and the chopped read's six-cycle wait exceeds the slowest second read (46.4 ns at slow_hot) by 29%. These and the other open items stand in `signoff/pending` with their reasons.
+Some lines of the budgets in "Lavix column architecture" are not held, though the rows that they serve are met. The synapse sinks keep 26 mV of saturation margin at fast_hot against the 50 mV of "Headroom at full weight". The bias generator draws 38 uA against the 30 uA of "Supply current at the typical corner". The ready count (280 ns) exceeds the slowest wake-up at the corners and crossings (216.5 ns at slow_hot) by 29%, more than the 20% that "Wake-up at the worst corner" asks, but the slowest of the 32 mismatch samples after a long power-down (258.1 ns at slow_hot) by only 8.5%. A count that keeps 20% over that sample would raise ready after 300 ns. The chopped read's six-cycle wait exceeds the slowest second read (47.2 ns at slow_hot) by 27%. These and the other open items stand in `signoff/pending` with their reasons.
 
 ## How it works
 
@@ -151,7 +161,7 @@ The input mirror and the weight swap are drawn at the array's pitch, so each pai
 | wp0..wp8, wn0..wn8 | input | 0.3 ± 0.1·wK V; wp0, wn0 trim the offset |
 | outp, outn | output | differential, common mode vdd/2; full scale at least 0.5 V at 1.08 V |
 
-The sequencer (rtl/sequencer.sv, inputs clk, rst_n, wake and mode, outputs pd, ready and swap) runs on its own supply vddd, equal to vdd, from the 100 MHz bench clock. It releases pd on the clock edge that samples wake high and raises ready WAKE_CYCLES = 25 cycles (250 ns) later. With mode high on that edge it runs a chopped read: ready stays high for READ_CYCLES + 1 = 3 cycles, falls as swap rises, and rises again SWAP_CYCLES = 6 cycles (60 ns) after the swap, 340 ns after the release. swap falls with ready when wake falls.
+The sequencer (rtl/sequencer.sv, inputs clk, rst_n, wake and mode, outputs pd, ready and swap) runs on its own supply vddd, equal to vdd, from the 100 MHz bench clock. It releases pd on the clock edge that samples wake high and raises ready WAKE_CYCLES = 28 cycles (280 ns) later. With mode high on that edge it runs a chopped read: ready stays high for READ_CYCLES + 1 = 3 cycles, falls as swap rises, and rises again SWAP_CYCLES = 6 cycles (60 ns) after the swap, 370 ns after the release. swap falls with ready when wake falls.
 
 ## Setting up and running
 
@@ -173,9 +183,10 @@ Longer runs are make targets outside `make test`, and their results are recorded
 
 | Target | What it runs | Time on 8 cores |
 |---|---|---|
-| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 15 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
+| `make crossings` | the crossings of the operating ranges, recorded in `doc/crossings.rst` | 6 minutes on 7 cores (`CROSSINGS_JOBS=7`) |
 | `make offsets` | each synapse's weight and input offset over 8 mismatch samples | 19 minutes on 6 cores (`OFFSETS_JOBS=6`) |
 | `make layout-png` | a picture of each drawn block in `doc/` from its GDS | seconds |
+| `make wakeup-mismatch` | a wake-up after a long power-down over 32 fixed-seed mismatch samples at slow_hot, recorded under "Wake-up after a long power-down" | 3 minutes (`WAKEUP_MISMATCH_JOBS=8`) |
 | `make model-mismatch` | the model with each synapse's offsets and gain drawn from a short mismatch run at typical, slow_cold and fast_hot | 24 minutes on one core (`MODEL_JOBS=1`) beside other runs |
 | `make plots` | the benches behind the datasheet's plots at four corners, then the plots in `doc/` (`make plots-draw` redraws them from the kept runs) | 11 minutes (`PLOTS_JOBS=8`) |
 | `make seq` | the sequencer's self-checking testbench and reset test in Icarus, also run by `make test` through `signoff` | seconds |
