@@ -167,6 +167,16 @@ def test_settle_slowest_in_other_order(run_dir, capsys):
     assert result["t_swing_ns"] > result["t_one_ns"]
 
 
+def write_wake(path, time, vout, lines, wires, vcm, columns=None):
+    """A wake-up record: the outputs about vcm, the sequencer's lines, and the summing wires 4 mV apart."""
+    data = {"time": time, "v(outp)": vcm + vout / 2, "v(outn)": vcm - vout / 2, **lines,
+            "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
+            "v(xcolumn.vcm)": np.full_like(time, vcm)}
+    if columns is not None:
+        data = {name: data[name] for name in columns}
+    write(path, data)
+
+
 def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offsets=(0.0, 0.0), columns=None,
                  swap_after_ns=270.0, second_ready_ns=60.0, dip=0.3, second_tau_ns=5.0, swapped_cases=(1,),
                  first_shortfall=0.0):
@@ -200,12 +210,8 @@ def wakeup_files(run_dir, taus, ready_after_ns, null=0.0, swap=False, wire_offse
     wires = np.full_like(time, 0.6)
     for edge, offset in zip(edges, wire_offsets):
         wires[(time >= (edge + 100) * NS) & (time < (edge + awake_ns) * NS)] += offset
-    data = {"time": time, "v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2, "v(pd)": pd, "v(readyr)": ready,
-            "v(swap)": swap_level, "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
-            "v(xcolumn.vcm)": np.full_like(time, 0.6)}
-    if columns is not None:
-        data = {name: data[name] for name in columns}
-    write(run_dir / "wakeup.dat", data)
+    write_wake(run_dir / "wakeup.dat", time, vout, {"v(pd)": pd, "v(readyr)": ready, "v(swap)": swap_level},
+               wires, 0.6, columns)
 
 
 def test_wakeup_second_read_known_answer(run_dir, capsys):
@@ -333,12 +339,7 @@ def mismatch_wake_file(run_dir, tau_ns, ready_after_ns, final=-0.62, null=-0.06,
     if swap:
         vout = -vout
     wires = np.full_like(time, 0.54 + wire_offset)
-    data = {"time": time, "v(outp)": 0.54 + vout / 2, "v(outn)": 0.54 - vout / 2, "v(pd)": pd,
-            "v(readyr)": ready, "v(xcolumn.sump)": wires + 0.002, "v(xcolumn.sumn)": wires - 0.002,
-            "v(xcolumn.vcm)": np.full_like(time, 0.54)}
-    if columns is not None:
-        data = {name: data[name] for name in columns}
-    write(run_dir / "wakeup_mismatch.dat", data)
+    write_wake(run_dir / "wakeup_mismatch.dat", time, vout, {"v(pd)": pd, "v(readyr)": ready}, wires, 0.54, columns)
 
 
 def test_wakeup_mismatch_known_answer(run_dir, capsys):
