@@ -1,6 +1,5 @@
 * Lavix sequencer in Icarus, on vddd, pd and swap through kit buffers
 
-* clock in the event domain
 * The clock is made in the event domain, because its analog edges were
 * breakpoints that set two thirds of the run's time steps. It rises 2.055 ns
 * after start, every 10 ns, where the analog edges crossed mid-supply.
