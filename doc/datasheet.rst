@@ -86,14 +86,14 @@ Single, calibrated  1      280 ns           0.27 to 0.66%                  a cal
 Chopped             2      370 ns           0.27 to 0.63%                  90 ns more awake time for each vector
 ==================  =====  ===============  =============================  ============================================
 
-The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit b4e803c with every block but the bias generator extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
+The errors span 8 fixed-seed mismatch samples at each of the four corners (the calibrated row: 8 at typical and 4 at each other corner), from ``.ci/run`` on commit dc54762 with every block but the bias generator extracted. Without mismatch both reads give the same output, and the chopped read's error is the single read's (0.30 to 0.45%). What the chopped read leaves is each synapse's gain against the others' and the part of its offsets that moves with x and w.
 
 The switches draw no current once settled. They raise the pins by about 5 mV, so the pins stay within 0.3 to 0.6 V (0.597 V at slow_cold), and the power-down current at fast_hot by about 35 nA (0.312 uA against 0.277 uA before the switches, both before the mirror was drawn).
 
 Results
 -------
 
-The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit b4e803c (2026-12-22).
+The column is signed off with ``signoff run signoff/lavix.toml``, which runs every bench at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. Each figure is the worst over the corners that its row names, from ``.ci/run`` on a clean clone of commit dc54762 (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ The column is signed off with ``signoff run signoff/lavix.toml``, which runs eve
      - met
    * - Sequencer flow: setup, hold slack, route violations
      - at least 0 ns, 0
-     - 6.42 ns, 0.147 ns, 0
+     - 6.39 ns, 0.146 ns, 0
      - met
 
 A single read with mismatch is not met. After three recorded attempts and the analysis of the design review it is marked out of reach, and it stays open. The chopped read and the calibration below each bring it within the limit. The stretch goals for wake-up and noise are not met, though the wake-up stretch goal is met at typical (138 ns) and fast_hot (127 ns).
@@ -334,7 +334,7 @@ The model's chopped read is the mean of its outputs at (x, w) and (−x, −w) w
 The sequencer
 -------------
 
-The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cycle by cycle with a reference model through wake, sleep, reset during a count, wake falling before ready, the chopped mode with wake falling in each of its phases, mode changing during a burst, and 4000 cycles of fixed-seed random wake, mode and reset. It runs the default sequencer and one with every count at its smallest. A reset test drives every input unknown and fails on any unknown output (``seq``, 12020 checks, 0 failures). Through the kit's stock OpenROAD flow (``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5% derate, the worst setup slack is 6.42 ns at slow, the worst hold slack 0.147 ns at fast, and detailed routing leaves no violations. The flow's power report gives 70 uA on vddd at 100 MHz at the typical library, vectorless with the inputs toggling in 10% of cycles.
+The sequencer is ``rtl/sequencer.sv``. A self-checking testbench compares it cycle by cycle with a reference model through wake, sleep, reset during a count, wake falling before ready, the chopped mode with wake falling in each of its phases, mode changing during a burst, and 4000 cycles of fixed-seed random wake, mode and reset. It runs the default sequencer and one with every count at its smallest. A reset test drives every input unknown and fails on any unknown output (``seq``, 12329 checks, 0 failures). Through the kit's stock OpenROAD flow (``flow/``) at the slow (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries with a 5% derate, the worst setup slack is 6.39 ns at slow, the worst hold slack 0.146 ns at fast, and detailed routing leaves no violations. The flow's power report gives 70 uA on vddd at 100 MHz at the typical library, vectorless with the inputs toggling in 10% of cycles.
 
 =========================  ============================================================
 Sequencer parameter        Value

@@ -18,7 +18,7 @@ Lavix is an analog multiply-accumulate column in IHP SG13G2 for an adaptive-filt
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-12-22), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
+The figures below come from `.ci/run` on a clean clone of commit dc54762 (2026-12-22), which runs `signoff run` on each configuration. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rppd and cap_cmim), slow_hot (ss, 1.08 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 85 C, bcs rppd and cap_cmim). The synapse array, the readout, the input mirror and the weight swap are simulated from their extracted layouts (C-only), and the bias generator from its schematic. `signoff` labels these figures "on the schematic", because it does so until every block is drawn. Every percentage is of the full scale measured in the same run. The datasheet, `doc/datasheet.rst`, gives the same results as a user guide with its plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -60,9 +60,9 @@ The figures below come from `.ci/run` on a clean clone of commit b4e803c (2026-1
 | Calibrated codes at the other end of the temperature range, 4 samples at each other corner | at most 1.5% | 0.76% | slow_cold | met |
 | Model against transistors, largest difference of the 16 residuals | at most 0.3% | 0.006% | slow_cold | met |
 | Model's error over its full record of 4096 random vectors | at most 1.5% | 0.50% | slow_cold | met |
-| Sequencer testbench and reset test, failures | 0 | 0 (12020 checks) | | met |
-| Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.42 ns | | met |
-| Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.147 ns | | met |
+| Sequencer testbench and reset test, failures | 0 | 0 (12329 checks) | | met |
+| Sequencer flow, setup slack at slow, 5% derate | at least 0 ns | 6.39 ns | | met |
+| Sequencer flow, hold slack at fast, 5% derate | at least 0 ns | 0.146 ns | | met |
 | Sequencer flow, detailed-route violations | 0 | 0 | | met |
 | Synapse array alone, dot-product error (signoff/synapse_array.toml) | at most 1.5% | 0.41% | slow_cold | met, SIGNOFF PASS |
 | Readout alone, settling to 0.5% of full scale (signoff/readout.toml) | at most 50 ns | 48.4 ns | slow_cold | met, SIGNOFF PASS |
@@ -177,7 +177,7 @@ Run the tests, which are what CI runs (`.ci/run` calls this command), with:
 
     make test
 
-`make test` builds the sizing tables, the sequencer and the four drawn blocks' GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the four drawn blocks' one after another on one core, beside the column's on all cores but two), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit b4e803c with an empty HOME took 26.0 minutes and 155.7 core-minutes on 8 cores (`time`: real 26m3s, user 154m2s, sys 1m41s), against the aim of 30 minutes and 160 core-minutes. A second run on a clean clone of commit aba3bfa, whose circuit and GDS are the same, took 27.8 minutes and 166.4 core-minutes (real 27m48s, user 164m34s, sys 1m48s), while `make model-mismatch` ran beside it on one core for its first 8 minutes. On this machine the CPU time of a run grows when the cores are shared, so the core-time budget is held only with the machine to itself, and the margin is within the spread between runs. `signoff/pending` lists it. From the core time, a CI machine with 2 cores would need about 78 to 83 minutes of its 120. The drawn blocks made every column run about 1.6 times as long, and the design notes ("Drawn blocks and the time of a run") record what took that back: the sequencer's clock in the event domain, eighth steps in the DC sweeps, shorter steps where none were needed, the model's mismatch draws moved to `make model-mismatch`, and the planted short degeneration resistor aimed at the array's own row.
+`make test` builds the sizing tables, the sequencer and the four drawn blocks' GDS, runs the Python tests, runs `signoff run` on each configuration in `signoff/` (the four drawn blocks' one after another on one core, beside the column's on all cores but two), and prints the open items in `signoff/pending`. `.ci/run` on a clean clone of commit dc54762 with an empty HOME took 12.8 minutes and 74.4 core-minutes on 8 cores (`time`: real 12m48s, user 73m22s, sys 1m4s), against the aim of 30 minutes and 160 core-minutes, so a CI machine with 2 cores would need about 37 minutes of its 120. Clean-clone runs of commits b4e803c and aba3bfa in an earlier session, whose benches differ only in the sequenced benches' start and count, took 26.0 and 27.8 minutes and 155.7 and 166.4 core-minutes. The cause of that factor of two was not found, so `signoff/pending` keeps the core-time budget open. The drawn blocks made every column run about 1.6 times as long, and the design notes ("Drawn blocks and the time of a run") record what took that back: the sequencer's clock in the event domain, eighth steps in the DC sweeps, shorter steps where none were needed, the model's mismatch draws moved to `make model-mismatch`, and the planted short degeneration resistor aimed at the array's own row.
 
 Longer runs are make targets outside `make test`, and their results are recorded in `doc/`:
 
